@@ -1,0 +1,39 @@
+# uvera: `make` builds every view of every drawn cell; `make test` runs the
+# tests and the sign-off. Characterisation (make char) and the routed block
+# (make block) join `make` in later issues.
+SHELL := /bin/bash
+PY    := .venv/bin/python
+CELL  ?=
+CELLARG := $(if $(CELL),--cell $(CELL))
+SYSPY ?= /usr/bin/python3
+
+.PHONY: all views update-views test pytest signoff clean
+
+all: views
+
+.venv/ok: pyproject.toml
+	$(SYSPY) -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
+views: .venv/ok
+	$(PY) -m uvera views $(CELLARG)
+
+# the one writer of views/: copies the built views for a commit
+update-views: views
+	mkdir -p views
+	rsync -a --delete build/views/ views/
+
+pytest: .venv/ok
+	$(PY) -m pytest -q tests
+
+signoff:
+	signoff run signoff/uvera.toml
+
+test: all
+	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory signoff
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

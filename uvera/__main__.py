@@ -1,0 +1,5 @@
+import sys
+
+from uvera.cli import main
+
+sys.exit(main())

@@ -1,0 +1,130 @@
+"""Rect, Label, Cell: integer nanometres on the kit's 5 nm grid."""
+from dataclasses import dataclass, field
+
+from uvera.tech.layers import LAYERS
+
+GRID = 5
+
+
+class GeometryError(ValueError):
+    pass
+
+
+def on_grid(*values):
+    for v in values:
+        if not isinstance(v, int) or isinstance(v, bool):
+            raise GeometryError(f"coordinate {v!r} is not an integer nm")
+        if v % GRID:
+            raise GeometryError(f"coordinate {v} nm is off the {GRID} nm grid")
+
+
+def nm(um):
+    """Micrometres to nm, refusing values off the 5 nm grid."""
+    v = round(um * 1000)
+    if abs(v - um * 1000) > 1e-6:
+        raise GeometryError(f"{um} um is not a whole nm")
+    on_grid(v)
+    return v
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+    purpose: str = "drawing"
+    net: str = None
+
+    def __post_init__(self):
+        if self.layer not in LAYERS:
+            raise GeometryError(f"unknown layer {self.layer!r}")
+        on_grid(self.x0, self.y0, self.x1, self.y1)
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise GeometryError(f"empty or inverted rect {self}")
+
+    @property
+    def w(self):
+        return self.x1 - self.x0
+
+    @property
+    def h(self):
+        return self.y1 - self.y0
+
+    def overlaps(self, o):
+        return self.x0 < o.x1 and o.x0 < self.x1 and self.y0 < o.y1 and o.y0 < self.y1
+
+    def touches(self, o):
+        return self.x0 <= o.x1 and o.x0 <= self.x1 and self.y0 <= o.y1 and o.y0 <= self.y1
+
+
+@dataclass(frozen=True)
+class Label:
+    layer: str
+    purpose: str          # "label" or "pin" purpose pair of the layer is used
+    text: str
+    x: int
+    y: int
+
+    def __post_init__(self):
+        if self.layer not in LAYERS:
+            raise GeometryError(f"unknown layer {self.layer!r}")
+        on_grid(self.x, self.y)
+        if not self.text or any(c.isspace() for c in self.text):
+            raise GeometryError(f"bad label text {self.text!r}")
+
+
+@dataclass
+class Device:
+    """One schematic transistor: name M<k>, kind 'nfet' or 'pfet'."""
+    name: str
+    kind: str
+    d: str
+    g: str
+    s: str
+    w: int            # nm
+    l: int = 150
+
+    @property
+    def bulk(self):
+        return "VNB" if self.kind == "nfet" else "VPB"
+
+    @property
+    def model(self):
+        if self.kind == "pfet":
+            return "sky130_fd_pr__pfet_01v8_hvt"
+        # Magic extracts an nfet under 0.42 um inside areaid.sc as the special nfet
+        return "sky130_fd_pr__special_nfet_01v8" if self.w < 420 else "sky130_fd_pr__nfet_01v8"
+
+
+@dataclass
+class Cell:
+    name: str
+    width: int
+    height: int
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+    pins: dict = field(default_factory=dict)     # pin name -> direction (input/output/inout)
+    function: dict = field(default_factory=dict)  # output pin -> boolean expression (Liberty syntax)
+    site: str = "unithd"
+
+    def add(self, layer, x0, y0, x1, y1, purpose="drawing", net=None):
+        r = Rect(layer, x0, y0, x1, y1, purpose, net)
+        self.rects.append(r)
+        return r
+
+    def label(self, layer, purpose, text, x, y):
+        self.labels.append(Label(layer, purpose, text, x, y))
+
+    def check(self):
+        """Refuses a cell that cannot be written: empty, unnamed, off-grid size."""
+        if not self.name or not self.name.replace("_", "").isalnum():
+            raise GeometryError(f"bad cell name {self.name!r}")
+        on_grid(self.width, self.height)
+        if self.width <= 0 or self.height <= 0:
+            raise GeometryError(f"cell {self.name} has no area")
+        if not self.rects:
+            raise GeometryError(f"cell {self.name} has no shapes")
+        return self
