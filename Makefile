@@ -30,10 +30,12 @@ pytest: .venv/ok
 signoff:
 	signoff run signoff/uvera.toml
 
-test: all
-	$(MAKE) --no-print-directory pytest
-	$(MAKE) --no-print-directory signoff
-	@echo "== signoff/pending"; cat signoff/pending
+# each step prints its wall time
+test:
+	@TIMEFORMAT='== step make (views): %0R s'; time $(MAKE) --no-print-directory all
+	@TIMEFORMAT='== step pytest: %0R s'; time $(MAKE) --no-print-directory pytest
+	@TIMEFORMAT='== step signoff run: %0R s'; time $(MAKE) --no-print-directory signoff
+	@echo "== signoff/pending (open items; no release while it holds a row)"; cat signoff/pending
 
 clean:
 	rm -rf build

@@ -1,0 +1,56 @@
+# uvera
+
+Standard cells for SKY130 that abut `sky130_fd_sc_hd`: single-phase
+split-controlled flip-flops (the reference paper's SCFF and its
+aging-mitigated variant), a data-driven clock-gated flop, and XOR, comparator
+and change-detector cells, so that a block's registers stop loading the clock
+when their data does not change. The reference paper is "Device and Circuit
+Co-Optimization of Split-Controlled Flip-Flops Against Aging Towards
+Low-Voltage Applications" (Micromachines, 2026).
+
+Every cell is Python source (package `uvera`, with its own geometry core that
+writes GDS and Magic `.mag`). Each ships CDL, `.mag`, LEF and Verilog with a
+specify block; Liberty from our own ngspice runs on the extracted netlist and
+a one-page datasheet follow in later issues.
+
+## Two commands
+
+    make         # builds every view of every drawn cell into build/
+    make test    # make, then pytest, then `signoff run signoff/uvera.toml`, then prints signoff/pending
+
+Each sets itself up on a fresh machine (a venv in `.venv` from PyPI: numpy,
+gdstk, klayout, pytest). They need the machine's Magic, Netgen, KLayout,
+ngspice, Yosys and Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and the
+installed sign-off command `signoff`. Only a last line `SIGNOFF PASS` of
+`signoff run signoff/uvera.toml` is signed off; `SIGNOFF OPEN` means every
+failing item stands in `signoff/pending`, and no release is made while that
+list holds a row.
+
+While working on one cell:
+
+    make views CELL=uvera_dqcmp_1
+    signoff run signoff/uvera.toml --only drc,lvs,lef
+    make update-views        # the one writer of views/, for a commit
+
+## Cells
+
+| cell | function | size (um) | status |
+|---|---|---|---|
+| uvera_xor2_1 | X = A ^ B | 3.22 x 2.72 | drawn |
+| uvera_dqcmp_1 | CHG = D ^ Q, small load on Q | 3.22 x 2.72 | drawn |
+| uvera_scff_1, uvera_scffm_1, uvera_ddcg_1, uvera_scff_2 | flops, double height | | not drawn |
+| uvera_xnor2_1, uvera_xor4_1, uvera_chg4_1 | comparators | | not drawn |
+
+`signoff/pending` lists what is open. `docs/review.md` answers the design
+review's findings.
+
+## Layout
+
+    uvera/tech     layer table, template (site, rails, wells), kit rule numbers
+    uvera/geom     Rect/Label/Cell, own GDSII and .mag writers
+    uvera/layout   frame (boundary, rails, wells, implants), stacks and contacts
+    uvera/cells    one module a family: schematic (M1..Mn) and layout
+    uvera/views    CDL, LEF, Verilog
+    views/         committed copies of the built views (first line: their generator)
+    signoff/       uvera.toml, the locked uvera.limits.toml, pending
+    tests/         pytest; faults/ holds the deliberate test bugs of [[fault]]
