@@ -3,9 +3,10 @@
 Both are a NOR2 whose output n_x feeds an AOI21:
     n_x = !(a | b);   out = !(a & b | n_x) = a ^ b
 Ten devices, one gate column order B A A B NX (the two A gates share one
-poly bridge and contact). dqcmp_1 is drawn on narrow devices so the flop's Q
-that drives it sees the least gate capacitance; its inner XOR node n_x is
-the one the fault dqcmp_inner_cut opens.
+poly bridge and contact). dqcmp_1 is drawn on the template's smallest devices
+(nfet 0.36 um, which Magic extracts as the special nfet, and pfet 0.42 um) so
+the flop's Q that drives it sees the least gate capacitance this topology
+allows; its inner XOR node n_x is the one the fault dqcmp_inner_cut opens.
 
 Layout (nm, cell 3220 x 2720):
   columns  c0  g1  c1  g2  c2  g3  c3  g4  c4 | c4' g5  c5
@@ -112,7 +113,8 @@ def draw(name, a, b, out, wn, wp):
     # n_x on met1: P c0 down the left side, along the N row, up to g5's contact
     m1y = max(380 + R["m1.4"] + HC, nlo + HC)
     run = (m1y - HC - R["m1.4"], m1y + HC + R["m1.4"])
-    pm = (plo + phi) // 2
+    # met1 on the P contacts stays m1.2 clear of the VPWR rail
+    pm = min((plo + phi) // 2, T.ROW_H - T.RAIL_M1_HALF - R["m1.2"] - HC - R["m1.5"])
     mcon(cell, C1, m1y, "n_x", m1=(C1 - HC - R["m1.5"], run[0], C1 + HC + R["m1.5"], run[1]))
     mcon(cell, C0, pm, "n_x", m1=(C0 - HC - R["m1.4"], run[0], C0 + HC + R["m1.4"], pm + HC + R["m1.5"]))
     pcy = (PAD_LI[0] + PAD_LI[1]) // 2
@@ -134,7 +136,7 @@ def xor2_1():
 
 
 def dqcmp_1():
-    return draw("uvera_dqcmp_1", "D", "Q", "CHG", wn=420, wp=640)
+    return draw("uvera_dqcmp_1", "D", "Q", "CHG", wn=T.NFET_W_MIN, wp=T.PFET_W_MIN)
 
 
 CELLS = {"uvera_xor2_1": xor2_1, "uvera_dqcmp_1": dqcmp_1}

@@ -5,77 +5,77 @@ timestamp 0
 << nwell >>
 rect -38 261 682 582
 << ndiff >>
-rect 27 47 80 72
-rect 110 47 166 76
-rect 196 47 252 72
-rect 282 47 338 131
-rect 368 47 534 76
-rect 564 47 617 72
-rect 27 72 35 106
-rect 69 72 80 106
-rect 196 72 207 106
-rect 241 72 252 106
-rect 564 72 575 106
-rect 609 72 617 106
-rect 110 76 121 110
-rect 155 76 166 110
-rect 368 76 447 110
-rect 481 76 534 110
-rect 27 106 80 131
-rect 196 106 252 131
-rect 564 106 617 131
-rect 110 110 166 131
-rect 368 110 534 131
+rect 27 47 80 66
+rect 110 47 166 70
+rect 196 47 252 66
+rect 282 47 338 119
+rect 368 47 534 70
+rect 564 47 617 66
+rect 27 66 35 100
+rect 69 66 80 100
+rect 196 66 207 100
+rect 241 66 252 100
+rect 564 66 575 100
+rect 609 66 617 100
+rect 110 70 121 104
+rect 155 70 166 104
+rect 368 70 447 104
+rect 481 70 534 104
+rect 27 100 80 119
+rect 196 100 252 119
+rect 564 100 617 119
+rect 110 104 166 119
+rect 368 104 534 119
 << ndiffc >>
-rect 35 72 69 106
-rect 207 72 241 106
-rect 575 72 609 106
-rect 121 76 155 110
-rect 447 76 481 110
+rect 35 66 69 100
+rect 207 66 241 100
+rect 575 66 609 100
+rect 121 70 155 104
+rect 447 70 481 104
 << pdiff >>
-rect 27 369 80 412
-rect 110 369 166 497
-rect 196 369 252 412
-rect 282 369 338 412
-rect 368 369 421 412
-rect 481 369 534 412
-rect 564 369 617 412
-rect 27 412 35 446
-rect 69 412 80 446
-rect 196 412 207 446
-rect 241 412 252 446
-rect 282 412 293 446
-rect 327 412 338 446
-rect 368 412 379 446
-rect 413 412 421 446
-rect 481 412 489 446
-rect 523 412 534 446
-rect 564 412 575 446
-rect 609 412 617 446
-rect 27 446 80 497
-rect 196 446 252 497
-rect 282 446 338 497
-rect 368 446 421 497
-rect 481 446 534 497
-rect 564 446 617 497
+rect 27 413 80 434
+rect 110 413 166 497
+rect 196 413 252 434
+rect 282 413 338 434
+rect 368 413 421 434
+rect 481 413 534 434
+rect 564 413 617 434
+rect 27 434 35 468
+rect 69 434 80 468
+rect 196 434 207 468
+rect 241 434 252 468
+rect 282 434 293 468
+rect 327 434 338 468
+rect 368 434 379 468
+rect 413 434 421 468
+rect 481 434 489 468
+rect 523 434 534 468
+rect 564 434 575 468
+rect 609 434 617 468
+rect 27 468 80 497
+rect 196 468 252 497
+rect 282 468 338 497
+rect 368 468 421 497
+rect 481 468 534 497
+rect 564 468 617 497
 << pdiffc >>
-rect 35 412 69 446
-rect 207 412 241 446
-rect 293 412 327 446
-rect 379 412 413 446
-rect 489 412 523 446
-rect 575 412 609 446
+rect 35 434 69 468
+rect 207 434 241 468
+rect 293 434 327 468
+rect 379 434 413 468
+rect 489 434 523 468
+rect 575 434 609 468
 << poly >>
 rect 80 21 110 47
 rect 166 21 196 47
 rect 252 21 282 47
 rect 338 21 368 47
 rect 534 21 564 47
-rect 80 131 110 199
-rect 166 131 196 199
-rect 252 131 282 199
-rect 338 131 368 199
-rect 534 131 564 199
+rect 80 119 110 199
+rect 166 119 196 199
+rect 252 119 282 199
+rect 338 119 368 199
+rect 534 119 564 199
 rect 68 199 122 215
 rect 166 199 282 215
 rect 326 199 380 215
@@ -92,11 +92,11 @@ rect 68 249 122 265
 rect 166 249 282 265
 rect 326 249 380 265
 rect 522 249 576 265
-rect 80 265 110 369
-rect 166 265 196 369
-rect 252 265 282 369
-rect 338 265 368 369
-rect 534 265 564 369
+rect 80 265 110 413
+rect 166 265 196 413
+rect 252 265 282 413
+rect 338 265 368 413
+rect 534 265 564 413
 rect 80 497 110 523
 rect 166 497 196 523
 rect 252 497 282 523
@@ -108,17 +108,17 @@ rect 207 215 241 249
 rect 336 215 370 249
 rect 532 215 566 249
 << scnmos >>
-rect 80 47 110 131
-rect 166 47 196 131
-rect 252 47 282 131
-rect 338 47 368 131
-rect 534 47 564 131
+rect 80 47 110 119
+rect 166 47 196 119
+rect 252 47 282 119
+rect 338 47 368 119
+rect 534 47 564 119
 << scpmoshvt >>
-rect 80 369 110 497
-rect 166 369 196 497
-rect 252 369 282 497
-rect 338 369 368 497
-rect 534 369 564 497
+rect 80 413 110 497
+rect 166 413 196 497
+rect 252 413 282 497
+rect 338 413 368 497
+rect 534 413 564 497
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -128,16 +128,16 @@ rect 339 -17 397 17
 rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 644 17
-rect 35 17 69 72
-rect 207 17 241 72
-rect 575 17 609 72
-rect 121 60 155 76
-rect 447 60 481 76
-rect 35 106 69 122
-rect 207 106 241 122
-rect 575 106 609 122
-rect 447 110 481 289
-rect 121 116 155 126
+rect 35 17 69 66
+rect 207 17 241 66
+rect 575 17 609 66
+rect 121 54 155 70
+rect 447 54 481 70
+rect 35 100 69 116
+rect 207 100 241 116
+rect 575 100 609 116
+rect 447 104 481 289
+rect 121 116 155 120
 rect 62 215 78 249
 rect 112 215 128 249
 rect 191 215 207 249
@@ -156,18 +156,18 @@ rect 94 289 386 323
 rect 447 289 609 323
 rect 575 323 609 357
 rect 575 357 615 391
-rect 575 391 609 412
-rect 35 396 69 412
-rect 207 396 241 412
-rect 293 396 327 412
-rect 379 396 413 412
-rect 489 396 523 412
-rect 35 446 69 462
-rect 207 446 241 527
-rect 293 446 327 462
-rect 379 446 413 527
-rect 489 446 523 462
-rect 575 446 609 462
+rect 575 391 609 434
+rect 35 418 69 422
+rect 207 418 241 434
+rect 293 418 327 422
+rect 379 418 413 434
+rect 489 418 523 422
+rect 35 468 69 484
+rect 207 468 241 527
+rect 293 468 327 484
+rect 379 468 413 527
+rect 489 468 523 484
+rect 575 468 609 484
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -186,9 +186,9 @@ rect 489 -17 523 17
 rect 581 -17 615 17
 rect 121 82 155 116
 rect 532 218 566 252
-rect 35 412 69 446
-rect 293 412 327 446
-rect 489 412 523 446
+rect 35 422 69 456
+rect 293 422 327 456
+rect 489 422 523 456
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -211,19 +211,19 @@ rect 29 76 572 82
 rect 29 82 121 116
 rect 155 82 572 116
 rect 29 116 572 122
-rect 29 122 75 412
+rect 29 122 75 422
 rect 526 122 572 218
 rect 526 218 532 252
 rect 566 218 572 252
 rect 526 252 572 264
-rect 281 406 535 412
-rect 29 412 35 446
-rect 69 412 75 446
-rect 281 412 293 446
-rect 327 412 489 446
-rect 523 412 535 446
-rect 29 446 75 458
-rect 281 446 535 452
+rect 281 416 535 422
+rect 29 422 35 456
+rect 69 422 75 456
+rect 281 422 293 456
+rect 327 422 489 456
+rect 523 422 535 456
+rect 29 456 75 468
+rect 281 456 535 462
 rect 0 496 644 527
 rect 0 527 29 561
 rect 63 527 121 561
