@@ -52,7 +52,11 @@ def macro(cell):
             out += _supply(cell, pin)
             continue
         d = cell.pins[pin]
-        out += [f"  PIN {pin}", f"    DIRECTION {d.upper()} ;", "    USE SIGNAL ;", "    PORT", "      LAYER li1 ;"]
+        out += [f"  PIN {pin}", f"    DIRECTION {d.upper()} ;", "    USE SIGNAL ;"]
+        gate = sum(dev.w * dev.l for dev in cell.devices if dev.g == pin)
+        if gate:
+            out.append(f"    ANTENNAGATEAREA {gate / 1e6:.6f} ;")
+        out += ["    PORT", "      LAYER li1 ;"]
         out += [_rect(r) for r in _uniq(r for r in drawn if r.layer == "li1" and r.net == pin)]
         out += ["    END", f"  END {pin}"]
     obs_li = _uniq(r for r in drawn if r.layer == "li1" and r.net not in cell.pins)
