@@ -34,12 +34,17 @@ While working on one cell:
 
 ## Cells
 
-| cell | function | size (um) | status |
-|---|---|---|---|
-| uvera_xor2_1 | X = A ^ B | 3.22 x 2.72 | drawn |
-| uvera_dqcmp_1 | CHG = D ^ Q, small load on Q | 3.22 x 2.72 | drawn |
-| uvera_scff_1, uvera_scffm_1, uvera_ddcg_1, uvera_scff_2 | flops, double height | | not drawn |
-| uvera_xnor2_1, uvera_xor4_1, uvera_chg4_1 | comparators | | not drawn |
+| cell | function | size (um) | gate area on each input (um2, LEF) | status |
+|---|---|---|---|---|
+| uvera_xor2_1 | X = A ^ B | 3.22 x 2.72 (7 sites, as the kit's xor2_1) | 0.495 | drawn |
+| uvera_dqcmp_1 | CHG = D ^ Q, least load on Q | 3.22 x 2.72 | 0.234 | drawn |
+| uvera_scff_1, uvera_scffm_1, uvera_ddcg_1, uvera_scff_2 | flops, double height | | | not drawn |
+| uvera_xnor2_1, uvera_xor4_1, uvera_chg4_1 | comparators | | | not drawn |
+
+Both drawn cells are a NOR2 into an AOI21 (ten devices); dqcmp_1 uses the
+template's smallest devices (nfet 0.36 um, pfet 0.42 um) so a flop's Q that
+drives it sees the least gate capacitance of that topology. Delay and energy
+against the kit's cells come with the characterisation.
 
 `signoff/pending` lists what is open. `docs/review.md` answers the design
 review's findings.

@@ -30,3 +30,25 @@ read in full.
 | 7.2 | overhead_ratio names no data edge, so a slow edge can pass | the clock bench must measure CLK->Q and setup for D rising and D falling, add them per value, and take the larger sum for the DUT and for dfxtp_1 before forming overhead_ratio; written into the pending row brief:study:clock | not built yet (listed) |
 
 ## Runs
+
+Runs of the issue that built the geometry core and the first two row cells
+(2026-12-19, on this machine, 8 cores):
+
+- `bash .ci/run` on a clean clone, 8 cores: install 7 s; `make test` 48 s, of
+  which make (views, with the venv's first install) 25 s, pytest 6 s, `signoff
+  run` 16 s; CI total 56 s; last line `SIGNOFF OPEN`, exit 0.
+- the same under `taskset -c 0,1` (2 cores): install 4 s; make 21 s, pytest
+  4 s, `signoff run` 21 s; CI total 51 s, exit 0. (pip's cache from the first
+  run was warm.)
+- `signoff run signoff/uvera.toml` with both faults: `faults` 2 of 2 passed:
+  lef_edit_rebuilt caught by `rebuilt:views/lef/uvera_xor2_1.lef` (differs from
+  the built LEF), dqcmp_inner_cut caught by `lvs:uvera_dqcmp_1` (13 nets in
+  the layout, 11 in the schematic; n_x unmatched).
+- drawn checks of uvera_xor2_1 and uvera_dqcmp_1: drc (KLayout deck and
+  Magic's full rules), lvs (10 devices, 7 ports), pex, lef, original (differs
+  from all 1170 kit cells), abutment (34 side-by-side junctions in 9 rows,
+  with tapvpwrvgnd_1, dlclkp_1 and fill_1) all pass; logic passes at
+  tt_025C_1v80 and ss_100C_1v60 against the Verilog model (48 steps each).
+- working loop: `make views CELL=uvera_dqcmp_1` about 1 s after the venv
+  exists; `signoff run signoff/uvera.toml --only drc,lvs,lef,pex,abutment,logic`
+  about 15 s.
