@@ -246,7 +246,7 @@ def test_text_format(name):
     assert not {"nsdm", "psdm", "hvtp", "npc"} & set(sections)
 
 
-def test_ports_in_pin_order():
+def test_ports_in_the_cells_port_order():
     cell = CELLS["uvera_xor2_1"]()
     ports = {}
     lines = mag.text(cell).splitlines()
@@ -256,12 +256,16 @@ def test_ports_in_pin_order():
     assert ports == {
         "A": {"port 1 nsew signal input"},
         "B": {"port 2 nsew signal input"},
-        "X": {"port 3 nsew signal output"},
-        "VGND": {"port 4 nsew ground bidirectional abutment"},
-        "VNB": {"port 5 nsew ground bidirectional"},
-        "VPB": {"port 6 nsew power bidirectional"},
-        "VPWR": {"port 7 nsew power bidirectional abutment"},
+        "VGND": {"port 3 nsew ground bidirectional abutment"},
+        "VNB": {"port 4 nsew ground bidirectional"},
+        "VPB": {"port 5 nsew power bidirectional"},
+        "VPWR": {"port 6 nsew power bidirectional abutment"},
+        "X": {"port 7 nsew signal output"},
     }
+    # the same order as the CDL's .SUBCKT line and the LEF's pins
+    from uvera.views import cdl
+    subckt = next(ln for ln in cdl.text(cell).splitlines() if ln.startswith(".SUBCKT")).split()[2:]
+    assert sorted(ports, key=lambda n: int(next(iter(ports[n])).split()[1])) == subckt
 
 
 def test_write_file(tmp_path):

@@ -56,3 +56,12 @@ def test_a_missing_pin_shape_or_label_fails():
     c = one_pin()
     c.labels = []
     assert "A: no li1 label" in pin_faults(c)
+
+
+def test_a_pin_at_the_cell_edge_passes_and_5nm_past_it_fails():
+    # a cell as wide as the pin shape's right edge, then 5 nm narrower
+    c = one_pin(x=230, li=(145, 1105, 315, 1275))
+    c.width = 315
+    assert pin_faults(c) == []
+    c.width = 310
+    assert "A: pin shape outside the cell" in pin_faults(c)

@@ -47,7 +47,7 @@ def _lone(layer):
 # layers a label may be drawn on; its Magic type is the layer's lone type
 LABEL_LAYERS = ("nwell", "pwell", "poly", "li1", "met1", "met2")
 
-# power pins: port order after the signal pins, Magic port use, shape class
+# supplies: Magic port use and shape class
 POWER = {
     "VGND": ("ground", "abutment"),
     "VNB": ("ground", ""),
@@ -279,9 +279,10 @@ def _bbox(cell):
 
 
 def _ports(cell):
-    """Port name -> (index, use, direction, shape class), signals first in pin order."""
-    names = [n for n in cell.pins if n not in POWER]
-    names += [n for n in sorted(POWER) if any(lb.text == n for lb in cell.labels)]
+    """Port name -> (index, use, direction, shape class), in the cell's port order
+    (the order of its CDL and LEF); a supply is a port where it is labelled."""
+    labelled = {lb.text for lb in cell.labels}
+    names = [n for n in cell.port_order() if n in cell.pins or n in labelled]
     ports = {}
     for k, name in enumerate(names, 1):
         if name in POWER:

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from uvera.tech.layers import LAYERS
 
 GRID = 5
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 
 class GeometryError(ValueError):
@@ -117,6 +118,12 @@ class Cell:
 
     def label(self, layer, purpose, text, x, y):
         self.labels.append(Label(layer, purpose, text, x, y))
+
+    def port_order(self):
+        """The kit's port order, for every view: inputs, supplies, outputs (each sorted)."""
+        ins = sorted(p for p, d in self.pins.items() if d != "output")
+        outs = sorted(p for p, d in self.pins.items() if d == "output")
+        return ins + list(SUPPLIES) + outs
 
     def check(self):
         """Refuses a cell that cannot be written: empty, unnamed, off-grid size."""

@@ -40,6 +40,6 @@ def pin_faults(cell):
                         r.y0 < y + LAND + gap and r.y1 > y - LAND - gap:
                     faults.append(f"{pin}: met1 of {r.net} blocks the landing at ({x}, {y})")
                     break
-        if cell.width and any(not (0 <= s.x0 and s.x1 <= cell.width) for s in shapes):
+        if any(not (0 <= s.x0 and s.x1 <= cell.width and 0 <= s.y0 and s.y1 <= cell.height) for s in shapes):
             faults.append(f"{pin}: pin shape outside the cell")
     return faults

@@ -236,23 +236,23 @@ rect 615 527 644 561
 rect 0 561 644 592
 << labels >>
 flabel metal1 s 46 0 46 0 0 FreeSans 200 0 0 0 VGND
-port 4 nsew ground bidirectional abutment
+port 3 nsew ground bidirectional abutment
 rlabel metal1 s 0 -48 644 48 1 VGND
-port 4 nsew ground bidirectional abutment
+port 3 nsew ground bidirectional abutment
 flabel metal1 s 46 544 46 544 0 FreeSans 200 0 0 0 VPWR
-port 7 nsew power bidirectional abutment
+port 6 nsew power bidirectional abutment
 rlabel metal1 s 0 496 644 592 1 VPWR
-port 7 nsew power bidirectional abutment
+port 6 nsew power bidirectional abutment
 flabel nwell s 46 544 46 544 0 FreeSans 200 0 0 0 VPB
-port 6 nsew power bidirectional
+port 5 nsew power bidirectional
 flabel pwell s 46 0 46 0 0 FreeSans 200 0 0 0 VNB
-port 5 nsew ground bidirectional
+port 4 nsew ground bidirectional
 flabel locali s 213 221 247 255 0 FreeSans 340 0 0 0 D
 port 1 nsew signal input
 flabel locali s 121 289 155 323 0 FreeSans 340 0 0 0 Q
 port 2 nsew signal input
 flabel locali s 581 357 615 391 0 FreeSans 340 0 0 0 CHG
-port 3 nsew signal output
+port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 644 544
 string LEFclass CORE
