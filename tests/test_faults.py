@@ -1,6 +1,4 @@
-"""Every [[fault]] of signoff/uvera.toml is built by `make views CELL=...`
-(design review R9: seconds, no extraction, ngspice or flow), and its patch
-says in its first lines that it is a deliberate test bug."""
+"""Fault entries"""
 import pathlib
 import re
 import tomllib
@@ -8,6 +6,7 @@ import tomllib
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+# A fault build runs in seconds, with no extraction, ngspice or flow.
 BUILD = re.compile(r"make views CELL=uvera_[a-z0-9_]+")
 
 

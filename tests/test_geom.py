@@ -1,4 +1,4 @@
-"""uvera.geom: the GDS writer read back by gdstk, and the shapes it refuses."""
+"""GDS writer and refused shapes"""
 import struct
 from collections import Counter
 

@@ -1,5 +1,4 @@
-"""uvera.geom.mag: Magic reads each .mag we write and writes GDS; KLayout
-compares that GDS with ours (uvera.geom.gds) layer by layer."""
+""".mag round trip through Magic"""
 import os
 import re
 import shutil

@@ -1,4 +1,4 @@
-"""Pin access of the drawn cells, and the check's own cases just past each limit."""
+"""Pin access"""
 import dataclasses
 
 import pytest

@@ -1,10 +1,4 @@
-"""uvera/tech (template, layer table, rules) against the sky130A kit files.
-
-Each number of uvera.tech.template, uvera.tech.layers and uvera.tech.rules is
-read from the kit: the sky130_fd_sc_hd tech LEF, sky130_fd_sc_hd__inv_1 in the
-library GDS, the KLayout layer properties and DRC decks, and the Magic tech
-file. A missing kit file or a line that does not parse fails the test.
-"""
+"""Template, layers and rules against the kit"""
 import functools
 import os
 import re

@@ -1,10 +1,14 @@
-"""uvera views [--cell NAME]...: write every view of the drawn cells into build/."""
+"""uvera command line"""
 import argparse
+import os
 import pathlib
 import sys
 
-from uvera.cells import CELLS
+from uvera.cells import CELLS, STORAGE
+from uvera.char import ngspice
 from uvera.geom import gds, mag
+from uvera.studies import retention
+from uvera.studies.bench import FlopBench
 from uvera.views import cdl, lef, verilog
 
 
@@ -25,15 +29,68 @@ def views(names, out):
         print(f"uvera views: {name} {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, {len(cell.devices)} devices")
 
 
+def route(names):
+    """Route each cell afresh and write its route file beside the cell source."""
+    for name in names:
+        if name not in CELLS:
+            raise SystemExit(f"uvera route: no drawn cell {name!r}")
+        cell = CELLS[name](routes=False)
+        if not getattr(cell, "routes_text", None):
+            raise SystemExit(f"uvera route: {name} has no routed nets")
+        path = pathlib.Path(__import__("uvera.cells.scff", fromlist=["ROUTES"]).ROUTES) / f"{name}.route"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(cell.routes_text)
+        print(f"uvera route: {name} -> {path}")
+
+
+def signoff_bench(cell):
+    """A flop testbench inside a signoff [[bench]] command: models, netlist and corner from its environment."""
+    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise SystemExit(f"uvera bench: not run by signoff ({', '.join(missing)} unset)")
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = ngspice.corner(corner)[2]
+    if abs(float(os.environ["SIGNOFF_VDD"]) - vdd) > 1e-6:
+        raise SystemExit(f"uvera bench: corner {corner} is {vdd} V, signoff says {os.environ['SIGNOFF_VDD']} V")
+    return FlopBench(cell, f".include {os.environ['SIGNOFF_NETLIST']}", corner,
+                     os.environ["SIGNOFF_DIR"], header=[f".include {os.environ['SIGNOFF_HEADER']}"])
+
+
+def bench(kind, cell):
+    if cell not in STORAGE:
+        raise SystemExit(f"uvera bench: {cell} is no drawn flop")
+    if kind == "retention":
+        print(f"uvera bench: retention of {cell} at {os.environ.get('SIGNOFF_CORNER')}", file=sys.stderr)
+        result = retention.Retention(signoff_bench(cell), STORAGE[cell]).run()
+        print("\n".join(retention.report(result)))
+        print(f"worst: {result.worst}; failed checks: {len(result.failed)}", file=sys.stderr)
+        return 0
+    raise SystemExit(f"uvera bench: unknown bench {kind!r}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="uvera")
     sub = ap.add_subparsers(dest="cmd", required=True)
     v = sub.add_parser("views", help="write GDS, CDL, .mag, LEF and Verilog into build/")
     v.add_argument("--cell", action="append", default=[], help="one cell (default: every drawn cell)")
     v.add_argument("--out", default="build")
+    r = sub.add_parser("route", help="route cells afresh and write their route files")
+    r.add_argument("--cell", action="append", required=True)
+    b = sub.add_parser("bench", help="a testbench run by signoff [[bench]]")
+    b.add_argument("kind", choices=["retention"])
+    b.add_argument("cell")
     a = ap.parse_args(argv)
     if a.cmd == "views":
         views(a.cell or sorted(CELLS), a.out)
+    elif a.cmd == "route":
+        route(a.cell)
+    elif a.cmd == "bench":
+        try:
+            return bench(a.kind, a.cell)
+        except (ngspice.SimError, ValueError) as e:
+            print(f"uvera bench: {e}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -1,8 +1,12 @@
-"""Cell families; CELLS maps every drawn cell's name to its generator."""
-from uvera.cells import xor
+"""Cell families"""
+from uvera.cells import scff, xor
 
-CELLS = {**xor.CELLS}
+# every drawn cell by name
+CELLS = {**xor.CELLS, **scff.CELLS}
 
-# Cells of the specification not drawn yet (they stand in signoff/pending).
-PLANNED = ["uvera_scff_1", "uvera_scffm_1", "uvera_ddcg_1", "uvera_scff_2",
+# storage nodes of each flop, for the retention bench
+STORAGE = {name: scff.STORAGE for name in scff.CELLS}
+
+# cells of the specification not drawn yet
+PLANNED = ["uvera_scffm_1", "uvera_ddcg_1", "uvera_scff_2",
            "uvera_xnor2_1", "uvera_xor4_1", "uvera_chg4_1"]

@@ -1,13 +1,10 @@
-"""Own GDSII stream writer: one library, one cell, boundaries and texts.
-
-Database unit 1 nm, user unit 1 um. Dates are fixed so the output is the
-same on every run.
-"""
+"""GDSII stream writer"""
 import struct
 
 from uvera.geom.shapes import GeometryError
 from uvera.tech.layers import gds_pair
 
+# Dates are fixed so a rebuilt GDS is byte for byte the same.
 FIXED_DATE = (2000, 1, 1, 0, 0, 0)
 
 
@@ -51,6 +48,8 @@ def _str(s):
 
 def cell_bytes(cell, libname="uvera"):
     cell.check()
+
+    # write header, units (1 nm database, 1 um user) and cell start
     out = [
         _rec(0x00, 0x02, _int2(600)),
         _rec(0x01, 0x02, _int2(*FIXED_DATE, *FIXED_DATE)),
@@ -59,6 +58,8 @@ def cell_bytes(cell, libname="uvera"):
         _rec(0x05, 0x02, _int2(*FIXED_DATE, *FIXED_DATE)),
         _rec(0x06, 0x06, _str(cell.name)),
     ]
+
+    # write boundaries
     for r in cell.rects:
         layer, dtype = gds_pair(r.layer, r.purpose)
         pts = [(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)]
@@ -69,6 +70,8 @@ def cell_bytes(cell, libname="uvera"):
             _rec(0x10, 0x03, _int4(*[c for p in pts for c in p])),
             _rec(0x11, 0x00),
         ]
+
+    # write texts
     for lb in cell.labels:
         layer, ttype = gds_pair(lb.layer, lb.purpose)
         out += [
@@ -79,6 +82,8 @@ def cell_bytes(cell, libname="uvera"):
             _rec(0x19, 0x06, _str(lb.text)),
             _rec(0x11, 0x00),
         ]
+
+    # close cell and library
     out += [_rec(0x07, 0x00), _rec(0x04, 0x00)]
     return b"".join(out)
 

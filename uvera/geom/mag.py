@@ -1,31 +1,20 @@
-"""Own Magic .mag writer for the sky130A tech.
-
-The cell is cut into elementary rectangles on the edges of all its shapes.
-Each piece's set of drawn layers becomes one Magic type per plane (well,
-active, locali, metal1, metal2); pieces of one type are merged into maximal
-horizontal strips and then stacked where the strips line up. Contacts
-(licon1, mcon, via) are written as Magic contact types on their lower plane
-and take the place of the layers they join on both planes, as Magic stores
-them. Implants (nsdm, psdm, hvtp, npc), areaid.sc and the boundary are not
-written as paint: Magic's cifoutput makes them from the device types and
-the FIXED_BBOX property.
-
-Coordinates: `magscale 1 2` over the tech's lambda of 0.01 um, so one
-internal unit is 5 nm and a coordinate in the file is our nm / 5.
-"""
+"""Magic .mag writer"""
 from bisect import bisect_left
 
 from uvera.geom.shapes import GeometryError
 from uvera.tech.layers import LAYERS
 
 TECH = "sky130A"
-UNIT = 5                    # nm per internal unit at magscale 1 2
+# One file unit is 5 nm (magscale 1 2 over the tech's 0.01 um lambda).
+UNIT = 5
 VIA_BORDER = 55             # cifoutput VIA1: squares-grid 55 150 170
 # cut size of each contact layer in Magic's cifoutput (CONT, MCON, VIA1):
 # a contact area is written back as cuts of this size
 CUTS = {"licon1": 170, "mcon": 170, "via": 150}
 
 # layers that become paint, by plane
+# A contact is written as a Magic contact type on its lower plane and replaces
+# the layers it joins on both planes, as Magic stores it.
 PLANE_LAYERS = {
     "well": ("nwell", "pwell"),
     "active": ("diff", "tap", "poly", "licon1"),
@@ -34,6 +23,8 @@ PLANE_LAYERS = {
     "metal2": ("met2",),
 }
 # layers read only to choose a type, or written as properties
+# Implants, areaid.sc and the boundary are not painted, because Magic's
+# cifoutput makes them back from the device types and FIXED_BBOX.
 QUALIFIERS = ("nsdm", "psdm", "hvtp", "npc", "areaid.sc")
 WRITTEN = tuple(n for ls in PLANE_LAYERS.values() for n in ls)
 KNOWN = WRITTEN + QUALIFIERS + ("boundary",)
@@ -92,7 +83,8 @@ def _shapes(cell):
 
 
 class _Grid:
-    """Elementary rectangles between the sorted x and y edges of all shapes."""
+    """Elementary rectangles between the sorted x and y edges of all shapes. Each
+    piece's set of drawn layers becomes one Magic type per plane."""
 
     def __init__(self, shapes):
         boxes = [b for bs in shapes.values() for b in bs]
@@ -347,7 +339,7 @@ def text(cell):
         f"string FIXED_BBOX {x0} {y0} {x1} {y1}",
         "string LEFclass CORE",
         f"string LEFsite {cell.site}",
-        "string LEFsymmetry X Y",
+        f"string LEFsymmetry {cell.symmetry}",
         "<< end >>",
     ]
     return "\n".join(out) + "\n"

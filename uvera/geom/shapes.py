@@ -1,10 +1,14 @@
-"""Rect, Label, Cell: integer nanometres on the kit's 5 nm grid."""
+"""Rects, labels, devices and cells"""
 from dataclasses import dataclass, field
 
+from uvera.tech import template as T
 from uvera.tech.layers import LAYERS
 
+# integer nm on the kit's 5 nm grid
 GRID = 5
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+SITE_HEIGHTS = {T.SITE: T.ROW_H, T.DBL_SITE: T.DBL_H}
+SEQUENTIAL_KEYS = ("clock", "data", "state")
 
 
 class GeometryError(ValueError):
@@ -110,6 +114,14 @@ class Cell:
     pins: dict = field(default_factory=dict)     # pin name -> direction (input/output/inout)
     function: dict = field(default_factory=dict)  # output pin -> boolean expression (Liberty syntax)
     site: str = "unithd"
+    # A flop names its pins and state, e.g. {"clock": "CLK", "data": "D", "state": "IQ"},
+    # and the state takes the data on the rising clock edge.
+    sequential: dict = None
+
+    @property
+    def symmetry(self):
+        """LEF and Magic symmetry: a double-height cell may only flip about its y axis."""
+        return "Y" if self.site == T.DBL_SITE else "X Y"
 
     def add(self, layer, x0, y0, x1, y1, purpose="drawing", net=None):
         r = Rect(layer, x0, y0, x1, y1, purpose, net)
@@ -126,7 +138,7 @@ class Cell:
         return ins + list(SUPPLIES) + outs
 
     def check(self):
-        """Refuses a cell that cannot be written: empty, unnamed, off-grid size."""
+        """Refuses a cell that cannot be written: empty, unnamed, off-grid or off its site."""
         if not self.name or not self.name.replace("_", "").isalnum():
             raise GeometryError(f"bad cell name {self.name!r}")
         on_grid(self.width, self.height)
@@ -134,4 +146,38 @@ class Cell:
             raise GeometryError(f"cell {self.name} has no area")
         if not self.rects:
             raise GeometryError(f"cell {self.name} has no shapes")
+
+        # check the site
+        if self.site not in SITE_HEIGHTS:
+            raise GeometryError(f"cell {self.name}: unknown site {self.site!r}")
+        if self.height != SITE_HEIGHTS[self.site]:
+            raise GeometryError(f"cell {self.name} is {self.height} nm high, site {self.site} "
+                                f"needs {SITE_HEIGHTS[self.site]}")
+        if self.width % T.SITE_W:
+            raise GeometryError(f"cell {self.name} is {self.width} nm wide, not a whole "
+                                f"number of {T.SITE_W} nm sites")
+
+        if self.sequential is not None:
+            self.check_sequential()
+        return self
+
+    def check_sequential(self):
+        """Refuses a flop whose clock or data is not an input pin, or whose state
+        name is taken."""
+        seq = self.sequential
+        if not isinstance(seq, dict) or sorted(seq) != sorted(SEQUENTIAL_KEYS):
+            raise GeometryError(f"cell {self.name}: sequential must be a dict with the keys "
+                                f"{', '.join(SEQUENTIAL_KEYS)}, not {seq!r}")
+        for role in ("clock", "data"):
+            pin = seq[role]
+            if self.pins.get(pin) != "input":
+                raise GeometryError(f"cell {self.name}: sequential {role} {pin!r} is not an "
+                                    f"input pin (pins: {', '.join(sorted(self.pins))})")
+        if seq["clock"] == seq["data"]:
+            raise GeometryError(f"cell {self.name}: clock and data are both {seq['clock']}")
+        state = seq["state"]
+        if not isinstance(state, str) or not state.isidentifier() or state in self.pins or state in SUPPLIES:
+            raise GeometryError(f"cell {self.name}: bad state name {state!r}")
+        if not any(d == "output" for d in self.pins.values()):
+            raise GeometryError(f"cell {self.name}: a flop without an output pin")
         return self

@@ -1,5 +1,4 @@
-"""Pin access: each signal pin sits on a li1 track crossing that a router can
-reach from met1 (architecture section 1, pins)."""
+"""Pin access check"""
 from uvera.tech import template as T
 from uvera.tech.rules import RULES as R
 
@@ -13,7 +12,7 @@ def _on_track(x, y):
 
 
 def pin_faults(cell):
-    """Problems with the cell's signal pins; an empty list when each is reachable."""
+    """Problems with the cell's signal pins, empty when a router can reach each from met1."""
     faults = []
     for pin in sorted(cell.pins):
         shapes = [r for r in cell.rects if r.layer == "li1" and r.purpose == "pin" and r.net == pin]

@@ -1,4 +1,4 @@
-"""Diffusion strips, gates and contacts, drawn to the kit's rules."""
+"""Gates and contacts"""
 from uvera.tech.rules import RULES as R
 
 C = R["licon.1"]          # contact size

@@ -1,9 +1,4 @@
-"""The kit's drawn layers: name, GDS layer/datatype per purpose, Magic type.
-
-Names and numbers are those of sky130A (the KLayout layer properties in
-libs.tech/klayout/tech/sky130A.lyp and the Magic tech file's cifoutput);
-tests/test_template.py reads both and compares.
-"""
+"""Kit layer table"""
 from dataclasses import dataclass
 
 
@@ -38,8 +33,8 @@ LAYERS = {
     )
 }
 
-# Layers whose every shape Magic draws back as written (the .mag round trip
-# compares these one for one); implants and marker layers Magic regenerates.
+# Magic writes these back shape for shape. It regenerates implants and markers
+# itself, so the .mag round trip compares only these.
 DRAWN = ("nwell", "diff", "poly", "licon1", "li1", "mcon", "met1", "via", "met2")
 
 

@@ -1,9 +1,4 @@
-"""Kit design rules the generators draw to, by the kit's rule names (nm).
-
-Values are sky130's periphery rules as the Magic tech file's drc section and
-the KLayout deck state them; tests/test_template.py reads the Magic file and
-compares each number that has a rule name there.
-"""
+"""Kit design rules, nm"""
 RULES = {
     "poly.1a": 150,    # poly width
     "poly.2": 210,     # poly spacing

@@ -1,1 +1,1 @@
-"""Views written from a cell: CDL, LEF, Verilog (and later Liberty, datasheet)."""
+"""Cell views"""

@@ -1,0 +1,196 @@
+Design review
+=============
+
+The design review of the plan found the faults below, each shown with a
+failing case. The table gives each finding's severity, its fix or the reason
+for none, and the test or run that covers it. Where nothing covers a finding
+yet, ``open:`` names the part of the project that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - [[rebuilt]] compared each view with itself, so a stale committed LEF
+       would never be seen
+     - serious
+     - Generators write build/views only, ``make update-views`` is the one
+       writer of views/, and [[rebuilt]] pairs views/X with build/views/X.
+       The .mag timestamp and the GDS dates are fixed.
+     - fault lef_edit_rebuilt, caught by rebuilt
+   * - R2
+     - an ideal CLK source takes back on the fall what it gave on the rise,
+       so a flop reads about half its clock energy
+     - serious
+     - Every CLK is driven by the kit's clkbuf_1 on its own supply, and the
+       buffer's unloaded energy is subtracted. A negative energy fails.
+     - open: the clock benches (clock_scff_1 first) and their energy hand
+       check
+   * - R3
+     - one clock bench for every flop fails each row it feeds while scff_2
+       is not drawn
+     - serious
+     - One bench per cell, each running its own references.
+     - open: the benches of uvera_scff_1, run with scff_2 not drawn
+   * - R4
+     - the plan's CI budget summed to 79 min on 2 cores against 60, and
+       nproc counts the host's cores inside a 2-CPU limit
+     - serious
+     - The budget is rebuilt from transient counts, and the pool is sized
+       from os.sched_getaffinity and the cgroup quota. Each step's wall time
+       is printed.
+     - step times printed by .ci/run and ``make test`` (see Runs), pool
+       size open: the characteriser
+   * - R5
+     - a device's aging share is the difference of two 1 ps bisections, so
+       the ranking is noise
+     - serious
+     - CLK->Q push-out at a fixed D arrival is converted once through the
+       measured slope, with the timestep capped at 0.1 ps on one time grid.
+     - open: the aging benches and their repeat-run test
+   * - R6
+     - a 2 fF dynamic node at ss_100C_1v60 moves 0.5 V a microsecond while
+       the clock is stopped
+     - serious
+     - Static storage is a design rule. The locked rows droop_pct <= 10 and
+       q_ok >= 1 hold with CLK stopped 100 us low and high.
+     - open: uvera_scff_1 and its retention bench retention_scff_1
+   * - R7
+     - the device map finds no match or two for a folded driver and takes
+       Magic's drain and source order as given
+     - serious
+     - Devices are keyed by type, gate net, unordered diffusion pair and
+       bulk, with fingers grouped and W summed. Stress uses max(Vd, Vs) - Vg.
+     - open: the device map and its two-finger and swapped source/drain
+       tests
+   * - R8
+     - every side state over the full grid makes chg4_1 alone 6,272
+       transients a corner
+     - serious
+     - Every side state is run at two table corners and only the slowest is
+       swept over the grid. Jobs are split by pin and sense, longest first.
+     - open: the characteriser and its bounded transient count
+   * - R9
+     - a fault built with ``make`` re-extracts and crashes on a cut node,
+       so it counts as a crash, not a catch
+     - serious
+     - Every [[fault]] builds with ``make views CELL=...`` only, and signoff
+       extracts the patched copy itself.
+     - tests/test_faults.py
+   * - R10
+     - one loop of ``make test`` on 2 cores took 85 to 95 min, so an issue
+       held one loop
+     - serious
+     - Per-cell and per-corner make targets, with ``signoff run --only``
+       while working and the whole ``make test`` at the end.
+     - the per-cell make targets (see Runs), per-corner targets open: the
+       characteriser
+   * - R11
+     - with M3 below the CLK pfet, M3 never conducts at CLK = 1, so removing
+       the bridge changes little
+     - serious
+     - The reconstruction keeps M3 on when CLK = 1 and D = 0, and stress is
+       inversion taken from the transient's node voltages.
+     - open: uvera_scff_1 and its retention bench retention_scff_1
+   * - R12
+     - the retention bench never holds D equal to Q, so a node that floats
+       only then passes
+     - serious
+     - Every combination of CLK, D and stored Q is held for the full 100 us
+       (ddcg_1 also both enable values), and q_ok also needs the stored Q
+       right before the next edge.
+     - open: uvera_scff_1 and its retention bench retention_scff_1
+   * - R13
+     - overhead_ratio names no data edge, so a rising-only bench reads 1.06
+       where the true figure is 1.67
+     - serious
+     - CLK->Q and setup are measured for both data values. The ratio is the
+       larger sum of the DUT over the larger sum of dfxtp_1.
+     - open: the clock bench clock_scff_1 and its case with unequal sums in
+       both orders
+   * - R14
+     - the plan forbade M3 below the CLK pfet, the one static reading of the
+       master
+     - serious
+     - The exclusion is removed, and the static storage rule comes first.
+     - open: uvera_scff_1 and its retention bench retention_scff_1
+   * - R15
+     - scffm_1 as first read gives M3 a stress of 0.375 to 0.5 against the
+       locked 0.35
+     - serious
+     - The modified master keeps both of M3's terminals low (or its gate
+       high) for the whole high phase and is simulated at schematic level
+       before layout.
+     - open: the bench stress_scffm_1 and the fault scffm_no_bridge
+   * - R16
+     - with CLK high, scffm_1's slave node QN floats or sits at vdd - Vtn,
+       44% low at ss_100C_1v60
+     - serious
+     - The transparent slave's forward path drives both levels fully while
+       CLK = 1.
+     - open: the bench retention_scffm_1 in its CLK-high combinations
+   * - R17
+     - 0.4 x dfxtp_1's held clock energy leaves ddcg_1 18 fJ, and a
+       dlclkp_1-style gate costs about 40 fJ
+     - serious
+     - The gate is single-phase with no inner clock inverter and is
+       simulated alone against 18 fJ before layout.
+     - open: the clock bench clock_ddcg_1
+   * - R18
+     - with the double-height rows made first, pdn gives 6 of 13 VGND
+       followpins VPWR
+     - serious, probed
+     - The standard row order is kept and rows are never recreated without
+       removing the uvera_dbl rows around pdn. A check after the power grid
+       and after placement compares every followpin with the rows and the
+       flops' rails.
+     - open: the followpin check of the reg16 block, with a flipped
+       floorplan and a swapped followpin as its cases
+
+Runs
+----
+
+These runs were made on 2026-12-19 on an 8-core machine, with
+uvera_xor2_1 and uvera_dqcmp_1 drawn. Each run's output was read in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 62
+
+   * - run
+     - cores
+     - result
+   * - ``bash .ci/run`` on a clean clone
+     - 8
+     - Install 7 s and ``make test`` 48 s (make 25 s with the venv's first
+       install, pytest 6 s, ``signoff run`` 16 s), 56 s in all. The last
+       line is ``SIGNOFF OPEN`` and the exit code 0.
+   * - ``bash .ci/run`` under ``taskset -c 0,1``
+     - 2
+     - Install 4 s with pip's cache warm, make 21 s, pytest 4 s and
+       ``signoff run`` 21 s, 51 s in all. The exit code is 0.
+   * - ``signoff run signoff/uvera.toml`` with both faults
+     - 8
+     - Both faults are caught. lef_edit_rebuilt fails rebuilt on
+       views/lef/uvera_xor2_1.lef, and dqcmp_inner_cut fails lvs of
+       uvera_dqcmp_1 (13 nets in the layout against 11 in the schematic,
+       n_x unmatched).
+   * - drawn checks of uvera_xor2_1 and uvera_dqcmp_1
+     - 8
+     - drc (KLayout deck and Magic's full rules), lvs (10 devices, 7
+       ports), pex, lef, original (differs from all 1170 kit cells) and
+       abutment (34 side-by-side junctions in 9 rows with tapvpwrvgnd_1,
+       dlclkp_1 and fill_1) pass. logic passes at tt_025C_1v80 and
+       ss_100C_1v60 against the Verilog model, 48 steps each.
+   * - ``make views CELL=uvera_dqcmp_1``
+     - 8
+     - About 1 s once the venv exists.
+   * - ``signoff run signoff/uvera.toml --only
+       drc,lvs,lef,pex,abutment,logic``
+     - 8
+     - About 15 s.

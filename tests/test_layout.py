@@ -1,0 +1,92 @@
+"""Row builder and grid router"""
+import pytest
+
+from uvera.geom.shapes import Cell, Device, GeometryError
+from uvera.layout.grid import LI1, MET1, REACH_X, REACH_Y, RouteError, Router
+from uvera.layout.rows import Builder, Strip
+from uvera.tech import template as T
+
+
+def test_two_nets_keep_out_of_reach():
+    r = Router(4600, 2720)
+    a = [{(LI1, 4, 4)}, {(LI1, 30, 4)}]
+    b = [{(LI1, 10, 2)}, {(LI1, 10, 10)}]
+    for net, ts in (("A", a), ("B", b)):
+        for t in ts:
+            r.claim(net, t, draw=True)
+    r.route_all([("A", "A", a), ("B", "B", b)])
+    for na in r.drawn["A"]:
+        for nb in r.drawn["B"]:
+            assert abs(na[1] - nb[1]) > REACH_X or abs(na[2] - nb[2]) > REACH_Y or na[0] != nb[0]
+    print(f"A {len(r.drawn['A'])} nodes, B {len(r.drawn['B'])} nodes")
+
+
+def test_a_walled_in_terminal_fails():
+    r = Router(2300, 2720)
+    r.claim("A", {(LI1, 10, 8)})
+    r.claim("A", {(LI1, 3, 3)})
+    wall = {(layer, i, j) for layer in (LI1, MET1) for i in range(0, 21) for j in range(0, 17)
+            if max(abs(i - 10), abs(j - 8)) == 3}
+    r.forbid(wall)
+    with pytest.raises(RouteError):
+        r.route_all([("A", "A", [{(LI1, 10, 8)}, {(LI1, 3, 3)}])], rounds=2)
+
+
+def test_a_claim_within_reach_of_another_net_fails():
+    r = Router(2300, 2720)
+    r.claim("A", {(LI1, 5, 5)})
+    with pytest.raises(RouteError):
+        r.claim("B", {(LI1, 5 + REACH_X, 5 + REACH_Y)})
+    r.claim("B", {(LI1, 5 + REACH_X + 1, 5)})
+
+
+@pytest.mark.parametrize("nodes, fill", [
+    ([(4, 4), (6, 4)], (5, 4)),
+    ([(4, 4), (5, 5)], None),
+])
+def test_cleanup_closes_notches_and_necks(nodes, fill):
+    r = Router(2300, 2720)
+    for i, j in nodes:
+        r.owner[(LI1, i, j)] = "A"
+        r.drawn["A"].add((LI1, i, j))
+    r.fixed = dict(r.owner)
+    r.cleanup("A")
+    drawn = {(i, j) for _, i, j in r.drawn["A"]}
+    if fill:
+        assert fill in drawn
+    else:
+        assert {(5, 4), (4, 5)} & drawn
+    assert r.unfilled == []
+
+
+def flop(devices, width=12):
+    c = Cell("t_flop", width * T.SITE_W, T.DBL_H, site=T.DBL_SITE)
+    c.devices = devices
+    c.pins = {"A": "input"}
+    return c
+
+
+def test_a_device_on_the_wrong_nodes_fails():
+    c = flop([Device("M1", "nfet", "X", "A", "VGND", 420)])
+    b = Builder(c, [Strip("mN", [("Y", 3), ("M1", 5), ("VGND", 7)])], set(), {})
+    with pytest.raises(GeometryError, match="joins"):
+        b.place()
+
+
+@pytest.mark.parametrize("node, ok", [(9, False), (8, True)])
+def test_a_jog_needs_poly7_room_on_the_wider_gate(node, ok):
+    c = flop([Device("M1", "nfet", "X", "A", "VGND", 420), Device("M2", "nfet", "Y", "A", "X", 650)])
+    b = Builder(c, [Strip("mN", [("VGND", 3), ("M1", 5), ("X", node), ("M2", 11), ("Y", 13)])], set(), {})
+    if ok:
+        b.place()
+    else:
+        with pytest.raises(GeometryError, match="poly.7"):
+            b.place()
+
+
+def test_a_pin_off_a_track_crossing_fails():
+    c = flop([Device("M1", "nfet", "A", "A", "VGND", 420)])
+    b = Builder(c, [Strip("mN", [("A", 3), ("M1", 5), ("VGND", 7)])], set(), {"A": (11, 9)})
+    b.rails()
+    with pytest.raises(GeometryError, match="track crossing"):
+        b.place_pins()

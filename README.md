@@ -46,8 +46,8 @@ template's smallest devices (nfet 0.36 um, pfet 0.42 um) so a flop's Q that
 drives it sees the least gate capacitance of that topology. Delay and energy
 against the kit's cells come with the characterisation.
 
-`signoff/pending` lists what is open. `docs/review.md` answers the design
-review's findings.
+`signoff/pending` lists what is open. `doc/design_review.rst` holds the design
+review's findings and what covers each one.
 
 ## Layout
 
