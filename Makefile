@@ -1,13 +1,11 @@
-# uvera: `make` builds every view of every drawn cell; `make test` runs the
-# tests and the sign-off. Characterisation (make char) and the routed block
-# (make block) join `make` in later issues.
+# uvera build and test
 SHELL := /bin/bash
 PY    := .venv/bin/python
 CELL  ?=
 CELLARG := $(if $(CELL),--cell $(CELL))
 SYSPY ?= /usr/bin/python3
 
-.PHONY: all views update-views test pytest signoff clean
+.PHONY: all views route update-views test pytest signoff clean
 
 all: views
 
@@ -18,6 +16,10 @@ all: views
 
 views: .venv/ok
 	$(PY) -m uvera views $(CELLARG)
+
+# route a cell afresh and rewrite its committed route file (slow; after a placement change)
+route: .venv/ok
+	$(PY) -m uvera route $(if $(CELL),--cell $(CELL),--cell uvera_scff_1)
 
 # the one writer of views/: copies the built views for a commit
 update-views: views

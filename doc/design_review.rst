@@ -59,7 +59,8 @@ yet, ``open:`` names the part of the project that will.
      - serious
      - Static storage is a design rule. The locked rows droop_pct <= 10 and
        q_ok >= 1 hold with CLK stopped 100 us low and high.
-     - open: uvera_scff_1 and its retention bench retention_scff_1
+     - retention_scff_1 in ``signoff run`` on the extracted netlist at both
+       corners (see Runs); the other flops: open with their cells
    * - R7
      - the device map finds no match or two for a folded driver and takes
        Magic's drain and source order as given
@@ -96,7 +97,9 @@ yet, ``open:`` names the part of the project that will.
      - serious
      - The reconstruction keeps M3 on when CLK = 1 and D = 0, and stress is
        inversion taken from the transient's node voltages.
-     - open: uvera_scff_1 and its retention bench retention_scff_1
+     - uvera_scff_1's phase table puts M3 in inversion at CLK = 1, D = 0
+       (DN = 1 on its drain through MR); the stress bench: open, with
+       stress_scffm_1 and the fault scffm_no_bridge
    * - R12
      - the retention bench never holds D equal to Q, so a node that floats
        only then passes
@@ -104,7 +107,10 @@ yet, ``open:`` names the part of the project that will.
      - Every combination of CLK, D and stored Q is held for the full 100 us
        (ddcg_1 also both enable values), and q_ok also needs the stored Q
        right before the next edge.
-     - open: uvera_scff_1 and its retention bench retention_scff_1
+     - tests/test_retention.py (schedule holds all eight states, worst pick
+       in both orders, a droop just past 10%); a planted patch that drops the
+       keeper M2 makes the D = Q state CLK 1, D 0, Q 0 droop past 10% at
+       ss_100C_1v60 (tests/test_scff_readings.py)
    * - R13
      - overhead_ratio names no data edge, so a rising-only bench reads 1.06
        where the true figure is 1.67
@@ -118,7 +124,9 @@ yet, ``open:`` names the part of the project that will.
        master
      - serious
      - The exclusion is removed, and the static storage rule comes first.
-     - open: uvera_scff_1 and its retention bench retention_scff_1
+     - the reading with M3 below M1 is drawn; at schematic level it holds
+       every storage node within 0.001% of vdd in all eight stopped states
+       at both corners, where the rail reading drifts (tests/test_scff_readings.py)
    * - R15
      - scffm_1 as first read gives M3 a stress of 0.375 to 0.5 against the
        locked 0.35

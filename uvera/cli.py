@@ -9,12 +9,12 @@ from uvera.char import ngspice
 from uvera.geom import gds, mag
 from uvera.studies import retention
 from uvera.studies.bench import FlopBench
-from uvera.views import cdl, lef, verilog
+from uvera.views import cdl, datasheet, lef, verilog
 
 
 def views(names, out):
     out = pathlib.Path(out)
-    for sub in ("gds", "views/cdl", "views/mag", "views/lef", "views/verilog"):
+    for sub in ("gds", "views/cdl", "views/mag", "views/lef", "views/verilog", "views/doc"):
         (out / sub).mkdir(parents=True, exist_ok=True)
     (out / "views/lef/uvera_site.lef").write_text(lef.site_text())
     for name in names:
@@ -26,6 +26,9 @@ def views(names, out):
         mag.write(cell, out / "views/mag" / f"{name}.mag")
         (out / "views/lef" / f"{name}.lef").write_text(lef.text(cell))
         (out / "views/verilog" / f"{name}.v").write_text(verilog.text(cell))
+        # flops carry their datasheet; the row cells' come later
+        if name in STORAGE:
+            (out / "views/doc" / f"{name}.md").write_text(datasheet.text(cell))
         print(f"uvera views: {name} {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, {len(cell.devices)} devices")
 
 
@@ -77,12 +80,16 @@ def main(argv=None):
     v.add_argument("--out", default="build")
     r = sub.add_parser("route", help="route cells afresh and write their route files")
     r.add_argument("--cell", action="append", required=True)
+    sub.add_parser("study", help="rerun the schematic and extracted studies of uvera_scff_1 and rewrite its figures")
     b = sub.add_parser("bench", help="a testbench run by signoff [[bench]]")
     b.add_argument("kind", choices=["retention"])
     b.add_argument("cell")
     a = ap.parse_args(argv)
     if a.cmd == "views":
         views(a.cell or sorted(CELLS), a.out)
+    elif a.cmd == "study":
+        from uvera.studies import readings
+        readings.main()
     elif a.cmd == "route":
         route(a.cell)
     elif a.cmd == "bench":

@@ -10,8 +10,9 @@ Low-Voltage Applications" (Micromachines, 2026).
 
 Every cell is Python source (package `uvera`, with its own geometry core that
 writes GDS and Magic `.mag`). Each ships CDL, `.mag`, LEF and Verilog with a
-specify block; Liberty from our own ngspice runs on the extracted netlist and
-a one-page datasheet follow in later issues.
+specify block, and the flops a one-page datasheet (views/doc). Liberty from
+the project's own ngspice runs on the extracted netlist is not written yet,
+so every specify delay is zero for now.
 
 ## Two commands
 
@@ -30,7 +31,17 @@ While working on one cell:
 
     make views CELL=uvera_dqcmp_1
     signoff run signoff/uvera.toml --only drc,lvs,lef
+    signoff sim signoff/uvera.toml retention_scff_1 --corner ss_100C_1v60
     make update-views        # the one writer of views/, for a commit
+
+A flop's wiring comes from a negotiated router on a li1 and met1 grid. Its
+result is committed beside the cell source (uvera/cells/routes), so `make
+views` takes a second; after you change a flop's placement, `make route
+CELL=uvera_scff_1` routes it afresh (about a minute) and rewrites that file.
+Nets whose terminals have not moved keep their committed routes. `.venv/bin/python
+-m uvera study` reruns the schematic readings and sizing of uvera_scff_1 and
+the retention bench on its extracted netlist (a few minutes) and rewrites the
+figures its datasheet prints.
 
 ## Cells
 
@@ -38,13 +49,17 @@ While working on one cell:
 |---|---|---|---|---|
 | uvera_xor2_1 | X = A ^ B | 3.22 x 2.72 (7 sites, as the kit's xor2_1) | 0.495 | drawn |
 | uvera_dqcmp_1 | CHG = D ^ Q, least load on Q | 3.22 x 2.72 | 0.234 | drawn |
-| uvera_scff_1, uvera_scffm_1, uvera_ddcg_1, uvera_scff_2 | flops, double height | | | not drawn |
+| uvera_scff_1 | Q takes D on the rising edge of CLK | 5.52 x 5.44 (12 sites, double height) | | drawn |
+| uvera_scffm_1, uvera_ddcg_1, uvera_scff_2 | flops, double height | | | not drawn |
 | uvera_xnor2_1, uvera_xor4_1, uvera_chg4_1 | comparators | | | not drawn |
 
-Both drawn cells are a NOR2 into an AOI21 (ten devices); dqcmp_1 uses the
+The two row cells are a NOR2 into an AOI21 (ten devices); dqcmp_1 uses the
 template's smallest devices (nfet 0.36 um, pfet 0.42 um) so a flop's Q that
-drives it sees the least gate capacitance of that topology. Delay and energy
-against the kit's cells come with the characterisation.
+drives it sees the least gate capacitance of that topology. uvera_scff_1 is
+the reference paper's split-controlled flip-flop, reconstructed from its text:
+its datasheet, views/doc/uvera_scff_1.md, gives the devices, the phases, the
+reading chosen and the sizes. Delay and energy against the kit's cells on
+extracted netlists come with the characterisation.
 
 `signoff/pending` lists what is open. `doc/design_review.rst` holds the design
 review's findings and what covers each one.
@@ -53,9 +68,11 @@ review's findings and what covers each one.
 
     uvera/tech     layer table, template (site, rails, wells), kit rule numbers
     uvera/geom     Rect/Label/Cell, own GDSII and .mag writers
-    uvera/layout   frame (boundary, rails, wells, implants), stacks and contacts
-    uvera/cells    one module a family: schematic (M1..Mn) and layout
-    uvera/views    CDL, LEF, Verilog
+    uvera/layout   frame (boundary, rails, wells, implants), stacks and contacts, transistor rows, router
+    uvera/cells    one module a family: schematic (M1..Mn) and layout; routes/ and figures/ are generated
+    uvera/views    CDL, LEF, Verilog, datasheet
+    uvera/char     ngspice decks and runs
+    uvera/studies  testbenches: function, write contention, retention, clock energy and timing
     views/         committed copies of the built views (first line: their generator)
     signoff/       uvera.toml, the locked uvera.limits.toml, pending
-    tests/         pytest; faults/ holds the deliberate test bugs of [[fault]]
+    tests/         pytest; faults/ holds the deliberate test bugs of [[fault]], cases/ the project's own test inputs
