@@ -5,7 +5,7 @@ from collections import Counter
 import gdstk
 import pytest
 
-from uvera.cells.xor import CELLS
+from uvera.cells import CELLS
 from uvera.geom import gds
 from uvera.geom.shapes import Cell, GeometryError, Label, Rect
 from uvera.tech import template as T

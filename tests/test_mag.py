@@ -7,7 +7,7 @@ import subprocess
 import klayout.db as kdb
 import pytest
 
-from uvera.cells.xor import CELLS
+from uvera.cells import CELLS
 from uvera.geom import gds, mag
 from uvera.geom.shapes import Cell, GeometryError
 from uvera.tech.layers import DRAWN, LAYERS, Layer, gds_pair

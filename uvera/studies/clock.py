@@ -151,13 +151,16 @@ class Energy:
             keep = (t >= s + 2 * T) & (t <= s + span)
             per_cycle.append((np.trapezoid(power[keep], t[keep]) - leak * CYCLES * T) / CYCLES)
         held0, held1, toggle = per_cycle
+        # the buffer's share alone: what charging the CLK pin takes from its supply
+        keep = (t >= starts[1] + 2 * T) & (t <= starts[1] + span)
+        buffer = -b.vdd * np.trapezoid((w["i(vbuf)"] - w["i(vidle)"])[keep], t[keep]) / CYCLES
         # CLK pin charge on the rising edges of the held-0 segment
         keep = (t >= starts[1] + 2 * T) & (t <= starts[1] + span)
         pin = -w["i(vpin)"][keep]
         charge = np.trapezoid(np.clip(pin, 0, None), t[keep]) / CYCLES
         return {"e_held0_fj": held0 * 1e15, "e_held1_fj": held1 * 1e15,
                 "e_held_fj": max(held0, held1) * 1e15, "e_toggle_fj": toggle * 1e15,
-                "clk_cap_ff": charge / b.vdd * 1e15, "leak_nw": leak * 1e9}
+                "clk_cap_ff": charge / b.vdd * 1e15, "leak_nw": leak * 1e9, "buffer_fj": buffer * 1e15}
 
 
 def figures(cell, netlist, corner, folder, header=None):

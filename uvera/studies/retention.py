@@ -89,6 +89,7 @@ class Result:
     worst: tuple          # (combo, node, start of window)
     by_combo: dict        # combo -> worst droop %
     failed: list          # checks that failed
+    by_window: dict = field(default_factory=dict)   # (combo, window start, node) -> droop %
 
 
 def judge(t, waves, sched, vdd, q_node="Q"):
@@ -103,6 +104,7 @@ def judge(t, waves, sched, vdd, q_node="Q"):
         raise ValueError(f"waveforms span {t[0]}..{t[-1]} s, the schedule {sched.stop} s")
     worst = (-1.0, None)
     by_combo = {}
+    by_window = {}
     for w in sched.windows:
         inside = (t >= w.start) & (t <= w.stop)
         for node, v in waves.items():
@@ -111,6 +113,7 @@ def judge(t, waves, sched, vdd, q_node="Q"):
             seen = np.concatenate(([v0, level_at(t, v, w.stop)], v[inside]))
             pct = 100 * float(np.max(np.abs(seen - rail))) / vdd
             by_combo[w.combo] = max(by_combo.get(w.combo, 0.0), pct)
+            by_window[(w.combo, w.start, node)] = pct
             if pct > worst[0]:
                 worst = (pct, (w.combo, node, w.start))
     failed = []
@@ -118,7 +121,7 @@ def judge(t, waves, sched, vdd, q_node="Q"):
         v = level_at(t, waves[q_node], c.when)
         if abs(v - c.level * vdd) > 0.1 * vdd:
             failed.append((c, round(v, 3)))
-    return Result(worst[0], int(not failed), worst[1], by_combo, failed)
+    return Result(worst[0], int(not failed), worst[1], by_combo, failed, by_window)
 
 
 class Retention:
