@@ -106,7 +106,8 @@ def text(cell):
             "and the worse data value's CLK->Q + setup at most 1.5 x dfxtp_1's. M1 (0.64 um) and M3, M6 "
             "(0.84 um) speed the master's write, M24, M26 (0.84 um) the slave's pull-up of QN; the clocked "
             "nfets stay at 0.36 um but M16 (0.42 um, beside M15), and M22 is 0.88 um, the widest that keeps "
-            "licon.9 to its poly contact. Schematic figures, with CLK driven by a kit clkbuf_1 and Q on 2 fF:", ""]
+            "licon.9 to its poly contact. Schematic figures from `uvera study`, with CLK driven by a kit clkbuf_1 "
+            "and Q on 2 fF (the clock bench on extracted netlists is not done yet):", ""]
     rows = []
     for label, part, corner in (("minimum widths", small, tt), ("drawn widths", sized[tt], tt),
                                 ("drawn widths", sized[ss], ss)):
@@ -118,8 +119,9 @@ def text(cell):
     x = f["extracted"]
     out += ["", "## Layout and checks", "",
             f"Area {fmt(w * h)} um2 against dfxtp_1's {fmt(kw * kh)} um2 ({fmt(w * h / (kw * kh))} x). The poly "
-            "columns of CLK, DI and DN run through both halves; li1 carries most wiring and met1 runs only along "
-            "the kit's met1 tracks, inside the cell. On the netlist that `signoff extract` writes, "
+            "columns of CLK, DI and DN run through both halves. li1 carries most wiring; met1 inside the cell "
+            "takes parts of eleven of the sixteen met1 tracks (no track is blocked from side to side), where "
+            "li1 alone could not route the net. On the netlist that `signoff extract` writes, "
             f"retention_scff_1 gives a worst droop of {fmt(x[tt]['droop_pct'], 4)}% at {tt} and "
             f"{fmt(x[ss]['droop_pct'], 4)}% at {ss} (row: at most 10%), with q_ok = {min(x[tt]['q_ok'], x[ss]['q_ok'])}. "
             "Liberty, arcs and the clock bench on extracted netlists are not done yet: the Verilog's specify "
