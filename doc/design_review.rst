@@ -44,8 +44,10 @@ yet, ``open:`` names the part of the project that will.
      - The budget is rebuilt from transient counts, and the pool is sized
        from os.sched_getaffinity and the cgroup quota. Each step's wall time
        is printed.
-     - step times printed by .ci/run and ``make test`` (see Runs), pool
-       size open: the characteriser
+     - step times printed by .ci/run and ``make test`` (see Runs: 157 s on
+       8 cores, 156 s under ``taskset -c 0,1``); the studies' pool is sized
+       from os.sched_getaffinity and the cgroup quota; the characteriser's:
+       open
    * - R5
      - a device's aging share is the difference of two 1 ps bisections, so
        the ranking is noise
@@ -163,8 +165,42 @@ yet, ``open:`` names the part of the project that will.
 Runs
 ----
 
-These runs were made on 2026-12-19 on an 8-core machine, with
-uvera_xor2_1 and uvera_dqcmp_1 drawn. Each run's output was read in full.
+These runs were made on 2026-12-20 on an 8-core machine, with
+uvera_xor2_1, uvera_dqcmp_1 and uvera_scff_1 drawn. Each run's output was
+read in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 62
+
+   * - run
+     - cores
+     - result
+   * - ``bash .ci/run`` on a clean clone
+     - 8
+     - Install 8 s and ``make test`` 149 s (make 20 s with the venv's first
+       install, pytest 111 s with 265 passed, ``signoff run`` 17 s),
+       157 s in all. The last line is ``SIGNOFF OPEN`` and the exit code 0.
+   * - ``bash .ci/run`` under ``taskset -c 0,1`` on a clean clone
+     - 2
+     - Install 3 s, make 19 s, pytest 104 s, ``signoff run`` 28 s, 156 s in
+       all, exit 0.
+   * - ``signoff run signoff/uvera.toml``
+     - 8
+     - uvera_scff_1 passes drc (between the kit's taps, named as
+       ``library.tap``), lvs (25 devices), pex, lef, original, abutment
+       (23 junctions in rows of 5.44 um), logic at both corners and rebuilt;
+       retention_scff_1 gives a worst droop of 0.0006% of vdd at both
+       corners with q_ok = 1. Both faults are caught.
+   * - ``uvera study`` (schematic and extracted runs of uvera_scff_1)
+     - 8
+     - The figures in views/doc/uvera_scff_1.md: reading (a) holds every
+       storage node within 0.0005% of vdd, reading (b) drifts 8.8% in
+       100 us; the drawn widths give 0.40 x dfxtp_1's held clock energy and
+       1.17 x its CLK->Q + setup at tt_025C_1v80 (0.39 and 1.16 at
+       ss_100C_1v60), against 0.36 and 1.62 at minimum widths.
+
+Runs of 2026-12-19, with uvera_xor2_1 and uvera_dqcmp_1 drawn:
 
 .. list-table::
    :header-rows: 1

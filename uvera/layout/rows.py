@@ -247,15 +247,6 @@ class Builder:
         self.cell.add("li1", x - HC, y0, x + HC, y1, net=net)
         nodes = {(LI1, line, j) for j in rows_under(y0, y1)}
         self.router.claim(net, nodes, draw=True)
-        if net in SUPPLIES:
-            # a supply contact drops straight onto its rail, ahead of all routing
-            rail = self.supply_rail(net, upper)
-            js = sorted(j for _, _, j in nodes)
-            span = range(js[-1] + 1, rail + 1) if rail > js[-1] else range(rail, js[0])
-            self.router.claim(net, {(LI1, line, j) for j in span}, draw=True)
-            if net == "VPWR":
-                self.vpwr_lines.add(line)
-            return
         self.terminals[net].append(nodes)
         self.npc_boxes.append([x - NPC, y - NPC, x + NPC, y + NPC])
 
