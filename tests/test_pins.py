@@ -1,10 +1,8 @@
 """Pin access"""
-import dataclasses
-
 import pytest
 
 from uvera.cells import CELLS
-from uvera.geom.shapes import Cell, Rect
+from uvera.geom.shapes import Cell
 from uvera.layout.pins import LAND, pin_faults
 from uvera.tech.rules import RULES as R
 

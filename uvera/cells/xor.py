@@ -59,7 +59,7 @@ def draw(name, a, b, out, wn, wp):
         gate(cell, x, gy0, gy1, net)
 
     # contact b on g1 and g4, a on the g2-g3 bridge, n_x on g5
-    e, ea = R["licon.8"], R["licon.8a"]
+    ea = R["licon.8a"]
     cell.add("poly", G2 - R["poly.1a"] // 2, PC_Y - HC - ea, G3 + R["poly.1a"] // 2, PC_Y + HC + ea, net=a)
     for x, net in ((G1, b), (C2, a), (G4, b), (G5, "n_x")):
         poly_contact(cell, x, PC_Y, net)

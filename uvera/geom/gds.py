@@ -1,7 +1,6 @@
 """GDSII stream writer"""
 import struct
 
-from uvera.geom.shapes import GeometryError
 from uvera.tech.layers import gds_pair
 
 # Dates are fixed so a rebuilt GDS is byte for byte the same.

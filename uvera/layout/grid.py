@@ -341,7 +341,7 @@ class Router:
             if a[0] != MET1:
                 continue
             h = half[a[0]]
-            (la, ia, ja), (lb, ib, jb) = a, b
+            (la, ia, ja), (_, ib, jb) = a, b
             out.append((la, x_of(min(ia, ib)) - h, y_of(min(ja, jb)) - h,
                         x_of(max(ia, ib)) + h, y_of(max(ja, jb)) + h))
         return out

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from uvera.geom.merge import union
 from uvera.geom.shapes import GeometryError
-from uvera.layout.grid import GX, GY, LI1, M1_HALF, MET1, REACH_X as REACH, Router, x_of, y_of
+from uvera.layout.grid import GY, LI1, M1_HALF, MET1, Router, x_of, y_of
 from uvera.tech import template as T
 from uvera.tech.rules import RULES as R
 
@@ -47,10 +47,6 @@ class Strip:
 
 def mirror_y(y, upper, height=T.DBL_H):
     return height - y if upper else y
-
-
-def mirror_j(j, upper, nj=T.DBL_H // GY):
-    return nj - j if upper else j
 
 
 def device_span(kind, w):
@@ -435,5 +431,7 @@ class Builder:
         self.vpwr_mcons()
         self.draw_npc()
         self.route(order)
+        if self.router.unfilled:
+            raise GeometryError(f"li1 notches the router could not close: {self.router.unfilled[:3]}")
         self.close_met1_gaps()
         return self.cell

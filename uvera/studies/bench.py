@@ -47,7 +47,7 @@ class FlopBench:
     def deck(self, title, sources, control, extra=()):
         lines = [f"* {title}", *self.header, self.netlist.strip(),
                  f"xdut {' '.join(p.lower() for p in PORTS)} {self.cell}",
-                 f"vvgnd vgnd 0 0", f"vvnb vnb 0 0",
+                 "vvgnd vgnd 0 0", "vvnb vnb 0 0",
                  f"vvpb vpb 0 {self.vdd}", f"vvpwr vpwr 0 {self.vdd}",
                  f"cload q 0 {self.load_ff}f", *sources, *extra,
                  ".option method=gear", ".control", *control, "quit", ".endc", ".end"]

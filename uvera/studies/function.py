@@ -3,7 +3,7 @@ import random
 
 import numpy as np
 
-from uvera.studies.bench import FlopBench, crossings, level_at, probe, pwl
+from uvera.studies.bench import crossings, level_at, probe, pwl
 
 PERIOD = {"tt_025C_1v80": 4e-9, "ss_100C_1v60": 8e-9}
 SLEW = 100e-12
