@@ -33,14 +33,13 @@ def views(names, out):
 
 
 def route(names):
-    """Route each cell afresh and write its route file beside the cell source."""
+    """Route each flop afresh and write its route file beside the cell source."""
+    from uvera.cells import scff
     for name in names:
-        if name not in CELLS:
-            raise SystemExit(f"uvera route: no drawn cell {name!r}")
-        cell = CELLS[name](routes=False)
-        if not getattr(cell, "routes_text", None):
-            raise SystemExit(f"uvera route: {name} has no routed nets")
-        path = pathlib.Path(__import__("uvera.cells.scff", fromlist=["ROUTES"]).ROUTES) / f"{name}.route"
+        if name not in scff.CELLS:
+            raise SystemExit(f"uvera route: {name!r} is no routed cell (routed: {', '.join(sorted(scff.CELLS))})")
+        cell = scff.CELLS[name](routes=False)
+        path = scff.ROUTES / f"{name}.route"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(cell.routes_text)
         print(f"uvera route: {name} -> {path}")

@@ -1,5 +1,6 @@
 """Transistor rows, poly columns and their routing"""
 import hashlib
+import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
 
@@ -326,6 +327,10 @@ class Builder:
             routes, signatures = Router.load(self.routes_text)
             known = {key: r for key, r in routes.items()
                      if self.signatures.get(key) == signatures[key] and routes[key][0] == key}
+        stale = [key for key, net, t in entries if key not in known]
+        if self.routes_text and stale:
+            print(f"uvera: routing {', '.join(stale)} afresh; the committed route file no longer fits them",
+                  file=sys.stderr)
         self.rounds = self.router.route_all(entries, known=known)
         self.routed_text = ROUTES_HEADER + self.router.save(self.signatures)
         for net in sorted(self.router.drawn):
