@@ -40,11 +40,3 @@ def poly_contact(cell, x, y, net, li_x=(None, None)):
     lx0 = li_x[0] if li_x[0] is not None else x - HC - R["li.5"]
     lx1 = li_x[1] if li_x[1] is not None else x + HC + R["li.5"]
     cell.add("li1", lx0, y - HC, lx1, y + HC, net=net)
-
-
-def mcon(cell, x, y, net, m1=None):
-    """An mcon centred on (x, y) with its met1 enclosure (m1.4 round, m1.5 in x)."""
-    cell.add("mcon", x - HC, y - HC, x + HC, y + HC, net=net)
-    if m1 is None:
-        m1 = (x - HC - R["m1.5"], y - HC - R["m1.4"], x + HC + R["m1.5"], y + HC + R["m1.4"])
-    cell.add("met1", *m1, net=net)
