@@ -1,7 +1,9 @@
 """Row builder and grid router"""
 import pytest
 
+from uvera.cells import CELLS
 from uvera.geom.shapes import Cell, Device, GeometryError
+from uvera.layout.frame import frame
 from uvera.layout.grid import LI1, MET1, REACH_X, REACH_Y, RouteError, Router
 from uvera.layout.rows import Builder, Strip
 from uvera.tech import template as T
@@ -90,3 +92,26 @@ def test_a_pin_off_a_track_crossing_fails():
     b.rails()
     with pytest.raises(GeometryError, match="track crossing"):
         b.place_pins()
+
+
+ROW_CELLS = sorted(name for name, make in CELLS.items() if make().site == T.SITE)
+
+
+def test_the_row_cells_are_listed():
+    assert ROW_CELLS == ["uvera_dqcmp_1", "uvera_xor2_1"]
+
+
+@pytest.mark.parametrize("name", ROW_CELLS)
+def test_a_row_cell_has_no_met1_or_mcon_but_the_rails(name):
+    cell = CELLS[name]()
+    bare = frame(Cell(name, cell.width, cell.height))
+
+    # compare with the frame's own rails and their mcons
+    def metal(c):
+        return sorted((r.layer, r.purpose, r.net, r.x0, r.y0, r.x1, r.y1)
+                      for r in c.rects if r.layer in ("met1", "mcon"))
+    got, rails = metal(cell), metal(bare)
+    assert rails, "the frame draws no rails"
+    assert got == rails, f"{name}: met1 or mcon beyond the rails: {sorted(set(got) - set(rails))[:3]}"
+    print(f"{name}: {len(got)} met1 and mcon shapes, all the frame's rails")
+
