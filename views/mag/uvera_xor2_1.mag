@@ -5,155 +5,139 @@ timestamp 0
 << nwell >>
 rect -38 261 682 582
 << ndiff >>
-rect 27 47 80 61
-rect 110 47 166 99
-rect 196 47 252 61
-rect 282 47 338 177
-rect 368 47 534 99
-rect 564 47 617 61
-rect 27 61 35 95
-rect 69 61 80 95
-rect 196 61 207 95
-rect 241 61 252 95
-rect 564 61 575 95
-rect 609 61 617 95
-rect 27 95 80 129
-rect 196 95 252 129
-rect 564 95 617 129
+rect 27 47 80 59
+rect 110 47 171 99
+rect 201 47 257 59
+rect 287 47 343 177
+rect 373 47 534 59
+rect 564 47 617 59
+rect 27 59 35 93
+rect 69 59 80 93
+rect 201 59 212 93
+rect 246 59 257 93
+rect 373 59 489 93
+rect 523 59 534 93
+rect 564 59 575 93
+rect 609 59 617 93
+rect 27 93 80 177
+rect 201 93 257 177
+rect 373 93 534 177
+rect 564 93 617 177
 rect 110 99 121 133
-rect 155 99 166 133
-rect 368 99 447 133
-rect 481 99 534 133
-rect 27 129 35 163
-rect 69 129 80 163
-rect 196 129 207 163
-rect 241 129 252 163
-rect 564 129 575 163
-rect 609 129 617 163
-rect 110 133 166 177
-rect 368 133 534 177
-rect 27 163 80 177
-rect 196 163 252 177
-rect 564 163 617 177
+rect 155 99 171 133
+rect 110 133 171 177
 << ndiffc >>
-rect 35 61 69 95
-rect 207 61 241 95
-rect 575 61 609 95
+rect 35 59 69 93
+rect 212 59 246 93
+rect 489 59 523 93
+rect 575 59 609 93
 rect 121 99 155 133
-rect 447 99 481 133
-rect 35 129 69 163
-rect 207 129 241 163
-rect 575 129 609 163
 << pdiff >>
 rect 27 297 80 374
-rect 110 297 166 497
-rect 196 297 252 374
-rect 282 297 338 374
-rect 368 297 421 374
+rect 110 297 171 497
+rect 201 297 257 380
+rect 287 297 343 374
+rect 373 297 426 451
 rect 481 297 534 374
 rect 564 297 617 374
 rect 27 374 35 408
 rect 69 374 80 408
-rect 196 374 207 408
-rect 241 374 252 408
-rect 282 374 293 408
-rect 327 374 338 408
-rect 368 374 379 408
-rect 413 374 421 408
+rect 287 374 298 408
+rect 332 374 343 408
 rect 481 374 489 408
 rect 523 374 534 408
 rect 564 374 575 408
 rect 609 374 617 408
+rect 201 380 212 414
+rect 246 380 257 414
 rect 27 408 80 442
-rect 196 408 252 442
-rect 282 408 338 442
-rect 368 408 421 442
+rect 287 408 343 442
 rect 481 408 534 442
 rect 564 408 617 442
+rect 201 414 257 448
 rect 27 442 35 476
 rect 69 442 80 476
-rect 196 442 207 476
-rect 241 442 252 476
-rect 282 442 293 476
-rect 327 442 338 476
-rect 368 442 379 476
-rect 413 442 421 476
+rect 287 442 298 476
+rect 332 442 343 476
 rect 481 442 489 476
 rect 523 442 534 476
 rect 564 442 575 476
 rect 609 442 617 476
+rect 201 448 212 482
+rect 246 448 257 482
+rect 373 451 384 485
+rect 418 451 426 485
 rect 27 476 80 497
-rect 196 476 252 497
-rect 282 476 338 497
-rect 368 476 421 497
+rect 287 476 343 497
 rect 481 476 534 497
 rect 564 476 617 497
+rect 201 482 257 497
+rect 373 485 426 497
 << pdiffc >>
 rect 35 374 69 408
-rect 207 374 241 408
-rect 293 374 327 408
-rect 379 374 413 408
+rect 298 374 332 408
 rect 489 374 523 408
 rect 575 374 609 408
+rect 212 380 246 414
 rect 35 442 69 476
-rect 207 442 241 476
-rect 293 442 327 476
-rect 379 442 413 476
+rect 298 442 332 476
 rect 489 442 523 476
 rect 575 442 609 476
+rect 212 448 246 482
+rect 384 451 418 485
 << poly >>
 rect 80 21 110 47
-rect 166 21 196 47
-rect 252 21 282 47
-rect 338 21 368 47
+rect 171 21 201 47
+rect 257 21 287 47
+rect 343 21 373 47
 rect 534 21 564 47
 rect 80 177 110 199
-rect 166 177 196 199
-rect 252 177 282 199
-rect 338 177 368 199
-rect 534 177 564 199
-rect 68 199 122 215
-rect 166 199 282 215
-rect 326 199 380 215
-rect 522 199 576 215
-rect 68 215 78 249
-rect 112 215 122 249
-rect 166 215 207 249
-rect 241 215 282 249
-rect 326 215 336 249
-rect 370 215 380 249
-rect 522 215 532 249
-rect 566 215 576 249
-rect 68 249 122 265
-rect 166 249 282 265
-rect 326 249 380 265
-rect 522 249 576 265
+rect 171 177 201 199
+rect 257 177 287 199
+rect 343 177 373 199
+rect 534 177 564 215
+rect 75 199 129 215
+rect 171 199 287 215
+rect 331 199 385 215
+rect 427 199 481 215
+rect 75 215 85 249
+rect 119 215 129 249
+rect 171 215 212 249
+rect 246 215 287 249
+rect 331 215 341 249
+rect 375 215 385 249
+rect 427 215 437 249
+rect 471 215 564 249
+rect 75 249 129 265
+rect 171 249 287 265
+rect 331 249 385 265
+rect 427 249 481 265
+rect 534 249 564 297
 rect 80 265 110 297
-rect 166 265 196 297
-rect 252 265 282 297
-rect 338 265 368 297
-rect 534 265 564 297
+rect 171 265 201 297
+rect 257 265 287 297
+rect 343 265 373 297
 rect 80 497 110 523
-rect 166 497 196 523
-rect 252 497 282 523
-rect 338 497 368 523
+rect 171 497 201 523
+rect 257 497 287 523
+rect 343 497 373 523
 rect 534 497 564 523
 << polycont >>
-rect 78 215 112 249
-rect 207 215 241 249
-rect 336 215 370 249
-rect 532 215 566 249
+rect 85 215 119 249
+rect 212 215 246 249
+rect 341 215 375 249
+rect 437 215 471 249
 << scnmos >>
 rect 80 47 110 177
-rect 166 47 196 177
-rect 252 47 282 177
-rect 338 47 368 177
+rect 171 47 201 177
+rect 257 47 287 177
+rect 343 47 373 177
 rect 534 47 564 177
 << scpmoshvt >>
 rect 80 297 110 497
-rect 166 297 196 497
-rect 252 297 282 497
-rect 338 297 368 497
+rect 171 297 201 497
+rect 257 297 287 497
+rect 343 297 373 497
 rect 534 297 564 497
 << locali >>
 rect 0 -17 29 17
@@ -164,51 +148,58 @@ rect 339 -17 397 17
 rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 644 17
-rect 35 17 69 61
-rect 207 17 241 61
-rect 575 17 609 61
-rect 447 83 481 99
-rect 35 95 69 129
-rect 207 95 241 129
-rect 575 95 609 129
-rect 121 133 155 149
-rect 447 133 481 289
-rect 35 163 69 179
-rect 207 163 241 179
-rect 575 163 609 179
-rect 62 215 78 249
-rect 112 215 128 249
-rect 191 215 207 249
-rect 241 215 257 249
-rect 320 215 336 249
-rect 370 215 386 249
-rect 516 215 532 252
-rect 566 215 582 252
-rect 62 249 128 255
-rect 191 249 257 255
-rect 320 249 386 255
-rect 516 252 582 255
-rect 94 255 128 289
-rect 352 255 386 289
-rect 94 289 386 323
-rect 447 289 609 323
+rect 19 17 85 59
+rect 196 17 262 59
+rect 575 17 609 59
+rect 19 59 35 93
+rect 69 59 85 93
+rect 196 59 212 93
+rect 246 59 262 93
+rect 473 59 489 93
+rect 523 59 539 93
+rect 121 83 155 99
+rect 505 93 539 289
+rect 575 93 609 109
+rect 17 127 121 133
+rect 155 127 471 133
+rect 17 133 471 161
+rect 17 161 51 358
+rect 437 161 471 215
+rect 85 199 119 215
+rect 196 215 212 249
+rect 246 215 262 249
+rect 325 215 341 249
+rect 375 215 391 249
+rect 85 249 119 289
+rect 196 249 262 255
+rect 325 249 391 289
+rect 437 249 471 265
+rect 85 289 391 323
+rect 505 289 609 323
 rect 575 323 609 357
 rect 575 357 615 374
-rect 35 358 69 374
-rect 207 358 241 374
-rect 293 358 327 374
-rect 379 358 413 374
+rect 17 358 69 374
+rect 298 358 332 374
 rect 489 358 523 374
+rect 212 364 246 380
+rect 17 374 35 408
 rect 609 374 615 391
-rect 207 408 241 442
-rect 379 408 413 442
+rect 332 383 489 408
+rect 17 408 69 442
+rect 298 408 523 417
 rect 575 408 609 442
-rect 35 476 69 492
-rect 207 476 241 527
-rect 293 476 327 492
-rect 379 476 413 527
+rect 212 414 246 448
+rect 298 417 332 442
+rect 489 417 523 442
+rect 17 442 35 476
+rect 368 451 384 485
+rect 418 451 434 485
+rect 17 476 69 492
+rect 298 476 332 492
 rect 489 476 523 492
 rect 575 476 609 492
+rect 212 482 246 527
+rect 368 485 434 527
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -225,11 +216,6 @@ rect 305 -17 339 17
 rect 397 -17 431 17
 rect 489 -17 523 17
 rect 581 -17 615 17
-rect 121 83 155 117
-rect 532 218 566 252
-rect 35 408 69 442
-rect 293 408 327 442
-rect 489 408 523 442
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -248,23 +234,6 @@ rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 644 17
 rect 0 17 644 48
-rect 29 77 572 83
-rect 29 83 121 117
-rect 155 83 572 117
-rect 29 117 572 123
-rect 29 123 75 408
-rect 526 123 572 218
-rect 526 218 532 252
-rect 566 218 572 252
-rect 526 252 572 264
-rect 281 402 535 408
-rect 29 408 35 442
-rect 69 408 75 442
-rect 281 408 293 442
-rect 327 408 489 442
-rect 523 408 535 442
-rect 29 442 75 454
-rect 281 442 535 448
 rect 0 496 644 527
 rect 0 527 29 561
 rect 63 527 121 561

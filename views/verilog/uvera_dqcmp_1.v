@@ -12,7 +12,7 @@ module uvera_dqcmp_1 (CHG, D, Q
 `ifdef USE_POWER_PINS
     inout  VPWR, VGND, VPB, VNB;
 `endif
-    assign CHG = (D&~Q) | (~D&Q);
+    assign CHG = (Q&~D) | (~Q&D);
     specify
         if (!Q) (D +=> CHG) = (0.000, 0.000);
         if (Q) (D -=> CHG) = (0.000, 0.000);
