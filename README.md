@@ -55,7 +55,10 @@ figures its datasheet prints.
 
 The two row cells are a NOR2 into an AOI21 (ten devices); dqcmp_1 uses the
 template's smallest devices (nfet 0.36 um, pfet 0.42 um) so a flop's Q that
-drives it sees the least gate capacitance of that topology. uvera_scff_1 is
+drives it sees the least gate capacitance of that topology. Both are wired
+on li1 and poly only, so met1 over them is left to the router apart from the
+rails. In dqcmp_1, Q drives the gates at the supply end of each stack, which
+share a short poly bridge and have the least li1. uvera_scff_1 is
 the reference paper's split-controlled flip-flop, reconstructed from its text:
 its datasheet, views/doc/uvera_scff_1.md, gives the devices, the phases, the
 reading chosen and the sizes. Delay and energy against the kit's cells on
