@@ -3,11 +3,12 @@ SHELL := /bin/bash
 PY    := .venv/bin/python
 CELL  ?=
 CELLARG := $(if $(CELL),--cell $(CELL))
+CORNER ?=
 SYSPY ?= /usr/bin/python3
 
-.PHONY: all views route update-views test pytest signoff clean
+.PHONY: all views char route update-views test pytest signoff clean
 
-all: views
+all: views char
 
 .venv/ok: pyproject.toml
 	$(SYSPY) -m venv .venv
@@ -16,6 +17,11 @@ all: views
 
 views: .venv/ok
 	$(PY) -m uvera views $(CELLARG)
+
+# extract the drawn cells with signoff, then characterise them into build/views/lib
+char: views
+	signoff extract signoff/uvera.toml $(or $(CELL),$$($(PY) -m uvera cells)) --out build/char/extract
+	$(PY) -m uvera char $(CELLARG) $(if $(CORNER),--corner $(CORNER))
 
 # route a cell afresh and rewrite its committed route file (slow; after a placement change)
 route: .venv/ok

@@ -92,7 +92,7 @@ def test_crossing_time_in_both_senses():
 
 def test_workers_stay_within_the_cores():
     import os
-    assert 1 <= clock.workers() <= len(os.sched_getaffinity(0))
+    assert 1 <= ngspice.cores() <= len(os.sched_getaffinity(0))
 
 
 def test_function_judge_finds_a_wrong_q():

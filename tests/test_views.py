@@ -352,12 +352,12 @@ def test_flop_model_text():
     assert text.startswith(verilog.HEADER)
     assert "    reg IQ;\n    always @(posedge CLK)\n        IQ <= D;\n    assign Q = IQ;\n" in text
     assert "        (posedge CLK => (Q +: D)) = (0.300, 0.400);\n" in text
-    assert "        $setup(D, posedge CLK, 0.100);\n" in text
-    assert "        $hold(posedge CLK, D, 0.000);\n" in text
+    assert "        $setuphold(posedge CLK, D, 0.100, -0.050);\n" in text
     delays[("CLK", "D", "hold_rising")] = 0.05
-    assert "        $hold(posedge CLK, D, 0.050);\n" in verilog.text(flop(), delays)
+    assert "        $setuphold(posedge CLK, D, 0.100, 0.050);\n" in verilog.text(flop(), delays)
     zero = verilog.text(flop())
-    assert "(0.000, 0.000)" in zero and "$setup(D, posedge CLK, 0.000)" in zero
+    assert "(0.000, 0.000)" in zero and "$setuphold(posedge CLK, D, 0.000, 0.000)" in zero
+    assert "// specify: all delays 0.000" in zero
 
 
 @pytest.mark.parametrize("fields,match", [

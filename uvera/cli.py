@@ -5,7 +5,7 @@ import pathlib
 import sys
 
 from uvera.cells import CELLS, STORAGE
-from uvera.char import ngspice
+from uvera.char import ngspice, specify
 from uvera.geom import gds, mag
 from uvera.studies import retention
 from uvera.studies.bench import FlopBench
@@ -17,6 +17,7 @@ def views(names, out):
     for sub in ("gds", "views/cdl", "views/mag", "views/lef", "views/verilog", "views/doc"):
         (out / sub).mkdir(parents=True, exist_ok=True)
     (out / "views/lef/uvera_site.lef").write_text(lef.site_text())
+    lib = specify.read()
     for name in names:
         if name not in CELLS:
             raise SystemExit(f"uvera views: no drawn cell {name!r} (drawn: {', '.join(sorted(CELLS))})")
@@ -25,7 +26,8 @@ def views(names, out):
         (out / "views/cdl" / f"{name}.cdl").write_text(cdl.text(cell))
         mag.write(cell, out / "views/mag" / f"{name}.mag")
         (out / "views/lef" / f"{name}.lef").write_text(lef.text(cell))
-        (out / "views/verilog" / f"{name}.v").write_text(verilog.text(cell))
+        delays, source = specify.delays(cell, lib)
+        (out / "views/verilog" / f"{name}.v").write_text(verilog.text(cell, delays, source))
         # flops carry their datasheet; the row cells' come later
         if name in STORAGE:
             (out / "views/doc" / f"{name}.md").write_text(datasheet.text(cell))
@@ -80,6 +82,11 @@ def main(argv=None):
     r = sub.add_parser("route", help="route cells afresh and write their route files")
     r.add_argument("--cell", action="append", required=True)
     sub.add_parser("study", help="rerun the schematic and extracted studies of uvera_scff_1 and rewrite its figures")
+    sub.add_parser("cells", help="print the drawn cells")
+    c = sub.add_parser("char", help="characterise cells from their extracted netlists and write the Liberty")
+    c.add_argument("--cell", action="append", default=[], help="one cell (default: every drawn cell)")
+    c.add_argument("--corner", action="append", default=[], help="one corner (default: every corner)")
+    c.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the usable cores)")
     b = sub.add_parser("bench", help="a testbench run by signoff [[bench]]")
     b.add_argument("kind", choices=["retention"])
     b.add_argument("cell")
@@ -91,6 +98,11 @@ def main(argv=None):
         readings.main()
     elif a.cmd == "route":
         route(a.cell)
+    elif a.cmd == "cells":
+        print(" ".join(sorted(CELLS)))
+    elif a.cmd == "char":
+        from uvera.char import characterise
+        return characterise.main(a.cell or sorted(CELLS), a.corner or list(ngspice.CORNERS), a.workers)
     elif a.cmd == "bench":
         try:
             return bench(a.kind, a.cell)

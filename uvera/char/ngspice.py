@@ -27,6 +27,21 @@ class SimError(RuntimeError):
     pass
 
 
+def cores():
+    """Cores this process may use: its affinity, capped by the cgroup's quota."""
+    try:
+        count = len(os.sched_getaffinity(0))
+    except AttributeError:
+        count = os.cpu_count() or 1
+    try:
+        quota, period = open("/sys/fs/cgroup/cpu.max").read().split()
+        if quota != "max":
+            count = min(count, max(1, int(int(quota) / int(period))))
+    except (OSError, ValueError):
+        pass
+    return max(1, count)
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root or not pathlib.Path(root, "sky130A").is_dir():
@@ -77,8 +92,11 @@ def kit_subckt(name):
     return m.group(0)
 
 
-def run(deck, folder, name="run", timeout=1800):
-    """Write the deck and a .spiceinit into folder and run ngspice; returns the log."""
+def run(deck, folder, name="run", timeout=1800, may_fail=()):
+    """Write the deck and a .spiceinit into folder and run ngspice; returns the log.
+
+    may_fail names the measures a search expects to fail now and then; their
+    failure lines are not errors."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
@@ -93,9 +111,10 @@ def run(deck, folder, name="run", timeout=1800):
         raise SimError(f"{sp}: ngspice ran past {timeout} s")
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    allowed = [re.compile(rf"(measure\s+|meas\s+tran\s+){re.escape(m)}\s", re.I) for m in may_fail]
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|could not find|singular matrix|timestep too small|no such vector", line, re.I)
-           and "error = " not in line]
+           and "error = " not in line and not any(a.search(line) for a in allowed)]
     if done.returncode != 0 or bad:
         raise SimError(f"{sp}: ngspice failed (exit {done.returncode}): " + "; ".join(bad[:3]))
     return log

@@ -1,6 +1,5 @@
 """Clock energy, CLK->Q and setup beside the kit's flop"""
 import concurrent.futures as futures
-import os
 
 import numpy as np
 
@@ -14,21 +13,6 @@ RAMP = 100e-12
 CYCLES = 16
 PUSHOUT = 0.10
 STEPS = 14
-
-
-def workers():
-    """Cores this process may use."""
-    try:
-        count = len(os.sched_getaffinity(0))
-    except AttributeError:
-        count = os.cpu_count() or 1
-    try:
-        quota, period = open("/sys/fs/cgroup/cpu.max").read().split()
-        if quota != "max":
-            count = min(count, max(1, int(int(quota) / int(period))))
-    except (OSError, ValueError):
-        pass
-    return max(1, count)
 
 
 def crossing_time(t, v, level, after, rising):
@@ -169,7 +153,7 @@ def figures(cell, netlist, corner, folder, header=None):
     benches = {"": FlopBench(cell, netlist, corner, f"{folder}/dut", header),
                "dfxtp_": FlopBench(REFERENCE, ref_net, corner, f"{folder}/dfxtp", header)}
     jobs = {}
-    with futures.ThreadPoolExecutor(workers()) as pool:
+    with futures.ThreadPoolExecutor(ngspice.cores()) as pool:
         for prefix, b in benches.items():
             jobs[(prefix, "energy")] = pool.submit(Energy(b).run)
             for value in (1, 0):

@@ -66,7 +66,7 @@ def run(folder="build/study/scff_1"):
     smallest = schematic_netlist("uvera_scff_1", scff.schematic(MINIMUM))
     jobs = {}
     extracted = extract()
-    with futures.ThreadPoolExecutor(clock.workers()) as pool:
+    with futures.ThreadPoolExecutor(ngspice.cores()) as pool:
         for corner in CORNERS:
             jobs[("reading_a", corner)] = pool.submit(reading, "uvera_scff_1", chosen, corner, folder / "a" / corner)
             jobs[("reading_b", corner)] = pool.submit(reading, "scff_reading_b", READING_B.read_text(), corner,

@@ -1,0 +1,722 @@
+"""Characterisation analyses, one class each"""
+import itertools
+import pathlib
+import re
+
+import numpy as np
+
+from uvera.char import ngspice, search
+from uvera.char.deck import CharError, ramp_points, vector
+
+NS, PF = 1e-9, 1e-12
+DELAY, SLEW_LO, SLEW_HI = 0.5, 0.2, 0.8      # the kit's thresholds
+RAMP_SHARE = SLEW_HI - SLEW_LO                # a ramp's 20-80% share
+PUSHOUT = 0.10                                # violation_delay_degrade_pct
+SETTLED = 0.02                                # share of vdd an output may miss its rail by
+STEP = (0.25, 4e-12, 50e-12)                  # largest time step: share of the ramp, floor, cap
+
+# settling time: (fixed s, s per pF of load) and the search margin in s
+PACE = {"tt": (0.6 * NS, 150 * NS, 1.0 * NS), "ss": (1.2 * NS, 300 * NS, 2.5 * NS)}
+
+
+def ramp(slew_ns):
+    """Full-swing time of the kit's ramp driver for a 20-80% slew."""
+    return slew_ns * NS / RAMP_SHARE
+
+
+def logic(function, levels):
+    """Value of a Liberty function for {pin: 0/1}."""
+    expr = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    expr = re.sub(r"\b([A-Za-z_]\w*)\b", lambda m: m.group(1) if m.group(1) in ("not", "and", "or")
+                  else str(levels[m.group(1)]), expr)
+    return int(bool(eval(expr, {"__builtins__": {}})))
+
+
+def side_states(function, pin, inputs):
+    """For each sense of `pin`, the states of the other inputs that give it."""
+    others = [p for p in inputs if p != pin]
+    senses = {"positive_unate": [], "negative_unate": []}
+    for combo in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, combo))
+        low, high = logic(function, {**state, pin: 0}), logic(function, {**state, pin: 1})
+        if high > low:
+            senses["positive_unate"].append(state)
+        elif low > high:
+            senses["negative_unate"].append(state)
+    return {k: v for k, v in senses.items() if v}
+
+
+def slowest(scores):
+    """Index of the largest score; the first of equal ones."""
+    if not scores:
+        raise ValueError("no side state to choose from")
+    best = 0
+    for k, score in enumerate(scores):
+        if not np.isfinite(score):
+            raise ValueError(f"side state {k} has no delay ({score})")
+        if score > scores[best]:
+            best = k
+    return best
+
+
+class Job:
+    """One ngspice process in its own folder."""
+
+    kind = "job"
+
+    def __init__(self, bench, grid, folder):
+        self.bench = bench
+        self.grid = grid
+        self.folder = pathlib.Path(folder) / self.name
+        self.transients = 0
+        self.vdd = bench.vdd
+        self.pace = PACE[bench.process]
+
+    @property
+    def name(self):
+        return self.kind
+
+    @property
+    def weight(self):
+        """Rough cost for ordering: transients times devices."""
+        return max(1, self.planned) * self.bench.devices
+
+    def fail(self, message):
+        return CharError(self.bench.cell, self.bench.corner, self.name, message)
+
+    def settle(self, ramp_s, load_pf):
+        fixed, per_pf, _ = self.pace
+        return 1.5 * ramp_s + fixed + per_pf * load_pf
+
+    def simulate(self, body, control, tag="run", may_fail=()):
+        deck = self.bench.deck(f"{self.bench.cell} {self.name} at {self.bench.corner}", body, control)
+        try:
+            return ngspice.run(deck, self.folder, tag, may_fail=may_fail)
+        except ngspice.SimError as e:
+            raise self.fail(str(e)) from None
+
+    def values(self, log, names):
+        try:
+            return ngspice.measures(log, names)
+        except ngspice.SimError as e:
+            raise self.fail(str(e)) from None
+
+    def check_level(self, value, target, what):
+        if abs(value - target * self.vdd) > SETTLED * self.vdd:
+            raise self.fail(f"{what}: {value:.3f} V, not settled at {target * self.vdd:.2f} V")
+
+    def tran(self, stop, ramp_s):
+        share, floor, cap = STEP
+        step = min(max(ramp_s * share, floor), cap)
+        # run a little past the last measure, which ngspice refuses at the very end
+        return f"tran {step:.3e} {stop + 20e-12:.6e} 0 {step:.3e}"
+
+    def edge_measures(self, tag, pin, out, t0, in_rise, out_rise):
+        """Delay and 20-80% slew of `out` after `pin` moves at t0."""
+        v = self.vdd
+        ei, eo = ("rise" if in_rise else "fall"), ("rise" if out_rise else "fall")
+        lo, hi = (SLEW_LO, SLEW_HI) if out_rise else (SLEW_HI, SLEW_LO)
+        return [f"meas tran d{tag} trig v({pin}) val={DELAY * v:g} td={t0:.6e} {ei}=1 "
+                f"targ v({out}) val={DELAY * v:g} td={t0:.6e} {eo}=1",
+                f"meas tran s{tag} trig v({out}) val={lo * v:g} td={t0:.6e} {eo}=1 "
+                f"targ v({out}) val={hi * v:g} td={t0:.6e} {eo}=1"]
+
+
+class CombinationalArc(Job):
+    """Delay, slew and energy of one input and sense: every side state at two
+    table corners, then the slowest over the whole grid."""
+
+    kind = "arc"
+
+    def __init__(self, bench, grid, folder, pin, out, sense, states):
+        self.pin, self.out, self.sense, self.states = pin, out, sense, states
+        super().__init__(bench, grid, folder)
+
+    @property
+    def name(self):
+        return f"arc_{self.pin}_{self.sense.split('_')[0]}"
+
+    @property
+    def planned(self):
+        return 49 + 2 * len(self.states)
+
+    def point(self, tag, slew, load):
+        """One transient: the pin rises, then falls; the output follows by its sense."""
+        r = ramp(slew)
+        w = self.settle(r, load)
+        t1, t2 = 0.1 * NS, 0.1 * NS + w
+        stop = t2 + w
+        rises = self.sense == "positive_unate"
+        p, o = self.pin.lower(), self.out.lower()
+        lines = [f"alter cl_{o} = {load * PF:.6e}",
+                 f"alter @v{p}[pwl] = {vector(np.ravel(ramp_points([(t1, 1), (t2, 0)], self.vdd, r, 0)))}",
+                 self.tran(stop, r),
+                 *self.edge_measures(f"1_{tag}", p, o, t1, True, rises),
+                 *self.edge_measures(f"2_{tag}", p, o, t2, False, not rises),
+                 *self.bench.energy(f"e1_{tag}", t1, t2), *self.bench.energy(f"e2_{tag}", t2, stop),
+                 f"meas tran v1_{tag} find v({o}) at={t2:.6e}",
+                 f"meas tran v2_{tag} find v({o}) at={stop:.6e}",
+                 "destroy all"]
+        return lines, t2 - t1
+
+    def side(self, state):
+        return [f"alter v{q.lower()} dc = {lvl * self.vdd:g}" for q, lvl in state.items()]
+
+    def body(self):
+        return [self.bench.instance(), *self.bench.supplies(),
+                f"v{self.pin.lower()} {self.pin.lower()} 0 pwl(0 0 1 0)",
+                *[f"v{q.lower()} {q.lower()} 0 dc 0" for q in self.states[0]],
+                f"cl_{self.out.lower()} {self.out.lower()} 0 1f"]
+
+    def run(self):
+        g = self.grid
+        body = self.body()
+        corners = [(0, 0), (len(g.slews) - 1, len(g.loads) - 1)]
+        control = search.declare([f"keep{e}_{k}_{c}" for k in range(len(self.states)) for e in (1, 2)
+                                  for c in range(2)] + [f"score{k}" for k in range(len(self.states))]
+                                 + ["best", "top"])
+
+        # screen every side state at two table corners
+        for k, state in enumerate(self.states):
+            control += self.side(state)
+            for c, (i, j) in enumerate(corners):
+                lines = self.point(f"sc{k}_{c}", g.slews[i], g.loads[j])[0]
+                # keep the delays past `destroy all`
+                control += lines[:-1] + [f"let keep{e}_{k}_{c} = d{e}_sc{k}_{c}" for e in (1, 2)] + lines[-1:]
+            control.append(f"let score{k} = " + " + ".join(f"keep{e}_{k}_{c}" for e in (1, 2) for c in range(2)))
+
+        # pick the slowest and set it
+        control += ["let top = score0"]
+        for k in range(1, len(self.states)):
+            control += [f"if score{k} gt top", f"let best = {k}", f"let top = score{k}", "end"]
+        for k, state in enumerate(self.states):
+            control += [f"if best eq {k}", *self.side(state), "end"]
+        control.append("print best")
+
+        # sweep the grid
+        windows = {}
+        for i, slew in enumerate(g.slews):
+            for j, load in enumerate(g.loads):
+                lines, windows[i, j] = self.point(f"{i}_{j}", slew, load)
+                control += lines
+        log = self.simulate(body, control)
+        self.transients = 2 * len(self.states) + len(g.slews) * len(g.loads)
+        return self.collect(log, windows)
+
+    def collect(self, log, windows):
+        g = self.grid
+        names = [f"d{e}_sc{k}_{c}" for k in range(len(self.states)) for e in (1, 2) for c in range(2)]
+        screen = self.values(log, names)
+        scores = [sum(screen[f"d{e}_sc{k}_{c}"] for e in (1, 2) for c in range(2)) for k in range(len(self.states))]
+        best = slowest(scores)
+        said = self.values(log, ["best"])["best"]
+        if int(said) != best:
+            raise self.fail(f"ngspice swept side state {int(said)}, the slowest is {best} (scores {scores})")
+        rises = self.sense == "positive_unate"
+        shape = (len(g.slews), len(g.loads))
+        tables = {k: np.zeros(shape) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                               "energy_rise", "energy_fall")}
+        for (i, j), w in windows.items():
+            tag = f"{i}_{j}"
+            v = self.values(log, [f"d1_{tag}", f"s1_{tag}", f"d2_{tag}", f"s2_{tag}", f"v1_{tag}", f"v2_{tag}",
+                                  f"e1_{tag}_p", f"e1_{tag}_b", f"e2_{tag}_p", f"e2_{tag}_b"])
+            self.check_level(v[f"v1_{tag}"], int(rises), f"{self.out} at the end of point {tag}, first edge")
+            self.check_level(v[f"v2_{tag}"], int(not rises), f"{self.out} at the end of point {tag}, second edge")
+            first, second = ("rise", "fall") if rises else ("fall", "rise")
+            tables[f"cell_{first}"][i, j] = v[f"d1_{tag}"] / NS
+            tables[f"{first}_transition"][i, j] = v[f"s1_{tag}"] / NS
+            tables[f"cell_{second}"][i, j] = v[f"d2_{tag}"] / NS
+            tables[f"{second}_transition"][i, j] = v[f"s2_{tag}"] / NS
+            tables[f"energy_{first}"][i, j] = self.bench.joules(v, f"e1_{tag}")
+            tables[f"energy_{second}"][i, j] = self.bench.joules(v, f"e2_{tag}")
+        bad = [k for k, t in tables.items() if k.startswith(("cell", "rise_t", "fall_t")) and np.any(t <= 0)]
+        if bad:
+            raise self.fail(f"non-positive {', '.join(bad)}")
+        return {"pin": self.pin, "out": self.out, "sense": self.sense, "state": self.states[best],
+                "scores_ns": [s / NS for s in scores], "window_s": {f"{i}_{j}": w for (i, j), w in windows.items()},
+                **{k: t.tolist() for k, t in tables.items()}}
+
+
+class FlopJob(Job):
+    """Common parts of the flop analyses: CLK, D and a loaded Q."""
+
+    clock, data, out = "CLK", "D", "Q"
+
+    def body(self, load_pf):
+        return [self.bench.instance(), *self.bench.supplies(),
+                "vclk clk 0 pwl(0 0 1 0)", "vd d 0 pwl(0 0 1 0)",
+                f"cl_q q 0 {load_pf * PF:.6e}"]
+
+    def pwl(self, source, events, r, start=0):
+        return f"alter @v{source}[pwl] = {vector(np.ravel(ramp_points(events, self.vdd, r, start)))}"
+
+
+class ClockToQ(FlopJob):
+    """CLK->Q delay, Q slew and the energy of each Q edge over the grid."""
+
+    kind = "clk_to_q"
+    planned = 49
+
+    def run(self):
+        g = self.grid
+        rd = ramp(g.data_slews[0])
+        control, plan = [], {}
+        for i, slew in enumerate(g.slews):
+            for j, load in enumerate(g.loads):
+                r = ramp(slew)
+                half = r + self.settle(r, load) + rd
+                ta, fa = 0.1 * NS, 0.1 * NS + half
+                tb, fb = fa + half, fa + 2 * half
+                tc, fc = fb + half, fb + 2 * half
+                tag = f"{i}_{j}"
+                clk = [(ta, 1), (fa, 0), (tb, 1), (fb, 0), (tc, 1), (fc, 0)]
+                d = [(fa + r, 1), (fb + r, 0)]
+                control += [f"alter cl_q = {load * PF:.6e}", self.pwl("clk", clk, r), self.pwl("d", d, rd),
+                            self.tran(fc, r),
+                            *self.edge_measures(f"r_{tag}", "clk", "q", tb, True, True),
+                            *self.edge_measures(f"f_{tag}", "clk", "q", tc, True, False),
+                            *self.bench.energy(f"er_{tag}", tb, fb), *self.bench.energy(f"ef_{tag}", tc, fc),
+                            f"meas tran qa_{tag} find v(q) at={tb:.6e}",
+                            f"meas tran qb_{tag} find v(q) at={fb:.6e}",
+                            f"meas tran qc_{tag} find v(q) at={fc:.6e}",
+                            "destroy all"]
+                plan[i, j] = (fb - tb, load)
+        log = self.simulate(self.body(g.loads[0]), control)
+        self.transients = len(plan)
+        shape = (len(g.slews), len(g.loads))
+        tables = {k: np.zeros(shape) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                               "energy_rise", "energy_fall")}
+        for (i, j), (w, load) in plan.items():
+            tag = f"{i}_{j}"
+            v = self.values(log, [f"dr_{tag}", f"sr_{tag}", f"df_{tag}", f"sf_{tag}", f"qa_{tag}", f"qb_{tag}",
+                                  f"qc_{tag}", f"er_{tag}_p", f"er_{tag}_b", f"ef_{tag}_p", f"ef_{tag}_b"])
+            self.check_level(v[f"qa_{tag}"], 0, f"Q before the rising capture at {tag}")
+            self.check_level(v[f"qb_{tag}"], 1, f"Q after the rising capture at {tag}")
+            self.check_level(v[f"qc_{tag}"], 0, f"Q after the falling capture at {tag}")
+            tables["cell_rise"][i, j] = v[f"dr_{tag}"] / NS
+            tables["rise_transition"][i, j] = v[f"sr_{tag}"] / NS
+            tables["cell_fall"][i, j] = v[f"df_{tag}"] / NS
+            tables["fall_transition"][i, j] = v[f"sf_{tag}"] / NS
+            tables["energy_rise"][i, j] = self.bench.joules(v, f"er_{tag}")
+            tables["energy_fall"][i, j] = self.bench.joules(v, f"ef_{tag}")
+        return {"window_s": {f"{i}_{j}": w for (i, j), (w, _) in plan.items()},
+                **{k: t.tolist() for k, t in tables.items()}}
+
+
+class Constraint(FlopJob):
+    """Setup or hold for D rising or falling: the D edge time, from CLK's 50%,
+    at which CLK->Q has grown by 10%, by bisection on the 3x3 grid."""
+
+    def __init__(self, bench, grid, folder, check, edge):
+        if check not in ("setup", "hold") or edge not in ("rise", "fall"):
+            raise ValueError(f"no constraint {check} {edge}")
+        self.check, self.edge = check, edge
+        super().__init__(bench, grid, folder)
+
+    @property
+    def name(self):
+        return f"{self.check}_{self.edge}"
+
+    @property
+    def planned(self):
+        return (3 + search.STEPS_FULL) + 8 * (3 + search.STEPS_SEEDED)
+
+    def captured(self):
+        """The value stored at the measured edge: setup keeps D's new value,
+        hold the value that D's late edge leaves."""
+        new = 1 if self.edge == "rise" else 0
+        return new if self.check == "setup" else 1 - new
+
+    def run(self):
+        g = self.grid
+        load = g.loads[0]
+        margin = self.pace[2]
+        v = self.captured()
+        vh = DELAY * self.vdd
+        control, tags = [], []
+        order = [(i, j) for i in range(len(g.clock_slews)) for j in range(len(g.data_slews))]
+        for i, j in order:
+            r, rd = ramp(g.clock_slews[i]), ramp(g.data_slews[j])
+            reach = r + rd + margin
+            settle = self.settle(r, load)
+            low = 1.5 * r + 2.5 * rd + margin + 0.1 * NS
+            high = 1.5 * (r + rd) + margin + settle
+            ta, fa = 0.1 * NS, 0.1 * NS + high
+            tb, fb = fa + low, fa + low + high
+            clk50 = tb + r / 2
+            tag = f"{self.name}_{i}_{j}"
+
+            # vd's times are set from s inside the loop
+            if self.check == "setup":
+                base = [0, (1 - v) * self.vdd, 1, (1 - v) * self.vdd, 2, v * self.vdd]
+                times = [f"let pw[2] = {clk50 - rd / 2:.9e} - s", "let pw[4] = pw[2] + " + f"{rd:.9e}"]
+            else:
+                early = fa + r
+                base = [0, (1 - v) * self.vdd, early, (1 - v) * self.vdd, early + rd, v * self.vdd,
+                        3, v * self.vdd, 4, (1 - v) * self.vdd]
+                times = [f"let pw[6] = {clk50 - rd / 2:.9e} + s", "let pw[8] = pw[6] + " + f"{rd:.9e}"]
+            sense = "rise" if v else "fall"
+            step = [f"compose pw values {' '.join(f'{x:.9e}' for x in base)}", *times,
+                    "alter @vd[pwl] = pw", self.tran(fb, min(r, rd)),
+                    "let mtq = 1", f"meas tran mtq when v(q)={vh:g} {sense}=1 td={tb:.6e}",
+                    "let mqe = -1", f"meas tran mqe find v(q) at={fb:.6e}",
+                    f"let tcq = mtq - {clk50:.9e}",
+                    f"let ok = (tcq le {1 + PUSHOUT:g}*tref) and (abs(mqe - {v * self.vdd:g}) lt {0.1 * self.vdd:g})",
+                    "destroy all"]
+            k = order.index((i, j))
+            if k == 0:
+                window, steps = (f"{-reach:.9e}", f"{reach:.9e}"), search.STEPS_FULL
+            else:
+                pi, pj = (i, j - 1) if j else (i - 1, j)
+                seed = f"res_{pi}_{pj}"
+                pr, prd = ramp(g.clock_slews[pi]), ramp(g.data_slews[pj])
+                w = abs(r - pr) + abs(rd - prd) + margin / 2
+                window, steps = (f"{seed} - {w:.9e}", f"{seed} + {w:.9e}"), search.STEPS_SEEDED
+            control += [self.pwl("clk", [(ta, 1), (fa, 0), (tb, 1)], r), f"alter cl_q = {load * PF:.6e}",
+                        *search.block(tag, window, steps, step, f"{reach:.9e}"), f"let res_{i}_{j} = hi"]
+            tags.append((i, j, tag, steps))
+        control = search.declare(search.KEPT + tuple(f"res_{i}_{j}" for i, j in order)) + control
+        log = self.simulate(self.body(load), control, may_fail=("mtq",))
+        self.transients = sum(3 + steps for *_, steps in tags)
+        table = np.zeros((len(g.clock_slews), len(g.data_slews)))
+        for i, j, tag, steps in tags:
+            try:
+                value, _ = search.parse(log, tag, steps)
+            except search.SearchError as e:
+                raise self.fail(str(e)) from None
+            table[i, j] = value * PF / NS
+        return {"check": self.check, "edge": self.edge, "values": table.tolist()}
+
+
+class PulseWidth(FlopJob):
+    """Least CLK high or low pulse, 50% to 50%, that still stores both values
+    with CLK->Q grown by no more than 10%."""
+
+    def __init__(self, bench, grid, folder, level):
+        if level not in ("high", "low"):
+            raise ValueError(f"no pulse level {level}")
+        self.level = level
+        super().__init__(bench, grid, folder)
+
+    @property
+    def name(self):
+        return f"pulse_{self.level}"
+
+    @property
+    def planned(self):
+        return 3 * (3 + search.STEPS_FULL)
+
+    def run(self):
+        g = self.grid
+        load = g.loads[0]
+        vh = DELAY * self.vdd
+        rd = ramp(g.data_slews[0])
+        control, tags = [], []
+        for i, slew in enumerate(g.clock_slews):
+            r = ramp(slew)
+            span = r + self.settle(r, load) + rd
+            top = r + span
+            tag = f"{self.name}_{i}"
+
+            # a full first cycle, then two measured pulses storing 1 and then 0
+            ta = 0.1 * NS
+            if self.level == "high":
+                head = [(ta, 1), (ta + span, 0)]
+                tb = ta + 2 * span + r
+                tc = tb + top + 2 * span + r
+                d = [(ta + span + r, 1), (tb + top + r, 0)]
+                edges = (f"{tb + r / 2:.9e}", f"{tc + r / 2:.9e}")
+            else:
+                head = [(ta, 1)]
+                tb = ta + span + r
+                tc = tb + top + 2 * span
+                d = [(ta + r + rd, 1), (tb + top + r + rd, 0)]
+                edges = (f"{tb + r / 2:.9e} + s", f"{tc + r / 2:.9e} + s")
+            stop = tc + top + span
+            step = [*self.pulse_lines(head, (tb, tc), r), self.pwl("d", d, rd), self.tran(stop, r),
+                    f"let c1 = {edges[0]}", f"let c2 = {edges[1]}",
+                    "let mt1 = 1", f"meas tran mt1 when v(q)={vh:g} rise=1 td={tb:.6e}",
+                    "let mt2 = 1", f"meas tran mt2 when v(q)={vh:g} fall=1 td={tc:.6e}",
+                    "let mq1 = -1", f"meas tran mq1 find v(q) at={tc:.6e}",
+                    "let mq2 = -1", f"meas tran mq2 find v(q) at={stop:.6e}",
+                    "let d1 = mt1 - c1", "let d2 = mt2 - c2", "let tcq = d1",
+                    "if d2 gt d1", "let tcq = d2", "end",
+                    f"let ok = (d1 le {1 + PUSHOUT:g}*tref1) and (d2 le {1 + PUSHOUT:g}*tref2)"
+                    f" and (mq1 gt {0.9 * self.vdd:g}) and (mq2 lt {0.1 * self.vdd:g})",
+                    "destroy all"]
+            control += [f"alter cl_q = {load * PF:.6e}",
+                        *search.block(tag, ("1e-12", f"{top:.9e}"), search.STEPS_FULL, step, f"{top:.9e}",
+                                      init=("let tref1 = 1", "let tref2 = 1"),
+                                      keep=("let tref1 = d1", "let tref2 = d2"))]
+            tags.append(tag)
+        control = search.declare(search.KEPT) + control
+        log = self.simulate(self.body(load), control, may_fail=("mt1", "mt2"))
+        self.transients = len(tags) * (3 + search.STEPS_FULL)
+        values = []
+        for tag in tags:
+            try:
+                value, _ = search.parse(log, tag, search.STEPS_FULL)
+            except search.SearchError as e:
+                raise self.fail(str(e)) from None
+            values.append(value * PF / NS)
+        return {"level": self.level, "values": values}
+
+    def pulse_lines(self, head, starts, r):
+        """vclk: fixed edges, then a pulse of width s (50% to 50%) at each start.
+
+        A pulse shorter than its ramp turns into a triangle on the same slopes,
+        which keeps its 50% width."""
+        rest, away = (0, 1) if self.level == "high" else (1, 0)
+        fixed = np.ravel(ramp_points(head, self.vdd, r, 0)).tolist()
+        lines = [f"let r = {r:.9e}",
+                 "let lvl = (s + r) / (2 * r)", "if lvl gt 1", "let lvl = 1", "end",
+                 "let up = (s + r) / 2", "if up gt r", "let up = r", "end",
+                 "let down = (s + r) / 2 + 1e-13", "if s gt down", "let down = s", "end",
+                 f"let peak = {rest * self.vdd:g} + ({away - rest} * {self.vdd:g}) * lvl"]
+        points = [f"{v:.9e}" for v in fixed]
+        for t in starts:
+            points += [f"{t:.9e}", f"{rest * self.vdd:g}", f"{t:.9e} + up", "peak",
+                       f"{t:.9e} + down", "peak", f"{t:.9e} + s + r", f"{rest * self.vdd:g}"]
+        lines.append(f"compose clkpw values {' '.join('0' for _ in points)}")
+        lines += [f"let clkpw[{k}] = {p}" for k, p in enumerate(points)]
+        lines.append("alter @vclk[pwl] = clkpw")
+        return lines
+
+
+class InputEnergy(FlopJob):
+    """Energy of each CLK edge with D held, or of each D edge with CLK held,
+    over the input slews; the two held values are averaged."""
+
+    planned = 7
+
+    def __init__(self, bench, grid, folder, pin):
+        if pin not in (self.clock, self.data):
+            raise ValueError(f"no flop input {pin}")
+        self.pin = pin
+        super().__init__(bench, grid, folder)
+
+    @property
+    def name(self):
+        return f"energy_{self.pin}"
+
+    def run(self):
+        g = self.grid
+        load = g.loads[0]
+        control, plan = [], []
+        for i, slew in enumerate(g.slews):
+            r = ramp(slew)
+            half = r + self.settle(r, load)
+            t = [0.1 * NS + k * half for k in range(9)]
+            tag = f"{i}"
+            if self.pin == self.clock:
+                # store 0, two held edges, store 1, two held edges
+                clk = [(t[0], 1), (t[1], 0), (t[2], 1), (t[3], 0), (t[4], 1), (t[5], 0), (t[6], 1), (t[7], 0)]
+                d = [(t[3] + r, 1)]
+                rd = r
+                windows = {"fall0": t[1], "rise0": t[2], "fall1": t[5], "rise1": t[6]}
+                levels = {"fall0": 0, "rise0": 0, "fall1": 1, "rise1": 1}
+            else:
+                # store 0, then D moves with CLK low and with CLK high
+                clk = [(t[0], 1), (t[1], 0), (t[5], 1)]
+                d = [(t[2], 1), (t[3], 0), (t[6], 1), (t[7], 0)]
+                rd = r
+                windows = {"rise0": t[2], "fall0": t[3], "rise1": t[6], "fall1": t[7]}
+                levels = {"rise0": 0, "fall0": 0, "rise1": 0, "fall1": 0}
+            control += [self.pwl("clk", clk, r), self.pwl("d", d, rd), self.tran(t[8], r)]
+            for key, t0 in windows.items():
+                control += self.bench.energy(f"e{key}_{tag}", t0, t0 + half)
+                control.append(f"meas tran q{key}_{tag} find v(q) at={t0 + half:.6e}")
+            control.append("destroy all")
+            plan.append((tag, half, levels))
+        log = self.simulate(self.body(load), control)
+        self.transients = len(plan)
+        rise, fall, windows = [], [], []
+        for tag, half, levels in plan:
+            e = {}
+            for key, q in levels.items():
+                v = self.values(log, [f"e{key}_{tag}_p", f"e{key}_{tag}_b", f"q{key}_{tag}"])
+                self.check_level(v[f"q{key}_{tag}"], q, f"Q after the {key} edge at slew {tag}")
+                e[key] = self.bench.joules(v, f"e{key}_{tag}")
+            rise.append((e["rise0"] + e["rise1"]) / 2)
+            fall.append((e["fall0"] + e["fall1"]) / 2)
+            windows.append(half)
+        return {"pin": self.pin, "energy_rise": rise, "energy_fall": fall, "window_s": windows}
+
+
+class Capacitance(Job):
+    """Input capacitance as charge over swing, rising and falling, in every
+    side state; the largest of the states is kept."""
+
+    kind = "capacitance"
+
+    def __init__(self, bench, grid, folder, cell):
+        self.cell = cell
+        super().__init__(bench, grid, folder)
+
+    @property
+    def planned(self):
+        return len(self.cases()[0])
+
+    def cases(self):
+        """(pin, state name, events of every input) for each measured pin and side state."""
+        ins = [p for p, d in self.cell.pins.items() if d != "output"]
+        r = ramp(self.grid.slews[3])
+        span = r + self.settle(r, self.grid.loads[0])
+        t = [0.1 * NS + k * span for k in range(6)]
+        cases = []
+        if self.cell.sequential is None:
+            for pin in ins:
+                others = [p for p in ins if p != pin]
+                for combo in itertools.product((0, 1), repeat=len(others)):
+                    state = dict(zip(others, combo))
+                    events = {p: [(0.0, lvl)] for p, lvl in state.items()}
+                    events[pin] = [(t[1], 1), (t[3], 0)]
+                    cases.append((pin, "".join(f"{p}{v}" for p, v in state.items()), events, t[1], t[3], span))
+        else:
+            clock, data = self.cell.sequential["clock"], self.cell.sequential["data"]
+            for d in (0, 1):
+                # CLK with D held and stored
+                events = {data: [(0.0, d)], clock: [(t[0], 1), (t[1], 0), (t[2], 1), (t[3], 0)]}
+                cases.append((clock, f"{data}{d}", events, t[2], t[3], span))
+            for c in (0, 1):
+                events = {clock: [(0.0, c)], data: [(t[1], 1), (t[3], 0)]}
+                cases.append((data, f"{clock}{c}", events, t[1], t[3], span))
+        return cases, r, t[5]
+
+    def run(self):
+        cases, r, stop = self.cases()
+        ins = [p for p, d in self.cell.pins.items() if d != "output"]
+        outs = [p for p, d in self.cell.pins.items() if d == "output"]
+        body = [self.bench.instance(), *self.bench.supplies(),
+                *[f"v{p.lower()} {p.lower()} 0 pwl(0 0 1 0)" for p in ins],
+                *[f"cl_{p.lower()} {p.lower()} 0 {self.grid.loads[0] * PF:.6e}" for p in outs]]
+        control = []
+        for k, (pin, state, events, t_rise, t_fall, span) in enumerate(cases):
+            for p in ins:
+                steps = events.get(p, [(0.0, 0)])
+                start = steps[0][1] if steps[0][0] == 0.0 else 0
+                control.append(f"alter @v{p.lower()}[pwl] = "
+                               f"{vector(np.ravel(ramp_points([s for s in steps if s[0] > 0], self.vdd, r, start)))}")
+            control += [self.tran(stop, r),
+                        f"meas tran qr_{k} integ i(v{pin.lower()}) from={t_rise:.6e} to={t_rise + span:.6e}",
+                        f"meas tran qf_{k} integ i(v{pin.lower()}) from={t_fall:.6e} to={t_fall + span:.6e}",
+                        "destroy all"]
+        log = self.simulate(body, control)
+        self.transients = len(cases)
+        found = {}
+        for k, (pin, state, *_rest) in enumerate(cases):
+            v = self.values(log, [f"qr_{k}", f"qf_{k}"])
+            # a source feeding charge into the pin reads negative
+            rise, fall = -v[f"qr_{k}"] / self.vdd, v[f"qf_{k}"] / self.vdd
+            if rise <= 0 or fall <= 0:
+                raise self.fail(f"pin {pin} in state {state}: charge {rise:.3e} F rising, {fall:.3e} F falling")
+            found.setdefault(pin, {})[state] = (rise / PF, fall / PF)
+        pins = {}
+        for pin, states in found.items():
+            rise = largest({s: v[0] for s, v in states.items()})
+            fall = largest({s: v[1] for s, v in states.items()})
+            pins[pin] = {"rise": rise, "fall": fall, "states": states}
+        return pins
+
+
+def largest(values):
+    """The greatest value of {state: value}; the first state of equal ones."""
+    if not values:
+        raise ValueError("no state to choose from")
+    best = None
+    for state, value in values.items():
+        if best is None or value > values[best]:
+            best = state
+    return values[best]
+
+
+class Leakage(Job):
+    """Supply power at a DC operating point in every input state, and for a
+    flop in both stored values; a transient first finds each copy's nodes."""
+
+    kind = "leakage"
+
+    def __init__(self, bench, grid, folder, cell):
+        self.cell = cell
+        super().__init__(bench, grid, folder)
+
+    @property
+    def planned(self):
+        return 0 if self.cell.sequential is None else 1
+
+    def states(self):
+        ins = sorted(p for p, d in self.cell.pins.items() if d != "output")
+        if self.cell.sequential is None:
+            return [dict(zip(ins, combo)) for combo in itertools.product((0, 1), repeat=len(ins))]
+        clock, data = self.cell.sequential["clock"], self.cell.sequential["data"]
+        return [{clock: c, data: d, "Q": q} for c, d, q in itertools.product((0, 1), repeat=3)]
+
+    def inner_nets(self):
+        text = self.bench.netlist.read_text()
+        nets = set()
+        for line in text.splitlines():
+            if line[:1].upper() in ("X", "M"):
+                nets.update(line.split()[1:5])
+        return sorted(n for n in nets if n not in self.bench.ports or n in self.cell.pins
+                      and self.cell.pins[n] == "output")
+
+    def copies(self, states, sources):
+        body = []
+        for k, state in enumerate(states):
+            body.append(self.bench.instance(f"xdut{k}", f"_{k}"))
+            body += self.bench.supplies(f"_{k}")
+            body += sources(k, state)
+        return body
+
+    def run(self):
+        states = self.states()
+        ins = sorted(p for p, d in self.cell.pins.items() if d != "output")
+        nodeset = []
+        if self.cell.sequential is not None:
+            nodeset = self.settle_states(states, ins)
+        body = self.copies(states, lambda k, s: [f"v{p.lower()}_{k} {p.lower()}_{k} 0 dc {s[p] * self.vdd:g}"
+                                                 for p in ins])
+        control = ["op"]
+        for k in range(len(states)):
+            control += [f"let lk{k} = i(vvpwr_{k}) + i(vvpb_{k})", f"print lk{k}"]
+        log = self.simulate(body + nodeset, control, tag="op")
+        v = self.values(log, [f"lk{k}" for k in range(len(states))])
+        watts = [-self.vdd * v[f"lk{k}"] for k in range(len(states))]
+        if any(w <= 0 for w in watts):
+            raise self.fail(f"a state draws no power from the supplies: {watts}")
+        return {"states": states, "watts": watts}
+
+    def settle_states(self, states, ins):
+        """Drive each flop copy into its state and read its nodes for .nodeset."""
+        clock, data = self.cell.sequential["clock"], self.cell.sequential["data"]
+        r = ramp(self.grid.slews[0])
+        t = [0.1 * NS + k * 2 * NS for k in range(5)]
+
+        def sources(k, s):
+            q, c, d = s["Q"], s[clock], s[data]
+            clk = [(t[0], 1), (t[1], 0)] + ([(t[2], 1)] if c else [])
+            dd = [(t[3], d)]
+            return [f"v{clock.lower()}_{k} {clock.lower()}_{k} 0 pwl({' '.join(f'{x:.6e}' for x in np.ravel(ramp_points(clk, self.vdd, r, 0)))})",
+                    f"v{data.lower()}_{k} {data.lower()}_{k} 0 pwl({' '.join(f'{x:.6e}' for x in np.ravel(ramp_points(dd, self.vdd, r, q)))})"]
+
+        nets = self.inner_nets()
+        control = [self.tran(t[4], r)]
+        names = []
+        for k in range(len(states)):
+            for n in nets:
+                name = f"n{k}_{len(names)}"
+                control.append(f"meas tran {name} find v(xdut{k}.{n.lower()}) at={t[4]:.6e}"
+                               if n not in self.bench.ports else
+                               f"meas tran {name} find v({n.lower()}_{k}) at={t[4]:.6e}")
+                names.append((name, k, n))
+        log = self.simulate(self.copies(states, sources), control, tag="settle")
+        self.transients = 1
+        v = self.values(log, [n for n, *_ in names])
+        lines = []
+        for name, k, n in names:
+            node = f"xdut{k}.{n.lower()}" if n not in self.bench.ports else f"{n.lower()}_{k}"
+            lines.append(f".nodeset v({node})={v[name]:.4f}")
+        for k, s in enumerate(states):
+            q = v[next(name for name, kk, n in names if kk == k and n == "Q")]
+            self.check_level(q, s["Q"], f"stored Q of state {k}")
+        return lines
