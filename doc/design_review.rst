@@ -44,10 +44,17 @@ yet, ``open:`` names the part of the project that will.
      - The budget is rebuilt from transient counts, and the pool is sized
        from os.sched_getaffinity and the cgroup quota. Each step's wall time
        is printed.
-     - step times printed by .ci/run and ``make test`` (see Runs: 157 s on
-       8 cores, 156 s under ``taskset -c 0,1``); the studies' pool is sized
-       from os.sched_getaffinity and the cgroup quota; the characteriser's:
-       open
+     - step times printed by .ci/run and ``make test`` (see Runs); the
+       studies' and the characteriser's pools are sized from
+       os.sched_getaffinity and the cgroup quota (tests/test_ngspice.py).
+       ``make char`` prints each job's transients and ngspice CPU time:
+       208 transients a corner for each row cell (19 to 20 s CPU at
+       tt_025C_1v80, 46 to 50 s at ss_100C_1v60) and 770 for uvera_scff_1
+       (570 s at tt, 1424 s at ss), 2,129 CPU-s for the three cells at two
+       corners, 321 s on 8 cores. The flop's eight constraint searches take
+       two thirds of it; nine cells at three corners at this rate would
+       pass the plan's 1,700 CPU-s a corner, which is open until more flops
+       are drawn
    * - R5
      - a device's aging share is the difference of two 1 ps bisections, so
        the ranking is noise
@@ -77,7 +84,12 @@ yet, ``open:`` names the part of the project that will.
      - serious
      - Every side state is run at two table corners and only the slowest is
        swept over the grid. Jobs are split by pin and sense, longest first.
-     - open: the characteriser and its bounded transient count
+     - uvera/char: one job for each input and sense, screening every side
+       state at the smallest and largest table corner, and the slowest swept
+       over 7 x 7 (tests/test_char.py: the pick with unequal values in both
+       orders, the transient count bounded at 220 for a row cell and 800
+       for a flop at each corner); signoff's arcs check passes every delay,
+       slew and side state of the three cells at both corners
    * - R9
      - a fault built with ``make`` re-extracts and crashes on a cut node,
        so it counts as a crash, not a catch
@@ -91,8 +103,8 @@ yet, ``open:`` names the part of the project that will.
      - serious
      - Per-cell and per-corner make targets, with ``signoff run --only``
        while working and the whole ``make test`` at the end.
-     - the per-cell make targets (see Runs), per-corner targets open: the
-       characteriser
+     - ``make views CELL=...`` and ``make char CELL=... CORNER=...``
+       (see Runs)
    * - R11
      - with M3 below the CLK pfet, M3 never conducts at CLK = 1, so removing
        the bridge changes little
@@ -161,6 +173,67 @@ yet, ``open:`` names the part of the project that will.
        flops' rails.
      - open: the followpin check of the reg16 block, with a flipped
        floorplan and a swapped followpin as its cases
+
+Findings of measurements
+------------------------
+
+Measurements on the drawn cells found the faults below. They are kept in
+the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R19
+     - the met1 of n_x and m in uvera_xor2_1 and uvera_dqcmp_1 crossed all
+       six inner met1 tracks; a 288-instance block with 159 of these cells,
+       routed by ORFS before the redraw, lost 54-60% of its global-route
+       met1 capacity and took 2.5 x as long in detailed routing as with the
+       kit's xor2_1 (that run was not repeated here)
+     - serious
+     - Both cells are redrawn on li1 and poly only (n_x over the N
+       diffusion, m over the P diffusion below a short VPWR contact, the
+       n_x gate contact left of out's li1 with a poly strap to its gate).
+     - tests/test_layout.py (the row cells' met1 and mcon are exactly the
+       rails'); drc, lvs, abutment and lef pass in ``signoff run``; the
+       routed block: open with reg16
+   * - R20
+     - uvera_dqcmp_1 exists to load a flop's Q less than its D, but its
+       extracted netlist gave Q 2.75 fF against D 2.63 fF
+     - serious
+     - Q drives the gates at the supply end of each stack, joined by the
+       short poly bridge, so its wiring drops from 1.00 to 0.68 fF.
+     - the committed Liberty gives Q 2.599 fF against D 2.846 fF at
+       tt_025C_1v80 and 2.466 against 2.762 fF at ss_100C_1v60
+       (tests/test_char.py); signoff's arcs check confirms both
+       capacitances by charge over swing
+   * - R21
+     - a transient held 15 ns reads xor2_1's supply at 41 pA from VPWR and
+       1.3 nA from VPB where the operating point gives 3.8 pA and 4.5 pA,
+       because an internal node is still settling through off devices
+     - serious
+     - Leakage is taken from an operating point in every state; a flop's
+       copies are first driven into their states by a transient whose node
+       voltages become the operating point's .nodeset.
+     - tests/test_char.py (each state against a plain operating point
+       within 1%); signoff's arcs check gives the same leakage at its
+       configured gmin
+   * - R22
+     - on the extracted netlist uvera_scff_1 needs 332 ps of setup for D
+       rising at tt_025C_1v80, where the same search on its schematic
+       netlist needs 197 ps: DN and DI carry about 2 fF of wiring each
+     - serious
+     - None in this issue. The Liberty holds the extracted figure, so a
+       block sees it; whether (CLK->Q + setup) stays within 1.5 x dfxtp_1's
+       is for the clock bench on extracted netlists, and a placement with
+       shorter DN and DI runs is the fix if it does not.
+     - the Liberty's setup tables (signoff's arcs check: the cell works at
+       the setup and is disturbed 30% short of it); open: clock_scff_1
 
 Runs
 ----

@@ -1,4 +1,5 @@
 """Double-height frame, rectangle merge and views"""
+import pathlib
 import re
 import shutil
 import subprocess
@@ -7,12 +8,13 @@ import klayout.db as kdb
 import pytest
 
 from uvera.cells import CELLS
+from uvera.char.libparse import LibertyError, parse
 from uvera.geom import mag
 from uvera.geom.merge import difference, union
 from uvera.geom.shapes import Cell, GeometryError
 from uvera.layout.frame import MID_Y, frame, frame_dbl, mirrored
 from uvera.tech import template as T
-from uvera.views import lef, verilog
+from uvera.views import datasheet, lef, verilog
 
 WIDTH = 4 * T.SITE_W
 PINS = (("CLK", T.track_x(0), T.track_y(3)), ("D", T.track_x(1), T.track_y(3)),
@@ -384,3 +386,114 @@ def test_inverted_output():
 def test_delay_for_a_missing_arc_fails(cell):
     with pytest.raises(ValueError, match="does not have"):
         verilog.text(cell(), {("CLK", "X", "rising_edge"): (0.1, 0.1)})
+
+
+# ---------------------------------------------------------------- datasheet
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+COMMITTED = str(ROOT / "views/lib/uvera__{corner}.lib")
+
+SMALL_LIB = """/* a small library */
+library ("small") {
+    time_unit : "1ns";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit(1.0, "pf");
+    cell ("uvera_dqcmp_1") {
+        leakage_power () { value : 0.01; when : "!D&!Q"; }
+        leakage_power () { value : 0.03; when : "D&Q"; }
+        pin ("D") { direction : "input"; capacitance : %(d)s; }
+        pin ("Q") { direction : "input"; capacitance : %(q)s; }
+        pin ("CHG") {
+            direction : "output";
+            timing () {
+                related_pin : "D";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("del_1_2_3") {
+                    index_1("0.01, 0.1");
+                    index_2("%(loads)s");
+                    values("1, 2, 3", "4, 5, 6");
+                }
+            }
+        }
+    }
+}
+"""
+
+
+def small(d="0.0025", q="0.002", loads="0.0005, 0.0025, 0.005"):
+    return parse(SMALL_LIB % {"d": d, "q": q, "loads": loads})
+
+
+def tables(text):
+    """The Markdown tables of a page, each as its list of lines."""
+    out, block = [], []
+    for line in text.splitlines() + [""]:
+        if line.startswith("|"):
+            block.append(line)
+        elif block:
+            out.append(block)
+            block = []
+    return out
+
+
+@pytest.mark.parametrize("name", ["uvera_xor2_1", "uvera_dqcmp_1"])
+def test_row_datasheet_names_both_corners(name):
+    libs = datasheet.libraries(COMMITTED)
+    assert not datasheet.missing(libs), "the committed Liberty of both corners is needed"
+    text = datasheet.text(CELLS[name](), libs)
+    print(f"{name}: {len(text.splitlines())} lines")
+    assert "not committed yet" not in text
+    results = text.split("## Results")[1]
+    for corner in datasheet.CORNERS:
+        assert f"capacitance at {corner} (fF)" in text
+        assert sum(line.startswith(f"| {corner} ") for line in results.splitlines()) == 5, corner
+    assert ("below D" in text) == (name == "uvera_dqcmp_1")
+    for block in tables(text):
+        assert len({len(line) for line in block}) == 1, block[0]
+
+
+@pytest.mark.parametrize("loads,j", [
+    ("0.001, 0.0023, 0.0029", 1),    # the smaller neighbour is nearer
+    ("0.001, 0.0021, 0.0027", 2),    # the larger neighbour is nearer
+])
+def test_datasheet_picks_the_nearest_load(loads, j):
+    table = small(loads=loads).one("cell", "uvera_dqcmp_1").one("pin", "CHG").one("timing").one("cell_rise")
+    value, slew, load, got = datasheet.delay(table)
+    assert (got, value, slew, load) == (j, j + 1.0, 0.01, [float(v) for v in loads.split(",")][j])
+
+
+@pytest.mark.parametrize("q,d,word", [("0.002", "0.0025", "below"), ("0.003", "0.0025", "above")])
+def test_q_against_d_sentence(q, d, word):
+    lib = small(d=d, q=q)
+    text = datasheet.q_against_d("uvera_dqcmp_1", {corner: lib for corner in datasheet.CORNERS})
+    print(text)
+    for corner in datasheet.CORNERS:
+        assert f"At {corner} Q presents {float(q) * 1000:.2f} fF and D 2.50 fF, so Q is 0.50 fF (20.0%) {word} D." in text
+
+
+@pytest.mark.parametrize("edit,match", [
+    (lambda t: t.replace("capacitance : 0.0025;", "capacitance : ;"), "not 'name : value ;'"),
+    (lambda t: t.rsplit("}", 2)[0], "not closed"),
+    (lambda t: t.replace('cell ("uvera_dqcmp_1")', 'cell ("uvera_other_1")'), "0 groups cell uvera_dqcmp_1"),
+    (lambda t: t, "0 groups cell_fall"),
+    (lambda t: t.replace('index_1("0.01', 'index_1("0.02'), "kit cell_rise index"),
+    (lambda t: t.replace('time_unit : "1ns"', 'time_unit : "1ps"'), "units"),
+])
+def test_garbled_liberty_fails(tmp_path, edit, match):
+    # take the kit's first three loads, so only the edit can fail
+    text = SMALL_LIB % {"d": "0.0025", "q": "0.002", "loads": "0.0005, 0.00115738, 0.00267906"}
+    for corner in datasheet.CORNERS:
+        (tmp_path / f"uvera__{corner}.lib").write_text(edit(text))
+    with pytest.raises(LibertyError, match=match) as failed:
+        datasheet.text(CELLS["uvera_dqcmp_1"](), datasheet.libraries(str(tmp_path / "uvera__{corner}.lib")))
+    print(failed.value)
+
+
+def test_missing_liberty_gives_no_tables(tmp_path):
+    libs = datasheet.libraries(str(tmp_path / "uvera__{corner}.lib"))
+    assert datasheet.missing(libs) == list(datasheet.CORNERS)
+    for name in ("uvera_xor2_1", "uvera_dqcmp_1", "uvera_scff_1"):
+        text = datasheet.text(CELLS[name](), libs)
+        assert "The Liberty is not committed yet for tt_025C_1v80 and ss_100C_1v60" in text, name
+        assert "cell_rise" not in text and "CLK->Q, Q rising" not in text and "capacitance at" not in text

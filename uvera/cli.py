@@ -18,6 +18,7 @@ def views(names, out):
         (out / sub).mkdir(parents=True, exist_ok=True)
     (out / "views/lef/uvera_site.lef").write_text(lef.site_text())
     lib = specify.read()
+    libs = datasheet.libraries()
     for name in names:
         if name not in CELLS:
             raise SystemExit(f"uvera views: no drawn cell {name!r} (drawn: {', '.join(sorted(CELLS))})")
@@ -28,9 +29,7 @@ def views(names, out):
         (out / "views/lef" / f"{name}.lef").write_text(lef.text(cell))
         delays, source = specify.delays(cell, lib)
         (out / "views/verilog" / f"{name}.v").write_text(verilog.text(cell, delays, source))
-        # flops carry their datasheet; the row cells' come later
-        if name in STORAGE:
-            (out / "views/doc" / f"{name}.md").write_text(datasheet.text(cell))
+        (out / "views/doc" / f"{name}.md").write_text(datasheet.text(cell, libs))
         print(f"uvera views: {name} {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, {len(cell.devices)} devices")
 
 

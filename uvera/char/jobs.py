@@ -14,6 +14,7 @@ RAMP_SHARE = SLEW_HI - SLEW_LO                # a ramp's 20-80% share
 PUSHOUT = 0.10                                # violation_delay_degrade_pct
 SETTLED = 0.02                                # share of vdd an output may miss its rail by
 STEP = (0.25, 4e-12, 50e-12)                  # largest time step: share of the ramp, floor, cap
+SLOW_SHARE = 0.05                             # the cap's share of a slow ramp
 
 # settling time: (fixed s, s per pF of load) and the search margin in s
 PACE = {"tt": (0.6 * NS, 150 * NS, 1.0 * NS), "ss": (1.2 * NS, 300 * NS, 2.5 * NS)}
@@ -107,7 +108,8 @@ class Job:
 
     def tran(self, stop, ramp_s):
         share, floor, cap = STEP
-        step = min(max(ramp_s * share, floor), cap)
+        # let slow ramps take longer steps
+        step = min(max(ramp_s * share, floor), max(cap, ramp_s * SLOW_SHARE))
         # run a little past the last measure, which ngspice refuses at the very end
         return f"tran {step:.3e} {stop + 20e-12:.6e} 0 {step:.3e}"
 

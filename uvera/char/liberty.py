@@ -83,23 +83,18 @@ def library(corner, cells):
         w.put(f'voltage_map("{name}", {num(level)});')
 
     # write the table templates
-    for name, variables, sizes in (
-            ("del_1_7_7", ("input_net_transition", "total_output_net_capacitance"), (7, 7)),
-            ("vio_3_3_1", ("related_pin_transition", "constrained_pin_transition"), (3, 3)),
-            ("constraint_3_0_1", ("related_pin_transition",), (3,))):
-        w.open(f'lu_table_template ("{name}")')
+    for kind, name, variables, sizes in (
+            ("lu_table_template", "del_1_7_7", ("input_net_transition", "total_output_net_capacitance"), (7, 7)),
+            ("lu_table_template", "vio_3_3_1", ("related_pin_transition", "constrained_pin_transition"), (3, 3)),
+            ("lu_table_template", "constraint_3_0_1", ("related_pin_transition",), (3,)),
+            ("power_lut_template", "power_inputs_1", ("input_transition_time",), (7,)),
+            ("power_lut_template", "power_outputs_1", ("input_transition_time", "total_output_net_capacitance"),
+             (7, 7))):
+        w.open(f'{kind} ("{name}")')
         for k, v in enumerate(variables, 1):
             w.attr(f"variable_{k}", f'"{v}"')
         for k, size in enumerate(sizes, 1):
             w.put(f"index_{k}({row(range(1, size + 1))});")
-        w.close()
-    for name, variables in (("power_inputs_1", ("input_transition_time",)),
-                            ("power_outputs_1", ("input_transition_time", "total_output_net_capacitance"))):
-        w.open(f'power_lut_template ("{name}")')
-        for k, v in enumerate(variables, 1):
-            w.attr(f"variable_{k}", f'"{v}"')
-        for k, _ in enumerate(variables, 1):
-            w.put(f"index_{k}({row(range(1, 8))});")
         w.close()
 
     for cell, figures in cells:

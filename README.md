@@ -9,14 +9,15 @@ Co-Optimization of Split-Controlled Flip-Flops Against Aging Towards
 Low-Voltage Applications" (Micromachines, 2026).
 
 Every cell is Python source (package `uvera`, with its own geometry core that
-writes GDS and Magic `.mag`). Each ships CDL, `.mag`, LEF and Verilog with a
-specify block, and the flops a one-page datasheet (views/doc). Liberty from
-the project's own ngspice runs on the extracted netlist is not written yet,
-so every specify delay is zero for now.
+writes GDS and Magic `.mag`). Each ships CDL, `.mag`, LEF, Verilog with a
+specify block, Liberty at tt_025C_1v80 and ss_100C_1v60 (views/lib) and a
+datasheet (views/doc). The Liberty comes from the project's own ngspice runs
+on the netlist that `signoff extract` writes, and the Verilog's specify delays
+are read from the committed tt Liberty.
 
 ## Two commands
 
-    make         # builds every view of every drawn cell into build/
+    make         # builds every view of every drawn cell and characterises them into build/
     make test    # make, then pytest, then `signoff run signoff/uvera.toml`, then prints signoff/pending
 
 Each sets itself up on a fresh machine (a venv in `.venv` from PyPI: numpy,
@@ -31,8 +32,21 @@ While working on one cell:
 
     make views CELL=uvera_dqcmp_1
     signoff run signoff/uvera.toml --only drc,lvs,lef
+    make char CELL=uvera_dqcmp_1 CORNER=tt_025C_1v80
+    signoff run signoff/uvera.toml --only liberty,arcs
     signoff sim signoff/uvera.toml retention_scff_1 --corner ss_100C_1v60
     make update-views        # the one writer of views/, for a commit
+
+`make char` extracts the cells with `signoff extract`, runs one ngspice
+process for each input and sense of a combinational cell and for each
+constraint of a flop (in build/char/CORNER/CELL/JOB), as many at once as
+this process may use cores, and writes whole libraries to
+build/views/lib/uvera__CORNER.lib from the figures of every drawn cell. A
+failed job names its cell, corner and job and leaves no library behind.
+The grids are the kit's own: xor2_1 and dqcmp_1 take the indices of the
+kit's xor2_1, scff_1 those of dfxtp_1. Delays are 50% to 50%, slews 20% to
+80% of a straight-ramp input; setup, hold and the least pulse widths push
+CLK->Q out by 10%.
 
 A flop's wiring comes from a negotiated router on a li1 and met1 grid. Its
 result is committed beside the cell source (uvera/cells/routes), so `make
@@ -47,9 +61,9 @@ figures its datasheet prints.
 
 | cell | function | size (um) | gate area on each input (um2, LEF) | status |
 |---|---|---|---|---|
-| uvera_xor2_1 | X = A ^ B | 3.22 x 2.72 (7 sites, as the kit's xor2_1) | 0.495 | drawn |
-| uvera_dqcmp_1 | CHG = D ^ Q, least load on Q | 3.22 x 2.72 | 0.234 | drawn |
-| uvera_scff_1 | Q takes D on the rising edge of CLK | 5.52 x 5.44 (12 sites, double height) | | drawn |
+| uvera_xor2_1 | X = A ^ B | 3.22 x 2.72 (7 sites, as the kit's xor2_1) | 0.495 | drawn, characterised at tt and ss |
+| uvera_dqcmp_1 | CHG = D ^ Q, least load on Q | 3.22 x 2.72 | 0.234 | drawn, characterised at tt and ss |
+| uvera_scff_1 | Q takes D on the rising edge of CLK | 5.52 x 5.44 (12 sites, double height) | | drawn, characterised at tt and ss |
 | uvera_scffm_1, uvera_ddcg_1, uvera_scff_2 | flops, double height | | | not drawn |
 | uvera_xnor2_1, uvera_xor4_1, uvera_chg4_1 | comparators | | | not drawn |
 
@@ -58,11 +72,15 @@ template's smallest devices (nfet 0.36 um, pfet 0.42 um) so a flop's Q that
 drives it sees the least gate capacitance of that topology. Both are wired
 on li1 and poly only, so met1 over them is left to the router apart from the
 rails. In dqcmp_1, Q drives the gates at the supply end of each stack, which
-share a short poly bridge and have the least li1. uvera_scff_1 is
+share a short poly bridge and have the least li1. Its Liberty gives Q
+2.599 fF against D 2.846 fF at tt_025C_1v80 (0.247 fF, 8.7% less) and
+2.466 fF against 2.762 fF at ss_100C_1v60 (0.296 fF, 10.7% less), from
+`make char` on the extracted netlist. uvera_scff_1 is
 the reference paper's split-controlled flip-flop, reconstructed from its text:
 its datasheet, views/doc/uvera_scff_1.md, gives the devices, the phases, the
-reading chosen and the sizes. Delay and energy against the kit's cells on
-extracted netlists come with the characterisation.
+reading chosen, the sizes and its Liberty figures beside dfxtp_1's. Clock
+energy against the kit's flops on extracted netlists comes with the clock
+bench.
 
 `signoff/pending` lists what is open. `doc/design_review.rst` holds the design
 review's findings and what covers each one.
@@ -74,8 +92,8 @@ review's findings and what covers each one.
     uvera/layout   frame (boundary, rails, wells, implants), stacks and contacts, transistor rows, router
     uvera/cells    one module a family: schematic (M1..Mn) and layout; routes/ and figures/ are generated
     uvera/views    CDL, LEF, Verilog, datasheet
-    uvera/char     ngspice decks and runs
+    uvera/char     characteriser: ngspice decks, one class an analysis, Liberty reader and writer
     uvera/studies  testbenches: function, write contention, retention, clock energy and timing
-    views/         committed copies of the built views (first line: their generator)
+    views/         committed copies of the built views and Liberty (first line: their generator)
     signoff/       uvera.toml, the locked uvera.limits.toml, pending
     tests/         pytest; faults/ holds the deliberate test bugs of [[fault]], cases/ the project's own test inputs
