@@ -40,7 +40,7 @@ signoff:
 
 # each step prints its wall time
 test:
-	@TIMEFORMAT='== step make (views): %0R s'; time $(MAKE) --no-print-directory all
+	@TIMEFORMAT='== step make (views, characterisation): %0R s'; time $(MAKE) --no-print-directory all
 	@TIMEFORMAT='== step pytest: %0R s'; time $(MAKE) --no-print-directory pytest
 	@TIMEFORMAT='== step signoff run: %0R s'; time $(MAKE) --no-print-directory signoff
 	@echo "== signoff/pending (open items; no release while it holds a row)"; cat signoff/pending

@@ -323,3 +323,33 @@ def test_specify_takes_the_worse_setup_and_the_named_load(rise, fall):
     assert delays[("CLK", "D", "setup_rising")] == 0.3
     assert delays[("CLK", "Q", "rising_edge")] == (2.0, 2.0)
     assert "load 0.0024 pF" in note and "slew 0.01 ns" in note
+
+
+def only_job(monkeypatch, name, netlist=None):
+    """Cut the plan down to one job, on another netlist if given."""
+    real = characterise.plan
+
+    def plan(cell, corner, path, root):
+        job = [j for j in real(cell, corner, path, root) if j.name == name][0]
+        if netlist is not None:
+            job.bench.netlist = netlist
+        return [job]
+    monkeypatch.setattr(characterise, "plan", plan)
+
+
+def test_failed_measure_stops_with_no_liberty(tmp_path, extracted, capsys, monkeypatch):
+    only_job(monkeypatch, "arc_A_positive")
+    # windows too short for X to cross its thresholds
+    monkeypatch.setattr(jobs, "PACE", {"tt": (1e-12, 0.0, 1e-12), "ss": (1e-12, 0.0, 1e-12)})
+    code, err, out = run_main(tmp_path, extracted, ["uvera_xor2_1"], [TT], capsys)
+    assert code == 1 and "uvera_xor2_1 at tt_025C_1v80, job arc_A_positive" in err and "measure" in err
+    assert not (out / f"uvera__{TT}.lib").exists()
+
+
+def test_simulation_error_stops_with_no_liberty(tmp_path, extracted, capsys, monkeypatch):
+    bad = tmp_path / "bad.spice"
+    bad.write_text((extracted / "uvera_dqcmp_1.spice").read_text().replace("pfet_01v8_hvt", "nokit_pfet"))
+    only_job(monkeypatch, "capacitance", bad)
+    code, err, out = run_main(tmp_path, extracted, ["uvera_dqcmp_1"], [SS], capsys)
+    assert code == 1 and "uvera_dqcmp_1 at ss_100C_1v60, job capacitance" in err and "ngspice failed" in err
+    assert not (out / f"uvera__{SS}.lib").exists()

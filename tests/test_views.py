@@ -59,7 +59,7 @@ def assert_disjoint_cover(got, boxes):
     assert (region(got) ^ want).is_empty()
 
 
-# ---------------------------------------------------------------- merge
+# merge
 
 @pytest.mark.parametrize("boxes,count", [
     ([(0, 0, 100, 100), (50, 50, 150, 150)], 3),                    # overlapping
@@ -99,7 +99,7 @@ def test_difference():
         difference([(0, 0, 100, 100)], [(50, 50, 50, 60)])
 
 
-# ---------------------------------------------------------------- double-height frame
+# double-height frame
 
 def boxes_of(cell, layer, purpose="drawing"):
     return sorted((r.x0, r.y0, r.x1, r.y1, r.net) for r in cell.rects
@@ -181,7 +181,7 @@ def test_mirrored_band():
         mirrored((2720, 2900))
 
 
-# ---------------------------------------------------------------- Cell fields
+# Cell fields
 
 def test_symmetry():
     assert flop().symmetry == "Y"
@@ -198,7 +198,7 @@ def test_cell_off_its_site_fails(fields, match):
         flop(**fields).check()
 
 
-# ---------------------------------------------------------------- LEF
+# LEF
 
 def lef_shapes(text):
     """PIN name (or OBS) -> layer -> list of boxes in nm."""
@@ -274,7 +274,7 @@ def test_lef_pin_without_shapes_fails():
         lef.text(cell)
 
 
-# ---------------------------------------------------------------- .mag
+# .mag
 
 def mag_property(text, name):
     return re.search(rf"^string {name} (.*)$", text, re.M).group(1)
@@ -290,7 +290,7 @@ def test_mag_site_and_symmetry():
     assert mag_property(row, "LEFsymmetry") == "X Y"
 
 
-# ---------------------------------------------------------------- Verilog
+# Verilog
 
 TESTBENCH = """\
 `timescale 1ns / 1ps
@@ -388,7 +388,7 @@ def test_delay_for_a_missing_arc_fails(cell):
         verilog.text(cell(), {("CLK", "X", "rising_edge"): (0.1, 0.1)})
 
 
-# ---------------------------------------------------------------- datasheet
+# datasheet
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 COMMITTED = str(ROOT / "views/lib/uvera__{corner}.lib")

@@ -81,7 +81,7 @@ def table(head, rows):
     return [line(cells[0]), "|" + "|".join("-" * (w + 2) for w in widths) + "|"] + [line(r) for r in cells[1:]]
 
 
-# ---------------------------------------------------------------- Liberty
+# Liberty
 
 def libraries(pattern=LIBRARY):
     """The committed Liberty of each corner, or None where none is committed yet."""
@@ -335,7 +335,7 @@ def flop_timing(cell, libs):
     return out
 
 
-# ---------------------------------------------------------------- row cells
+# row cells
 
 def truth(expression, values):
     """A Liberty function of 0/1 inputs."""
