@@ -6,9 +6,9 @@ CELLARG := $(if $(CELL),--cell $(CELL))
 CORNER ?=
 SYSPY ?= /usr/bin/python3
 
-.PHONY: all views char route update-views test pytest signoff clean
+.PHONY: all views char block study route update-views test pytest signoff clean
 
-all: views char
+all: views char block
 
 .venv/ok: pyproject.toml
 	$(SYSPY) -m venv .venv
@@ -18,10 +18,28 @@ all: views char
 views: .venv/ok
 	$(PY) -m uvera views $(CELLARG)
 
+# the kit cells the clock bench runs beside the flops
+KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__clkbuf_1
+
 # extract the drawn cells with signoff, then characterise them into build/views/lib
 char: views
-	signoff extract signoff/uvera.toml $(or $(CELL),$$($(PY) -m uvera cells)) --out build/char/extract
+	signoff extract signoff/uvera.toml $(or $(CELL),$$($(PY) -m uvera cells)) $(KIT_CELLS) --out build/char/extract
 	$(PY) -m uvera char $(CELLARG) $(if $(CORNER),--corner $(CORNER))
+
+# place and route the reg16 block with ORFS, checking its rails after pdn and placement
+BLOCK := build/block/reg16
+ORFS_RESULTS := build/block/work/results/sky130hd/reg16/base
+block: views
+	rm -rf build/block && mkdir -p build/block/work $(BLOCK)
+	cd build/block/work && UVERA_ROOT=$(CURDIR) UVERA_PYTHON=$(CURDIR)/$(PY) UVERA_RAILS_DIR=$(CURDIR)/$(BLOCK) \
+	  $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/reg16/config.mk \
+	  WORK_HOME=$(CURDIR)/build/block/work NUM_CORES=$$($(CURDIR)/$(PY) -c 'from uvera.char.ngspice import cores; print(cores())')
+	cp $(ORFS_RESULTS)/6_final.odb $(ORFS_RESULTS)/6_final.gds $(BLOCK)/
+	@echo "uvera block: $(BLOCK)/6_final.odb and .gds"
+
+# the clock report beside the kit's flop and clock gate (reports/clock.md); needs make char first
+study: views
+	$(PY) -m uvera study clock
 
 # route a cell afresh and rewrite its committed route file (slow; after a placement change)
 route: .venv/ok
@@ -40,7 +58,9 @@ signoff:
 
 # each step prints its wall time
 test:
-	@TIMEFORMAT='== step make (views, characterisation): %0R s'; time $(MAKE) --no-print-directory all
+	@TIMEFORMAT='== step make views: %0R s'; time $(MAKE) --no-print-directory views
+	@TIMEFORMAT='== step make char: %0R s'; time $(MAKE) --no-print-directory char
+	@TIMEFORMAT='== step make block: %0R s'; time $(MAKE) --no-print-directory block
 	@TIMEFORMAT='== step pytest: %0R s'; time $(MAKE) --no-print-directory pytest
 	@TIMEFORMAT='== step signoff run: %0R s'; time $(MAKE) --no-print-directory signoff
 	@echo "== signoff/pending (open items; no release while it holds a row)"; cat signoff/pending

@@ -46,8 +46,8 @@ def route(names):
         print(f"uvera route: {name} -> {path}")
 
 
-def signoff_bench(cell):
-    """A flop testbench inside a signoff [[bench]] command: models, netlist and corner from its environment."""
+def signoff_env():
+    """Corner, netlist, header and folder of a signoff [[bench]] command, from its environment."""
     need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_VDD")
     missing = [k for k in need if not os.environ.get(k)]
     if missing:
@@ -56,13 +56,27 @@ def signoff_bench(cell):
     vdd = ngspice.corner(corner)[2]
     if abs(float(os.environ["SIGNOFF_VDD"]) - vdd) > 1e-6:
         raise SystemExit(f"uvera bench: corner {corner} is {vdd} V, signoff says {os.environ['SIGNOFF_VDD']} V")
-    return FlopBench(cell, f".include {os.environ['SIGNOFF_NETLIST']}", corner,
-                     os.environ["SIGNOFF_DIR"], header=[f".include {os.environ['SIGNOFF_HEADER']}"])
+    return (corner, f".include {os.environ['SIGNOFF_NETLIST']}", [f".include {os.environ['SIGNOFF_HEADER']}"],
+            os.environ["SIGNOFF_DIR"])
+
+
+def signoff_bench(cell):
+    """A flop testbench inside a signoff [[bench]] command."""
+    corner, netlist, header, folder = signoff_env()
+    return FlopBench(cell, netlist, corner, folder, header=header)
 
 
 def bench(kind, cell):
     if cell not in STORAGE:
         raise SystemExit(f"uvera bench: {cell} is no drawn flop")
+    if kind == "clock":
+        from uvera.studies import clock
+        corner, netlist, header, folder = signoff_env()
+        print(f"uvera bench: clock of {cell} at {corner}", file=sys.stderr)
+        out = clock.figures(cell, netlist, corner, folder, header, kit=clock.extracted_kit("build/extracted"),
+                            period=clock.BENCH_PERIOD, gated=True)
+        print("\n".join(clock.report(out)))
+        return 0
     if kind == "retention":
         print(f"uvera bench: retention of {cell} at {os.environ.get('SIGNOFF_CORNER')}", file=sys.stderr)
         result = retention.Retention(signoff_bench(cell), STORAGE[cell]).run()
@@ -80,23 +94,34 @@ def main(argv=None):
     v.add_argument("--out", default="build")
     r = sub.add_parser("route", help="route cells afresh and write their route files")
     r.add_argument("--cell", action="append", required=True)
-    sub.add_parser("study", help="rerun the schematic and extracted studies of uvera_scff_1 and rewrite its figures")
+    st = sub.add_parser("study", help="rerun a study of uvera_scff_1 and rewrite what it reports")
+    st.add_argument("what", nargs="?", default="readings", choices=["readings", "clock"],
+                    help="readings: schematic readings and sizing (its figures file); clock: reports/clock.md")
     sub.add_parser("cells", help="print the drawn cells")
+    rl = sub.add_parser("rails", help="check a block's followpins against its rows and flops")
+    rl.add_argument("dump")
+    rl.add_argument("--placed", action="store_true", help="the cells are placed: check their rails too")
     c = sub.add_parser("char", help="characterise cells from their extracted netlists and write the Liberty")
     c.add_argument("--cell", action="append", default=[], help="one cell (default: every drawn cell)")
     c.add_argument("--corner", action="append", default=[], help="one corner (default: every corner)")
     c.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the usable cores)")
     b = sub.add_parser("bench", help="a testbench run by signoff [[bench]]")
-    b.add_argument("kind", choices=["retention"])
+    b.add_argument("kind", choices=["clock", "retention"])
     b.add_argument("cell")
     a = ap.parse_args(argv)
     if a.cmd == "views":
         views(a.cell or sorted(CELLS), a.out)
+    elif a.cmd == "study" and a.what == "clock":
+        from uvera.studies import clockreport
+        return clockreport.main()
     elif a.cmd == "study":
         from uvera.studies import readings
         readings.main()
     elif a.cmd == "route":
         route(a.cell)
+    elif a.cmd == "rails":
+        from uvera.block import rails
+        return rails.main(a.dump, a.placed)
     elif a.cmd == "cells":
         print(" ".join(sorted(CELLS)))
     elif a.cmd == "char":

@@ -35,7 +35,7 @@ def level_at(t, v, when):
 class FlopBench:
     """One DUT flop in an ngspice deck: models, netlist, supplies and probes."""
 
-    def __init__(self, cell, netlist, corner, folder, header=None, load_ff=2.0):
+    def __init__(self, cell, netlist, corner, folder, header=None, load_ff=2.0, ports=PORTS):
         self.cell = cell
         self.netlist = netlist
         self.corner = corner
@@ -43,10 +43,11 @@ class FlopBench:
         process, self.temp, self.vdd = ngspice.corner(corner)
         self.header = header if header is not None else ngspice.model_lines(corner)
         self.load_ff = load_ff
+        self.ports = ports
 
     def deck(self, title, sources, control, extra=()):
         lines = [f"* {title}", *self.header, self.netlist.strip(),
-                 f"xdut {' '.join(p.lower() for p in PORTS)} {self.cell}",
+                 f"xdut {' '.join(p.lower() for p in self.ports)} {self.cell}",
                  "vvgnd vgnd 0 0", "vvnb vnb 0 0",
                  f"vvpb vpb 0 {self.vdd}", f"vvpwr vpwr 0 {self.vdd}",
                  f"cload q 0 {self.load_ff}f", *sources, *extra,

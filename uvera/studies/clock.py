@@ -1,18 +1,29 @@
 """Clock energy, CLK->Q and setup beside the kit's flop"""
 import concurrent.futures as futures
+import pathlib
 
 import numpy as np
 
 from uvera.char import ngspice
-from uvera.studies.bench import FlopBench, level_at, pwl
+from uvera.studies.bench import PORTS, FlopBench, level_at, pwl
 from uvera.studies.function import PERIOD
 
 REFERENCE = "sky130_fd_sc_hd__dfxtp_1"
+GATE = "sky130_fd_sc_hd__dlclkp_1"
 BUFFER = "sky130_fd_sc_hd__clkbuf_1"
+GATED = "gated_dfxtp_1"
+# dfxtp_1 behind dlclkp_1, as one flop with an enable
+GATED_NETLIST = f"""
+.subckt {GATED} CLK D VGND VNB VPB VPWR Q GATE
+xgate CLK GATE VGND VNB VPB VPWR gclk {GATE}
+xflop gclk D VGND VNB VPB VPWR Q {REFERENCE}
+.ends {GATED}
+"""
 RAMP = 100e-12
 CYCLES = 16
 PUSHOUT = 0.10
 STEPS = 14
+BENCH_PERIOD = 4e-9       # the clock bench's period at every corner
 
 
 def crossing_time(t, v, level, after, rising):
@@ -33,10 +44,11 @@ class Timing:
     """CLK->Q with early data, and setup as the D arrival that pushes CLK->Q
     out by 10%, for one data value, with CLK driven through clkbuf_1."""
 
-    def __init__(self, bench, value):
+    def __init__(self, bench, value, period=None, kit=ngspice.kit_subckt):
         self.bench = bench
         self.value = value
-        self.period = PERIOD[bench.corner]
+        self.period = period or PERIOD[bench.corner]
+        self.kit = kit
 
     def sources(self, setup):
         """Reset cycle stores !value, then D moves to value `setup` before the measured edge.
@@ -47,15 +59,16 @@ class Timing:
         edges = (T, 3 * T)
         clk = [(edges[0], 1), (edges[0] + T / 2, 0), (edges[1], 1), (edges[1] + T / 2, 0)]
         d = [(T / 4, 1 - v), (edges[1] - setup - RAMP / 2, v)]
+        gate = [f"vgate gate 0 {b.vdd}"] if "GATE" in b.ports else []
         return [f"vramp ramp 0 {pwl(clk, b.vdd, RAMP)}",
                 f"vd d 0 {pwl(d, b.vdd, RAMP, start=1 - v)}",
-                f"xbuf ramp vgnd vnb vpb vpwr clk {BUFFER}"], edges
+                f"xbuf ramp vgnd vnb vpb vpwr clk {BUFFER}", *gate], edges
 
     def tcq(self, setup, name):
         b = self.bench
         sources, edges = self.sources(setup)
         w = b.transient(name, sources, edges[1] + self.period, ["v(clk)", "v(d)", "v(q)"],
-                        step=2e-12, extra=[ngspice.kit_subckt(BUFFER)])
+                        step=2e-12, extra=[self.kit(BUFFER)])
         t = w["time"]
         half = b.vdd / 2
         clk = crossing_time(t, w["v(clk)"], half, edges[1] - self.period / 4, True)
@@ -96,9 +109,10 @@ class Energy:
     """Clock energy a cycle with D held at 0, at 1, and toggling: the DUT's
     supply plus its own clkbuf_1's, less an unloaded clkbuf_1's, less leakage."""
 
-    def __init__(self, bench):
+    def __init__(self, bench, period=None, kit=ngspice.kit_subckt):
         self.bench = bench
-        self.period = PERIOD[bench.corner]
+        self.period = period or PERIOD[bench.corner]
+        self.kit = kit
 
     def run(self):
         b, T = self.bench, self.period
@@ -116,15 +130,17 @@ class Energy:
             level = 1 - level
             d.append((starts[3] + k * T + T / 2 + 0.1 * T, level))
         stop = starts[3] + span
-        sources = [f"vramp ramp 0 {pwl(clk, b.vdd, RAMP)}",
+        # an enabled gate only while D toggles, as a data-driven enable would have it
+        gate = [f"vgate gate 0 {pwl([(starts[1], 0), (starts[3], 1)], b.vdd, RAMP, start=1)}"] \
+            if "GATE" in b.ports else []
+        sources = [*gate, f"vramp ramp 0 {pwl(clk, b.vdd, RAMP)}",
                    f"vd d 0 {pwl(d, b.vdd, RAMP)}",
                    f"vbuf vbuf 0 {b.vdd}", f"vidle vidle 0 {b.vdd}",
                    f"xbuf ramp vgnd vnb vbuf vbuf clkb {BUFFER}",
                    "vpin clkb clk 0",
                    f"xidle ramp vgnd vnb vidle vidle idle {BUFFER}"]
         vectors = ["i(vvpwr)", "i(vbuf)", "i(vidle)", "i(vpin)"]
-        w = b.transient("energy", sources, stop, vectors, step=2e-12,
-                        extra=[ngspice.kit_subckt(BUFFER)])
+        w = b.transient("energy", sources, stop, vectors, step=2e-12, extra=[self.kit(BUFFER)])
         t = w["time"]
         # supplies deliver -i through their own source
         power = -b.vdd * (w["i(vvpwr)"] + w["i(vbuf)"] - w["i(vidle)"])
@@ -142,23 +158,51 @@ class Energy:
         keep = (t >= starts[1] + 2 * T) & (t <= starts[1] + span)
         pin = -w["i(vpin)"][keep]
         charge = np.trapezoid(np.clip(pin, 0, None), t[keep]) / CYCLES
+        if min(held0, held1, toggle, buffer) <= 0:
+            raise ngspice.SimError(f"{b.cell}: a clock energy is not positive (held {held0 * 1e15:.3f}, "
+                                   f"{held1 * 1e15:.3f}, toggling {toggle * 1e15:.3f}, buffer {buffer * 1e15:.3f} fJ)")
         return {"e_held0_fj": held0 * 1e15, "e_held1_fj": held1 * 1e15,
                 "e_held_fj": max(held0, held1) * 1e15, "e_toggle_fj": toggle * 1e15,
                 "clk_cap_ff": charge / b.vdd * 1e15, "leak_nw": leak * 1e9, "buffer_fj": buffer * 1e15}
 
 
-def figures(cell, netlist, corner, folder, header=None):
-    """Every clock figure of the DUT and of dfxtp_1, and their ratios."""
-    ref_net = ngspice.kit_subckt(REFERENCE)
+def extracted_kit(folder):
+    """Kit subcircuits as `signoff extract` wrote them into folder."""
+    def read(name):
+        path = pathlib.Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise ngspice.SimError(f"no extracted netlist of {name} at {path} (run: make char)")
+        return path.read_text()
+    return read
+
+
+def report(out):
+    """The bench's printed figures, `name = number`."""
+    return [f"{k} = {v:.6g}" for k, v in out.items()]
+
+
+def overhead(sums):
+    """The larger (CLK->Q + setup) of the two data values: it sets the period."""
+    if len(sums) != 2 or any(not np.isfinite(v) or v <= 0 for v in sums):
+        raise ValueError(f"overhead needs two positive sums, not {sums}")
+    return max(sums)
+
+
+def figures(cell, netlist, corner, folder, header=None, kit=ngspice.kit_subckt, period=None, gated=False):
+    """Every clock figure of the DUT, of dfxtp_1 and (if asked) of dfxtp_1
+    behind dlclkp_1, and the DUT's ratios over dfxtp_1."""
     benches = {"": FlopBench(cell, netlist, corner, f"{folder}/dut", header),
-               "dfxtp_": FlopBench(REFERENCE, ref_net, corner, f"{folder}/dfxtp", header)}
+               "dfxtp_": FlopBench(REFERENCE, kit(REFERENCE), corner, f"{folder}/dfxtp", header)}
+    if gated:
+        text = "\n".join([kit(GATE), kit(REFERENCE), GATED_NETLIST])
+        benches["gated_"] = FlopBench(GATED, text, corner, f"{folder}/gated", header, ports=PORTS + ("GATE",))
     jobs = {}
     with futures.ThreadPoolExecutor(ngspice.cores()) as pool:
         for prefix, b in benches.items():
-            jobs[(prefix, "energy")] = pool.submit(Energy(b).run)
+            jobs[(prefix, "energy")] = pool.submit(Energy(b, period, kit).run)
             for value in (1, 0):
-                vb = FlopBench(b.cell, b.netlist, corner, f"{b.folder}_d{value}", header)
-                jobs[(prefix, value)] = pool.submit(Timing(vb, value).run)
+                vb = FlopBench(b.cell, b.netlist, corner, f"{b.folder}_d{value}", header, ports=b.ports)
+                jobs[(prefix, value)] = pool.submit(Timing(vb, value, period, kit).run)
     out = {}
     for prefix in benches:
         for k, v in jobs[(prefix, "energy")].result().items():
@@ -169,7 +213,7 @@ def figures(cell, netlist, corner, folder, header=None):
             out[f"{prefix}tcq_{edge}_ps"] = tcq * 1e12
             out[f"{prefix}setup_{edge}_ps"] = setup * 1e12
             sums.append((tcq + setup) * 1e12)
-        out[f"{prefix}overhead_ps"] = max(sums)
+        out[f"{prefix}overhead_ps"] = overhead(sums)
     out["e_held_ratio"] = out["e_held_fj"] / out["dfxtp_e_held_fj"]
     out["e_toggle_ratio"] = out["e_toggle_fj"] / out["dfxtp_e_toggle_fj"]
     out["clk_cap_ratio"] = out["clk_cap_ff"] / out["dfxtp_clk_cap_ff"]

@@ -257,7 +257,8 @@ def text(cell, libs=None):
             "(0.84 um) speed the master's write, M24, M26 (0.84 um) the slave's pull-up of QN; the clocked "
             "nfets stay at 0.36 um but M16 (0.42 um, beside M15), and M22 is 0.88 um, the widest that keeps "
             "licon.9 to its poly contact. Schematic figures from `uvera study`, with CLK driven by a kit clkbuf_1 "
-            "and Q on 2 fF (the clock bench on extracted netlists is not done yet):", ""]
+            "and Q on 2 fF (the clock bench clock_scff_1 gives the same figures on extracted netlists, in "
+            "reports/clock.md):", ""]
     rows = []
     for label, part, corner in (("minimum widths", small, tt), ("drawn widths", sized[tt], tt),
                                 ("drawn widths", sized[ss], ss)):
@@ -275,10 +276,9 @@ def text(cell, libs=None):
             "li1 alone could not route the net. On the netlist that `signoff extract` writes, "
             f"retention_scff_1 gives a worst droop of {fmt(x[tt]['droop_pct'], 4)}% at {tt} and "
             f"{fmt(x[ss]['droop_pct'], 4)}% at {ss} (row: at most 10%), with q_ok = {min(x[tt]['q_ok'], x[ss]['q_ok'])}. "
-            + ("The Liberty comes from `make char`, the Verilog's specify delays come from the committed tt "
-               "Liberty, and the clock bench on extracted netlists is not done yet." if not missing(libs) else
-               "The Verilog's specify delays are zero until the tt Liberty is committed, and the clock bench on "
-               "extracted netlists is not done yet."), ""]
+            + ("The Liberty comes from `make char`, and the Verilog's specify delays come from the committed tt "
+               "Liberty." if not missing(libs) else
+               "The Verilog's specify delays are zero until the tt Liberty is committed."), ""]
     return "\n".join(out)
 
 

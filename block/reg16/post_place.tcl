@@ -1,0 +1,3 @@
+# Rails after detailed placement
+source $::env(UVERA_ROOT)/block/reg16/rails.tcl
+uvera_rails place

@@ -1,0 +1,33 @@
+// reg16: a 16-bit register on the library's cells
+//
+// Bits 0 to 3 are uvera_scff_1. Bits 4 to 15 stand on the kit's dfxtp_1
+// until scffm_1, ddcg_1 and scff_2 are drawn. chg0 says whether d[0]
+// differs from the stored q[0] (uvera_dqcmp_1), par01 is q[0] ^ q[1]
+// (uvera_xor2_1).
+module reg16 (
+    input         clk,
+    input  [15:0] d,
+    output [15:0] q,
+    output        chg0,
+    output        par01
+);
+    genvar i;
+
+    // nibble 0 on the split-controlled flop
+    generate
+        for (i = 0; i < 4; i = i + 1) begin : scff
+            uvera_scff_1 bit_reg (.CLK(clk), .D(d[i]), .Q(q[i]));
+        end
+    endgenerate
+
+    // nibbles 1 to 3 on the kit's flop until their cells are drawn
+    generate
+        for (i = 4; i < 16; i = i + 1) begin : kit
+            sky130_fd_sc_hd__dfxtp_1 bit_reg (.CLK(clk), .D(d[i]), .Q(q[i]));
+        end
+    endgenerate
+
+    // compare and parity cells
+    uvera_dqcmp_1 cmp0 (.D(d[0]), .Q(q[0]), .CHG(chg0));
+    uvera_xor2_1 par (.A(q[0]), .B(q[1]), .X(par01));
+endmodule

@@ -17,7 +17,7 @@ are read from the committed tt Liberty.
 
 ## Two commands
 
-    make         # builds every view of every drawn cell and characterises them into build/
+    make         # builds every view of every drawn cell, characterises them and routes reg16 into build/
     make test    # make, then pytest, then `signoff run signoff/uvera.toml`, then prints signoff/pending
 
 Each sets itself up on a fresh machine (a venv in `.venv` from PyPI: numpy,
@@ -82,6 +82,36 @@ reading chosen, the sizes and its Liberty figures beside dfxtp_1's. Clock
 energy against the kit's flops on extracted netlists comes with the clock
 bench.
 
+## The reg16 block
+
+block/reg16 is a 16-bit register that a real flow places and routes with
+the library's views: bits 0 to 3 on uvera_scff_1, a uvera_dqcmp_1 that
+compares d[0] with q[0], and a uvera_xor2_1 on q[0] and q[1]. Bits 4 to 15
+stand on the kit's dfxtp_1 until scffm_1, ddcg_1 and scff_2 are drawn.
+`make block` runs ORFS on sky130hd in build/block/work with the cells' LEF
+and GDS, the committed tt Liberty and the extra site uvera_dbl, and copies
+6_final.odb and 6_final.gds to build/block/reg16, where `signoff run`
+checks them (routed: DRC, LVS and every drawn cell used). The uvera
+instances are dont_touch, except while the power grid connects their rails
+and the clock tree moves their CLK pins, so no repair step can swap them for
+kit cells.
+
+A flop's rails need the met1 followpins to carry VGND on both outer edges
+of every uvera_dbl row and VPWR in its middle. The flow keeps ORFS's row
+order (the unithd rows first), and `make block` stops unless
+`uvera rails` passes after the power grid and after detailed placement: it
+compares every followpin's net with the rows on both sides and every flop's
+rail shapes with the followpins under them.
+
+## The clock bench
+
+clock_scff_1 runs uvera_scff_1, dfxtp_1, and dfxtp_1 behind a dlclkp_1 on
+their extracted netlists, each CLK driven through a kit clkbuf_1, and
+prints their clock energy with D held and toggling, CLK capacitance, and
+CLK->Q and setup for each data value. `make study` writes the same figures
+at both corners to reports/clock.md, with one dlclkp_1 shared by 4 and by
+16 dfxtp_1 beside them.
+
 `signoff/pending` lists what is open. `doc/design_review.rst` holds the design
 review's findings and what covers each one.
 
@@ -93,7 +123,10 @@ review's findings and what covers each one.
     uvera/cells    one module a family: schematic (M1..Mn) and layout; routes/ and figures/ are generated
     uvera/views    CDL, LEF, Verilog, datasheet
     uvera/char     characteriser: ngspice decks, one class an analysis, Liberty reader and writer
-    uvera/studies  testbenches: function, write contention, retention, clock energy and timing
+    uvera/studies  testbenches: function, write contention, retention, clock energy and timing, the clock report
+    uvera/block    the followpin check of a placed block
+    block/reg16    the register block: Verilog, SDC, ORFS config and its hooks
+    reports/       generated study reports
     views/         committed copies of the built views and Liberty (first line: their generator)
     signoff/       uvera.toml, the locked uvera.limits.toml, pending
     tests/         pytest; faults/ holds the deliberate test bugs of [[fault]], cases/ the project's own test inputs

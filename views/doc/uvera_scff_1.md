@@ -71,7 +71,7 @@ Two readings of the master were simulated at schematic level (`uvera study`): (a
 
 ## Sizing
 
-The widths were set for the clock rows together: held clock energy at most 0.6 x dfxtp_1's, and the worse data value's CLK->Q + setup at most 1.5 x dfxtp_1's. M1 (0.64 um) and M3, M6 (0.84 um) speed the master's write, M24, M26 (0.84 um) the slave's pull-up of QN; the clocked nfets stay at 0.36 um but M16 (0.42 um, beside M15), and M22 is 0.88 um, the widest that keeps licon.9 to its poly contact. Schematic figures from `uvera study`, with CLK driven by a kit clkbuf_1 and Q on 2 fF (the clock bench on extracted netlists is not done yet):
+The widths were set for the clock rows together: held clock energy at most 0.6 x dfxtp_1's, and the worse data value's CLK->Q + setup at most 1.5 x dfxtp_1's. M1 (0.64 um) and M3, M6 (0.84 um) speed the master's write, M24, M26 (0.84 um) the slave's pull-up of QN; the clocked nfets stay at 0.36 um but M16 (0.42 um, beside M15), and M22 is 0.88 um, the widest that keeps licon.9 to its poly contact. Schematic figures from `uvera study`, with CLK driven by a kit clkbuf_1 and Q on 2 fF (the clock bench clock_scff_1 gives the same figures on extracted netlists, in reports/clock.md):
 
 | widths         | corner       | held clock energy (fJ) | x dfxtp_1 | CLK cap (fF) | D rise: CLK->Q + setup (ps) | D fall: CLK->Q + setup (ps) | overhead x dfxtp_1 |
 |----------------|--------------|------------------------|-----------|--------------|-----------------------------|-----------------------------|--------------------|
@@ -101,4 +101,4 @@ The setup and CLK capacitance above are larger than the Sizing table's schematic
 
 ## Layout and checks
 
-Area 30.03 um2 against dfxtp_1's 20.02 um2 (1.50 x). The poly columns of CLK, DI and DN run through both halves. li1 carries most wiring; met1 inside the cell takes parts of eleven of the sixteen met1 tracks (no track is blocked from side to side), where li1 alone could not route the net. On the netlist that `signoff extract` writes, retention_scff_1 gives a worst droop of 0.0006% at tt_025C_1v80 and 0.0006% at ss_100C_1v60 (row: at most 10%), with q_ok = 1. The Liberty comes from `make char`, the Verilog's specify delays come from the committed tt Liberty, and the clock bench on extracted netlists is not done yet.
+Area 30.03 um2 against dfxtp_1's 20.02 um2 (1.50 x). The poly columns of CLK, DI and DN run through both halves. li1 carries most wiring; met1 inside the cell takes parts of eleven of the sixteen met1 tracks (no track is blocked from side to side), where li1 alone could not route the net. On the netlist that `signoff extract` writes, retention_scff_1 gives a worst droop of 0.0006% at tt_025C_1v80 and 0.0006% at ss_100C_1v60 (row: at most 10%), with q_ok = 1. The Liberty comes from `make char`, and the Verilog's specify delays come from the committed tt Liberty.
