@@ -109,10 +109,11 @@ class Energy:
     """Clock energy a cycle with D held at 0, at 1, and toggling: the DUT's
     supply plus its own clkbuf_1's, less an unloaded clkbuf_1's, less leakage."""
 
-    def __init__(self, bench, period=None, kit=ngspice.kit_subckt):
+    def __init__(self, bench, period=None, kit=ngspice.kit_subckt, step=2e-12):
         self.bench = bench
         self.period = period or PERIOD[bench.corner]
         self.kit = kit
+        self.step = step
 
     def run(self):
         b, T = self.bench, self.period
@@ -140,7 +141,7 @@ class Energy:
                    "vpin clkb clk 0",
                    f"xidle ramp vgnd vnb vidle vidle idle {BUFFER}"]
         vectors = ["i(vvpwr)", "i(vbuf)", "i(vidle)", "i(vpin)"]
-        w = b.transient("energy", sources, stop, vectors, step=2e-12, extra=[self.kit(BUFFER)])
+        w = b.transient("energy", sources, stop, vectors, step=self.step, extra=[self.kit(BUFFER)])
         t = w["time"]
         # supplies deliver -i through their own source
         power = -b.vdd * (w["i(vvpwr)"] + w["i(vbuf)"] - w["i(vidle)"])
