@@ -48,9 +48,11 @@ yet, ``open:`` names the part of the project that will.
      - The budget is rebuilt from transient counts, and the pool is sized
        from os.sched_getaffinity and the cgroup quota. Each step's wall time
        is printed.
-     - step times printed by .ci/run and ``make test`` (see Runs); the
-       studies' and the characteriser's pools are sized from
-       os.sched_getaffinity and the cgroup quota (tests/test_ngspice.py).
+     - step times printed by .ci/run and ``make test`` (see Runs: with
+       the characteriser, reg16 and clock_scff_1, 730 s on 8 cores and
+       1,689 s under ``taskset -c 0,1``); the studies' and the
+       characteriser's pools are sized from os.sched_getaffinity and the
+       cgroup quota (tests/test_ngspice.py).
        ``make char`` prints each job's transients and ngspice CPU time:
        208 transients a corner for each row cell (19 to 20 s CPU at
        tt_025C_1v80, 46 to 50 s at ss_100C_1v60) and 770 for uvera_scff_1
@@ -257,15 +259,40 @@ run's output was read in full.
    * - run
      - cores
      - result
-   * - ``bash .ci/run`` on a clean clone
+   * - ``bash .ci/run`` on a clean clone, with reg16 and clock_scff_1
      - 8
-     - Install 6 s and ``make test`` 380 s (make with characterisation
-       243 s, pytest 115 s with 321 passed, ``signoff run`` 19 s), 386 s
-       in all. rebuilt passes, so the clone's Liberty equals the committed
-       one. The last line is ``SIGNOFF OPEN`` and the exit code 0.
-   * - ``bash .ci/run`` under ``taskset -c 0,1`` on a clean clone
+     - Install 6 s, views 26 s, char 261 s, block 88 s, pytest 169 s
+       (350 passed), ``signoff run`` 179 s (spec 174 s, mostly
+       clock_scff_1 at both corners), 730 s in all. rebuilt passes, so the
+       clone's Liberty equals the committed one; routed passes DRC and LVS
+       of reg16 (621 devices); scff_1_e_held, scff_1_overhead, scff_1_droop
+       and scff_1_retains pass. The last line is ``SIGNOFF OPEN`` and the
+       exit code 0.
+   * - ``bash .ci/run`` under ``taskset -c 0,1`` on a clean clone, with
+       reg16 and clock_scff_1
      - 2
-     - TWO_CORE_RESULT
+     - Install 4 s, views 21 s, char 802 s, block 87 s, pytest 196 s,
+       ``signoff run`` 577 s, 1,689 s in all, exit 0 with ``SIGNOFF
+       OPEN``. Other work ran on cores 2 to 7 at the same time.
+   * - ``bash .ci/run`` on clean clones before reg16 and clock_scff_1
+     - 8 and 2
+     - 8 cores: install 6 s, make with characterisation 243 s, pytest
+       115 s, ``signoff run`` 19 s, 386 s in all. Under ``taskset -c
+       0,1``: install 4 s, make 815 s, pytest 112 s, ``signoff run`` 38 s,
+       970 s in all. Both exit 0 with ``SIGNOFF OPEN``.
+   * - ``make block`` (reg16 through ORFS on sky130hd)
+     - 6
+     - 81 s. 18 logic cells (4 scff_1, 12 dfxtp_1, dqcmp_1, xor2_1) in a
+       963 um2 core (die 1,215 um2, 39% placed utilisation before the
+       flow's buffers), 567 um of routed wire, no detailed-route violation
+       after the second iteration. The rail check passes after the power
+       grid (16 rows, 12 followpins) and after placement (16 flop rail
+       shapes).
+   * - ``signoff sim signoff/uvera.toml clock_scff_1`` and ``make study``
+     - 6
+     - tt_025C_1v80: e_held_ratio 0.241, overhead_ratio 1.170, in 2 min;
+       ss_100C_1v60: 0.232 and 1.156. reports/clock.md (949 s, one
+       dlclkp_1 for 16 flops takes most of it).
    * - ``make char`` (both corners, three cells)
      - 8
      - 46 jobs, 2,372 transients, 217 s. Transients and ngspice CPU time
