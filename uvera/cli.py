@@ -83,6 +83,18 @@ def bench(kind, cell):
         print("\n".join(retention.report(result)))
         print(f"worst: {result.worst}; failed checks: {len(result.failed)}", file=sys.stderr)
         return 0
+    if kind == "stress":
+        from uvera.studies import stress
+        corner, netlist, header, folder = signoff_env()
+        print(f"uvera bench: pfet stress of {cell} at {corner}", file=sys.stderr)
+        path = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        if not path.is_file():
+            raise ngspice.SimError(f"netlist missing: {path}")
+        pfets = stress.pfet_nets(CELLS[cell]().devices, path.read_text(), cell)
+        bench = FlopBench(cell, netlist, corner, folder, header=header)
+        share, vth = stress.Workload(bench, pfets).run()
+        print("\n".join(stress.report(share, vth)))
+        return 0
     raise SystemExit(f"uvera bench: unknown bench {kind!r}")
 
 
@@ -106,7 +118,7 @@ def main(argv=None):
     c.add_argument("--corner", action="append", default=[], help="one corner (default: every corner)")
     c.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the usable cores)")
     b = sub.add_parser("bench", help="a testbench run by signoff [[bench]]")
-    b.add_argument("kind", choices=["clock", "retention"])
+    b.add_argument("kind", choices=["clock", "retention", "stress"])
     b.add_argument("cell")
     a = ap.parse_args(argv)
     if a.cmd == "views":

@@ -120,11 +120,12 @@ def run(deck, folder, name="run", timeout=1800, may_fail=()):
     return log
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns {'time': array, name: array, ...}; the header must name exactly
-    the vectors asked for, in order, and every row must parse."""
+    Returns {scale: array, name: array, ...}; the header must name exactly
+    the vectors asked for, in order, and every row must parse. A DC sweep's
+    scale is v-sweep, which need not rise."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise SimError(f"waveform file missing: {path}")
@@ -132,7 +133,7 @@ def read_wrdata(path, names):
     if not lines:
         raise SimError(f"{path}: empty waveform file")
     head = lines[0].split()
-    want = ["time"] + [n.lower() for n in names]
+    want = [scale] + [n.lower() for n in names]
     if [h.lower() for h in head] != want:
         raise SimError(f"{path}: columns {head} are not {want}")
     try:
@@ -141,9 +142,9 @@ def read_wrdata(path, names):
         raise SimError(f"{path}: unparsed row ({e})")
     if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(want):
         raise SimError(f"{path}: {data.shape} is not rows of {len(want)} columns")
-    if np.any(np.diff(data[:, 0]) < 0) or not np.all(np.isfinite(data)):
+    if (scale == "time" and np.any(np.diff(data[:, 0]) < 0)) or not np.all(np.isfinite(data)):
         raise SimError(f"{path}: time runs backwards or a value is not finite")
-    return {n: data[:, k] for k, n in enumerate(["time"] + list(names))}
+    return {n: data[:, k] for k, n in enumerate([scale] + list(names))}
 
 
 def measures(log, names):

@@ -54,8 +54,9 @@ class FlopBench:
                  ".option method=gear", ".control", *control, "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def transient(self, name, sources, stop, vectors, step=10e-12, tmax=None, extra=()):
-        """Run one transient and return the named vectors.
+    def transient(self, name, sources, stop, vectors, step=10e-12, tmax=None, extra=(), before=()):
+        """Run one transient and return the named vectors; before holds control
+        lines (another analysis and its wrdata) to run ahead of it.
 
         ngspice now and then stops with 'timestep too small' at a ramp corner
         for one step setting and not for another, so two more settings are
@@ -63,7 +64,7 @@ class FlopBench:
         tries = [(step, tmax), (step, 5 * step), (2.5 * step, None)]
         for k, (tstep, limit) in enumerate(tries):
             cap = f" {limit:.3e}" if limit else ""
-            control = ["set wr_singlescale", "set wr_vecnames",
+            control = ["set wr_singlescale", "set wr_vecnames", *before,
                        f"save {' '.join(vectors)}",
                        f"tran {tstep:.3e} {stop:.6e} 0{cap}",
                        f"wrdata {name}.txt {' '.join(vectors)}"]
