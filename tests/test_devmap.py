@@ -1,6 +1,5 @@
 """Device map of extracted netlists"""
 import pathlib
-import subprocess
 
 import pytest
 
@@ -91,22 +90,10 @@ def test_a_netlist_without_the_cell_fails(tmp_path):
         device_map(DEVCASE, tmp_path / "none.spice")
 
 
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    """uvera_scff_1 as `signoff extract` writes it."""
-    out = tmp_path_factory.mktemp("extracted")
-    print("make views, signoff extract uvera_scff_1")
-    subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True, capture_output=True)
-    done = subprocess.run(["signoff", "extract", "signoff/uvera.toml", "uvera_scff_1", "--to", str(out),
-                           "--out", str(out / "logs")], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return out / "uvera_scff_1.spice"
-
-
-def test_the_flop_maps_every_schematic_device(extracted):
+def test_the_flop_maps_every_schematic_device(scff_extracted):
     sheet = scff.schematic()
-    found = device_map(sheet, extracted, cell="uvera_scff_1")
+    found = device_map(sheet, scff_extracted, cell="uvera_scff_1")
     print(f"uvera_scff_1: {len(found)} devices mapped")
     assert len(sheet) == 25 and sorted(found) == sorted(d.name for d in sheet)
     used = [x for names in found.values() for x in names]
-    assert len(used) == len(set(used)) == len(devmap.read(extracted.read_text()))
+    assert len(used) == len(set(used)) == len(devmap.read(scff_extracted.read_text()))

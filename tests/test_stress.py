@@ -166,3 +166,26 @@ def test_workload_is_fixed_and_fair():
     assert bits == stress.Workload(bench, {}).data()
     assert len(bits) == stress.CYCLES + stress.WARMUP and 0.4 < np.mean(bits) < 0.6
     print(f"workload: {sum(bits)} ones in {len(bits)} cycles")
+
+
+# the flop under its workload
+
+def test_flop_pfets_follow_their_clock_and_data(tmp_path, scff_extracted):
+    from uvera.cells import scff
+    from uvera.studies.function import PERIOD, SLEW
+    print("uvera_scff_1 at tt: 200 random cycles")
+    pfets = stress.pfet_nets(scff.schematic(), scff_extracted.read_text(), "uvera_scff_1")
+    assert sorted(pfets) == sorted(d.name for d in scff.schematic() if d.kind == "pfet")
+    bench = FlopBench("uvera_scff_1", f".include {scff_extracted}", TT, tmp_path)
+    work = stress.Workload(bench, pfets)
+    share, vth = work.run()
+    print("\n".join(stress.report(share, vth)))
+
+    # D sits at each bit from 10% after one edge to 10% after the next
+    low = 1 - np.array(work.data())
+    w = stress.WARMUP
+    d_low = (0.1 * low[w] + low[w + 1:].sum() + 0.9 * low[-1]) / stress.CYCLES
+    tolerance = edge_tolerance(SLEW, PERIOD[TT])
+    print(f"D low {d_low:.4f}, M11 {share['M11']:.4f}; CLK low 0.5, M1 {share['M1']:.4f}")
+    assert agrees(share["M11"], d_low, tolerance) and agrees(share["M1"], 0.5, tolerance)
+    assert all(0 < v < 1 for v in share.values())
