@@ -55,7 +55,7 @@ def test_inverter_pfet_stress_is_the_input_low_share(tmp_path, corner, low):
     assert 0.2 < vth < 1.2
     assert agrees(share, low, tolerance)
 
-    # an answer off by just over the tolerance is caught, one just inside is not
+    # catch an answer off by just over the tolerance, pass one just inside
     for sign in (1, -1):
         assert not agrees(share, share + sign * tolerance * 1.01, tolerance)
         assert agrees(share, share + sign * tolerance * 0.99, tolerance)
@@ -90,7 +90,7 @@ def test_threshold_is_found_in_either_sweep_direction(flip):
 @pytest.mark.parametrize("flip", [False, True])
 def test_the_least_vgs_that_reaches_the_current_is_taken(flip):
     vgs, current = exponential(0.9)
-    # a bump that reaches the current early, then falls back
+    # add a bump that reaches the current early, then falls back
     current = current.copy()
     current[(np.abs(vgs) > 0.395) & (np.abs(vgs) < 0.405)] = -2 * TARGET
     if flip:
@@ -148,7 +148,7 @@ def test_missing_or_garbled_waveforms_fail(tmp_path):
     with pytest.raises(ValueError, match="not inside"):
         stress.stressed_share(t, np.zeros(11), 0, 2e-9)
 
-    # a waveform file without a node's column
+    # read a waveform file without a node's column
     path = tmp_path / "stress.txt"
     path.write_text(" time v(a) v(vpwr)\n 0 0 1.8\n 1e-9 1.8 1.8\n")
     with pytest.raises(ngspice.SimError, match="columns"):
@@ -181,7 +181,7 @@ def test_flop_pfets_follow_their_clock_and_data(tmp_path, scff_extracted):
     share, vth = work.run()
     print("\n".join(stress.report(share, vth)))
 
-    # D sits at each bit from 10% after one edge to 10% after the next
+    # expect M11 stressed while D is low, each bit held from 10% after one edge to 10% after the next
     low = 1 - np.array(work.data())
     w = stress.WARMUP
     d_low = (0.1 * low[w] + low[w + 1:].sum() + 0.9 * low[-1]) / stress.CYCLES

@@ -11,7 +11,7 @@ CYCLES = 200
 WARMUP = 4
 P_ONE = 0.5
 
-# constant-current threshold of a minimum hvt pfet
+# threshold by constant current, minimum hvt pfet
 VTH_MODEL = "sky130_fd_pr__pfet_01v8_hvt"
 VTH_W, VTH_L = 0.42, 0.15
 VTH_CURRENT = 100e-9
@@ -67,7 +67,7 @@ def stressed_share(t, over, start, stop):
     x = np.interp(grid, t, over)
     a, b, dt = x[:-1], x[1:], np.diff(grid)
 
-    # whole intervals, then the stressed part of each crossing
+    # add whole intervals, then the stressed part of each crossing
     on = np.where((a > 0) & (b > 0), dt, 0.0)
     cross = (a > 0) != (b > 0)
     share = np.where(a > 0, a, b)[cross] / np.abs(a - b)[cross]
@@ -121,7 +121,7 @@ class Workload:
         b, T = self.bench, self.period
         bits = self.data()
         edges = [T * (k + 1) for k in range(len(bits))]
-        # D for edge k moves 10% of a period after edge k-1
+        # set D for edge k 10% of a period after edge k-1
         d_events = [(0.5 * T if k == 0 else edges[k - 1] + 0.1 * T, bit) for k, bit in enumerate(bits)]
         sources = [f"vclk clk 0 {pwl(clock_events(edges, T), b.vdd, SLEW)}",
                    f"vd d 0 {pwl(d_events, b.vdd, SLEW)}"]

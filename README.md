@@ -112,6 +112,44 @@ CLK->Q and setup for each data value. `make study` writes the same figures
 at both corners to reports/clock.md, with one dlclkp_1 shared by 4 and by
 16 dfxtp_1 beside them.
 
+## The stress bench
+
+stress_scff_1 gives the share of time each pfet of uvera_scff_1 is under
+NBTI stress, on its extracted netlist at each corner. D is random (fixed
+seed, a one with p = 0.5) for 200 cycles after four warm-up cycles, CLK has
+a 50% duty cycle at the period of the function bench (4 ns at tt, 8 ns at
+ss), D moves 10% of a period after each rising edge and Q drives 2 fF. A
+pfet is stressed while the higher of its drain and source sits more than
+|Vth0| above its gate. |Vth0| is that of a minimum hvt pfet (W 0.42 um,
+L 0.15 um) at the corner, the |Vgs| at which |Id| reaches 100 nA x W/L with
+|Vds| at 50 mV, from a DC sweep in the same ngspice run. The bench first
+checks that Q took every bit.
+
+The extracted devices are found by schematic name with uvera/studies/devmap.py,
+which matches type, gate, the pair of diffusion nets and bulk, and adds up
+the widths of parallel fingers. Run the bench with
+
+    signoff sim signoff/uvera.toml stress_scff_1 --corner ss_100C_1v60
+
+It prints one `M<k> = share` line for each pfet and `vth0_mv`. The runs
+gave the following shares (|Vth0| 869.7 mV at tt_025C_1v80 and 860.1 mV at
+ss_100C_1v60).
+
+| pfet | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| M1 | 0.502 | 0.500 |
+| M2 | 0.471 | 0.471 |
+| M3 | 0.425 | 0.391 |
+| M6 | 0.467 | 0.435 |
+| M7 | 0.517 | 0.517 |
+| M11 | 0.480 | 0.480 |
+| M19 | 0.516 | 0.516 |
+| M22 | 0.533 | 0.530 |
+| M24 | 0.471 | 0.470 |
+| M25 | 0.503 | 0.500 |
+| M26 | 0.482 | 0.481 |
+| M27 | 0.527 | 0.525 |
+
 `signoff/pending` lists what is open. `doc/design_review.rst` holds the design
 review's findings and what covers each one.
 
@@ -123,7 +161,8 @@ review's findings and what covers each one.
     uvera/cells    one module a family: schematic (M1..Mn) and layout; routes/ and figures/ are generated
     uvera/views    CDL, LEF, Verilog, datasheet
     uvera/char     characteriser: ngspice decks, one class an analysis, Liberty reader and writer
-    uvera/studies  testbenches: function, write contention, retention, clock energy and timing, the clock report
+    uvera/studies  testbenches: function, write contention, retention, clock energy and timing, the clock report,
+               pfet stress and the device map
     uvera/block    the followpin check of a placed block
     block/reg16    the register block: Verilog, SDC, ORFS config and its hooks
     reports/       generated study reports
