@@ -37,9 +37,10 @@ block: views
 	cp $(ORFS_RESULTS)/6_final.odb $(ORFS_RESULTS)/6_final.gds $(BLOCK)/
 	@echo "uvera block: $(BLOCK)/6_final.odb and .gds"
 
-# the clock report beside the kit's flop and clock gate (reports/clock.md); needs make char first
+# the clock and stress reports (reports/clock.md, reports/stress.md); needs make char first
 study: views
 	$(PY) -m uvera study clock
+	$(PY) -m uvera study stress
 
 # route a cell afresh and rewrite its committed route file (slow; after a placement change)
 route: .venv/ok

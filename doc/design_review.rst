@@ -82,8 +82,10 @@ yet, ``open:`` names the part of the project that will.
      - serious
      - Devices are keyed by type, gate net, unordered diffusion pair and
        bulk, with fingers grouped and W summed. Stress uses max(Vd, Vs) - Vg.
-     - open: the device map and its two-finger and swapped source/drain
-       tests
+     - uvera/studies/devmap.py; tests/test_devmap.py (a two-finger device
+       and a swapped source and drain, each in both orders, a finger sum
+       just inside and just past 1%, missing, extra, ambiguous and garbled
+       cases, and all 25 devices of the extracted uvera_scff_1)
    * - R8
      - every side state over the full grid makes chg4_1 alone 6,272
        transients a corner
@@ -118,8 +120,12 @@ yet, ``open:`` names the part of the project that will.
      - The reconstruction keeps M3 on when CLK = 1 and D = 0, and stress is
        inversion taken from the transient's node voltages.
      - uvera_scff_1's phase table puts M3 in inversion at CLK = 1, D = 0
-       (DN = 1 on its drain through MR); the stress bench: open, with
-       stress_scffm_1 and the fault scffm_no_bridge
+       (DN = 1 on its drain through MR); stress_scff_1 on the extracted
+       netlist gives M3 0.425 (tt) and 0.391 (ss), and the bridge edit
+       alone brings it to 0.275 and 0.249 at schematic level
+       (tests/cases/scffm/edits.txt); the inverter check in
+       tests/test_stress.py; stress_scffm_1 on a drawn scffm_1 and the
+       fault scffm_no_bridge: open
    * - R12
      - the retention bench never holds D equal to Q, so a node that floats
        only then passes
@@ -155,14 +161,25 @@ yet, ``open:`` names the part of the project that will.
      - The modified master keeps both of M3's terminals low (or its gate
        high) for the whole high phase and is simulated at schematic level
        before layout.
-     - open: the bench stress_scffm_1 and the fault scffm_no_bridge
+     - the bridge edit alone, at schematic level with the stress bench's D
+       timing: M3 0.275 and M6 0.298 at tt_025C_1v80, 0.249 and 0.270 at
+       ss_100C_1v60, with no function error and 0.0005% droop
+       (tests/cases/scffm/edits.txt); its held clock energy rises from
+       8.8 to 20.0 fJ at tt, because MR and DNR or DIL swing every cycle.
+       stress_scffm_1 on the drawn cell and the fault scffm_no_bridge:
+       open
    * - R16
      - with CLK high, scffm_1's slave node QN floats or sits at vdd - Vtn,
        44% low at ss_100C_1v60
      - serious
      - The transparent slave's forward path drives both levels fully while
        CLK = 1.
-     - open: the bench retention_scffm_1 in its CLK-high combinations
+     - the slave_cut edit alone (the CLK pfets in series with M26 and M27,
+       no added pull-up) loses data at schematic level: 14 function errors
+       and 17% to 22% droop (tests/cases/scffm/edits.txt), the failing case
+       itself. No version of this edit that drives both levels while
+       CLK = 1 without contention has been found yet, so scffm_1 carries
+       the bridge edit only; retention_scffm_1: open
    * - R17
      - 0.4 x dfxtp_1's held clock energy leaves ddcg_1 18 fJ, and a
        dlclkp_1-style gate costs about 40 fJ

@@ -107,8 +107,9 @@ def main(argv=None):
     r = sub.add_parser("route", help="route cells afresh and write their route files")
     r.add_argument("--cell", action="append", required=True)
     st = sub.add_parser("study", help="rerun a study of uvera_scff_1 and rewrite what it reports")
-    st.add_argument("what", nargs="?", default="readings", choices=["readings", "clock"],
-                    help="readings: schematic readings and sizing (its figures file); clock: reports/clock.md")
+    st.add_argument("what", nargs="?", default="readings", choices=["readings", "clock", "stress"],
+                    help="readings: schematic readings and sizing (its figures file); clock: reports/clock.md; "
+                         "stress: reports/stress.md")
     sub.add_parser("cells", help="print the drawn cells")
     rl = sub.add_parser("rails", help="check a block's followpins against its rows and flops")
     rl.add_argument("dump")
@@ -123,6 +124,9 @@ def main(argv=None):
     a = ap.parse_args(argv)
     if a.cmd == "views":
         views(a.cell or sorted(CELLS), a.out)
+    elif a.cmd == "study" and a.what == "stress":
+        from uvera.studies import stressreport
+        return stressreport.main()
     elif a.cmd == "study" and a.what == "clock":
         from uvera.studies import clockreport
         return clockreport.main()
