@@ -261,6 +261,14 @@ the same form.
        shorter DN and DI runs is the fix if it does not.
      - the Liberty's setup tables (signoff's arcs check: the cell works at
        the setup and is disturbed 30% short of it); open: clock_scff_1
+   * - R23
+     - the second edit of scffm_1 (M2 and M7 gated by D and DB and fed
+       from the CLK pfet's MR) leaves DN or DI with no keeper while CLK is
+       high: 46.5% droop at tt_025C_1v80 and 50.2% at ss_100C_1v60
+     - serious
+     - The edit is not carried; scffm_1 keeps scff_1's M2 and M7. Its
+       stress shares (M2 0.40, M7 0.45 at tt) are printed only.
+     - tests/cases/scffm/edits.txt (each edit alone, both corners)
 
 Runs
 ----
