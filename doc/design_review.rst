@@ -255,12 +255,13 @@ the same form.
        rising at tt_025C_1v80, where the same search on its schematic
        netlist needs 197 ps: DN and DI carry about 2 fF of wiring each
      - serious
-     - None in this issue. The Liberty holds the extracted figure, so a
-       block sees it; whether (CLK->Q + setup) stays within 1.5 x dfxtp_1's
-       is for the clock bench on extracted netlists, and a placement with
-       shorter DN and DI runs is the fix if it does not.
+     - None yet. The Liberty holds the extracted figure, so a block sees
+       it, and the overhead row still passes; a placement with shorter DN
+       and DI runs is the fix when a flop needs the margin.
      - the Liberty's setup tables (signoff's arcs check: the cell works at
-       the setup and is disturbed 30% short of it); open: clock_scff_1
+       the setup and is disturbed 30% short of it); clock_scff_1 gives
+       overhead_ratio 1.170 at tt_025C_1v80 and 1.156 at ss_100C_1v60
+       with it, under the 1.5 row
    * - R23
      - the second edit of scffm_1 (M2 and M7 gated by D and DB and fed
        from the CLK pfet's MR) leaves DN or DI with no keeper while CLK is
