@@ -64,7 +64,8 @@ figures its datasheet prints.
 | uvera_xor2_1 | X = A ^ B | 3.22 x 2.72 (7 sites, as the kit's xor2_1) | 0.495 | drawn, characterised at tt and ss |
 | uvera_dqcmp_1 | CHG = D ^ Q, least load on Q | 3.22 x 2.72 | 0.234 | drawn, characterised at tt and ss |
 | uvera_scff_1 | Q takes D on the rising edge of CLK | 5.52 x 5.44 (12 sites, double height) | | drawn, characterised at tt and ss |
-| uvera_scffm_1, uvera_ddcg_1, uvera_scff_2 | flops, double height | | | not drawn |
+| uvera_scffm_1 | Q takes D on the rising edge of CLK, M3 and M6 out of inversion while CLK is high | | | schematic |
+| uvera_ddcg_1, uvera_scff_2 | flops, double height | | | not drawn |
 | uvera_xnor2_1, uvera_xor4_1, uvera_chg4_1 | comparators | | | not drawn |
 
 The two row cells are a NOR2 into an AOI21 (ten devices); dqcmp_1 uses the
@@ -131,24 +132,16 @@ the widths of parallel fingers. Run the bench with
 
     signoff sim signoff/uvera.toml stress_scff_1 --corner ss_100C_1v60
 
-It prints one `M<k> = share` line for each pfet and `vth0_mv`. The runs
-gave the following shares (|Vth0| 869.7 mV at tt_025C_1v80 and 860.1 mV at
-ss_100C_1v60).
+It prints one `M<k> = share` line for each pfet and `vth0_mv`. `make study`
+writes reports/stress.md, uvera_scff_1 beside uvera_scffm_1 device by
+device at both corners.
 
-| pfet | tt_025C_1v80 | ss_100C_1v60 |
-|---|---|---|
-| M1 | 0.502 | 0.500 |
-| M2 | 0.471 | 0.471 |
-| M3 | 0.425 | 0.391 |
-| M6 | 0.467 | 0.435 |
-| M7 | 0.517 | 0.517 |
-| M11 | 0.480 | 0.480 |
-| M19 | 0.516 | 0.516 |
-| M22 | 0.533 | 0.530 |
-| M24 | 0.471 | 0.470 |
-| M25 | 0.503 | 0.500 |
-| M26 | 0.482 | 0.481 |
-| M27 | 0.527 | 0.525 |
+uvera_scffm_1 (uvera/cells/scffm.py) is scff_1 with the reference paper's
+changes as separate edits. Each was simulated alone at schematic level
+(tests/cases/scffm/edits.py and its output edits.txt): the bridge edit
+brings M3 and M6 under the 0.35 row and keeps every state static, while the
+recovery edit and the slave feedback cut, as read so far, lose data with
+the clock stopped or running. The cell carries the bridge edit only.
 
 `signoff/pending` lists what is open. `doc/design_review.rst` holds the design
 review's findings and what covers each one.
