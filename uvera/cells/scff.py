@@ -91,16 +91,22 @@ ROUTES = pathlib.Path(__file__).parent / "routes"
 
 def draw(name, sizes=SIZES, sites=12, routes=True):
     """The cell; with routes, the committed route file of the cell is reused where it still fits."""
+    return build(name, schematic(sizes), sites, STRIPS, POLY_CONTACTS, PINS, ORDER, routes=routes)
+
+
+def build(name, devices, sites, strips, poly_contacts, pins, order, bars=(), routes=True):
+    """A flop of this family from its devices and column plan."""
     cell = Cell(name, sites * T.SITE_W, T.DBL_H, site=T.DBL_SITE)
-    cell.devices = schematic(sizes)
+    cell.devices = devices
     cell.pins = {"CLK": "input", "D": "input", "Q": "output"}
     cell.function = {"Q": "IQ"}
     cell.sequential = {"clock": "CLK", "data": "D", "state": "IQ"}
     frame_dbl(cell, middle_li1=False)
     stored = ROUTES / f"{name}.route"
     text = stored.read_text() if routes and stored.is_file() else None
-    builder = Builder(cell, [Strip(row, items) for row, items in STRIPS], POLY_CONTACTS, PINS, routes_text=text)
-    builder.build(ORDER)
+    builder = Builder(cell, [Strip(row, items) for row, items in strips], poly_contacts, pins,
+                      bars=list(bars), routes_text=text)
+    builder.build(order)
     cell.routes_text = builder.routed_text
     return cell
 
