@@ -35,11 +35,12 @@ def views(names, out):
 
 def route(names):
     """Route each flop afresh and write its route file beside the cell source."""
-    from uvera.cells import scff
+    from uvera.cells import scff, scffm
+    routed = {**scff.CELLS, **scffm.CELLS}
     for name in names:
-        if name not in scff.CELLS:
-            raise SystemExit(f"uvera route: {name!r} is no routed cell (routed: {', '.join(sorted(scff.CELLS))})")
-        cell = scff.CELLS[name](routes=False)
+        if name not in routed:
+            raise SystemExit(f"uvera route: {name!r} is no routed cell (routed: {', '.join(sorted(routed))})")
+        cell = routed[name](routes=False)
         path = scff.ROUTES / f"{name}.route"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(cell.routes_text)

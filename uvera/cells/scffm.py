@@ -45,3 +45,56 @@ def schematic(edits=CHOSEN):
     for name in edits:
         devices = EDITS[name](devices)
     return devices
+
+
+# gate columns on x lines of 0.115 um; DI, CLK and DN run through both halves as in scff_1
+DI_X, CLK_X, CK2_X, DN_X = scff.DI_X, scff.CLK_X, scff.CK2_X, scff.DN_X
+CKL_X, DB_X, D_X, CKB_X, CKC_X = 23, 28, 32, 41, 45
+INV_X = 54
+QNA_X, QD_X, QNB_X = scff.QNA_X, scff.QD_X, scff.QNB_X
+
+STRIPS = [
+    # master, lower half: M31, M32 beside M3, M6; the bridge M33, M34 in a strip of its own
+    ("mP", [("DN", 3), ("M2", DI_X), ("VPWR", 7), ("M1", CLK_X), ("MR", 12)]),
+    ("mP", [("VPWR", 17), ("M7", DN_X), ("DI", 21), ("M32", CKL_X), ("DIL", 25), ("M6", DB_X), ("MR", 30),
+            ("M3", D_X), ("DNR", 36), ("M31", CKB_X), ("DN", 43)]),
+    ("mN", [("DN", 3), ("M4", DI_X), ("XN", 8), ("M5", CLK_X), ("XI", 12)]),
+    ("mN", [("DI", 17), ("M9", DN_X), ("XI", 21), ("M10", DB_X), ("VGND", 30), ("M8", D_X), ("XN", 34)]),
+    ("mN", [("DIL", 39), ("M34", CKB_X), ("VGND", 43), ("M33", CKC_X), ("DNR", 47)]),
+    # input inverter
+    ("mP", [("DB", 52), ("M11", INV_X), ("VPWR", 56)]),
+    ("mN", [("DB", 52), ("M12", INV_X), ("VGND", 56)]),
+    # slave, upper half, as in scff_1
+    ("sP", [("VPWR", 3), ("M24", DI_X), ("SPN", 8), ("M25", CLK_X), ("SPD", 12)]),
+    ("sP", [("VPWR", 17), ("M19", DN_X), ("SPD", 21), ("M27", QNA_X), ("QD", 25)]),
+    ("sP", [("QN", 30), ("M26", QD_X), ("SPN", 34)]),
+    ("sP", [("Q", 39), ("M22", QNB_X), ("VPWR", 43)]),
+    ("sN", [("QN", 3), ("M13", DI_X), ("SWN", 8), ("M14", CLK_X), ("VGND", 12), ("M16", CK2_X), ("SWD", 17),
+            ("M15", DN_X), ("QD", 21), ("M28", QNA_X), ("VGND", 27), ("M30", QD_X), ("QN", 34)]),
+    ("sN", [("Q", 39), ("M23", QNB_X), ("VGND", 43)]),
+]
+
+# M33 has no poly contact: a strap above the N strip ties its gate to M34's
+BARS = [(CKB_X, CKC_X, 815, False)]
+
+# poly contacts: (gate line, upper half)
+POLY_CONTACTS = {
+    (DI_X, False), (DN_X, False), (CKL_X, False), (DB_X, False), (D_X, False), (CKB_X, False),
+    (INV_X, False), (CLK_X, True), (CK2_X, True), (QNA_X, True), (QD_X, True), (QNB_X, True),
+}
+PINS = {"D": (34, 7), "CLK": (14, 25), "Q": (38, 23)}
+ORDER = ["CLK", "D", "Q", "DB", "DN", "XN", "MR", "DI", "XI", "DIL", "DNR", "QN", "QD",
+         "SPN", "SPD", "SWN", "SWD"]
+SITES = 15
+
+
+def draw(name=NAME, sites=SITES, routes=True):
+    """The cell; with routes, the committed route file is reused where it still fits."""
+    return scff.build(name, schematic(), sites, STRIPS, POLY_CONTACTS, PINS, ORDER, bars=BARS, routes=routes)
+
+
+def scffm_1(routes=True):
+    return draw(routes=routes)
+
+
+CELLS = {NAME: scffm_1}
