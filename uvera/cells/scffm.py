@@ -49,21 +49,21 @@ def schematic(edits=CHOSEN):
 
 # gate columns on x lines of 0.115 um; DI, CLK and DN run through both halves as in scff_1
 DI_X, CLK_X, CK2_X, DN_X = scff.DI_X, scff.CLK_X, scff.CK2_X, scff.DN_X
-CKL_X, DB_X, D_X, CKB_X, CKC_X = 23, 28, 32, 41, 45
-INV_X = 54
+CKL_X, DB_X, D_X, CKB_X, CKC_X = 24, 29, 33, 42, 46
+INV_X = 55
 QNA_X, QD_X, QNB_X = scff.QNA_X, scff.QD_X, scff.QNB_X
 
 STRIPS = [
     # master, lower half: M31, M32 beside M3, M6; the bridge M33, M34 in a strip of its own
     ("mP", [("DN", 3), ("M2", DI_X), ("VPWR", 7), ("M1", CLK_X), ("MR", 12)]),
-    ("mP", [("VPWR", 17), ("M7", DN_X), ("DI", 21), ("M32", CKL_X), ("DIL", 25), ("M6", DB_X), ("MR", 30),
-            ("M3", D_X), ("DNR", 36), ("M31", CKB_X), ("DN", 43)]),
+    ("mP", [("VPWR", 17), ("M7", DN_X), ("DI", 22), ("M32", CKL_X), ("DIL", 26), ("M6", DB_X), ("MR", 31),
+            ("M3", D_X), ("DNR", 37), ("M31", CKB_X), ("DN", 44)]),
     ("mN", [("DN", 3), ("M4", DI_X), ("XN", 8), ("M5", CLK_X), ("XI", 12)]),
-    ("mN", [("DI", 17), ("M9", DN_X), ("XI", 21), ("M10", DB_X), ("VGND", 30), ("M8", D_X), ("XN", 34)]),
-    ("mN", [("DIL", 39), ("M34", CKB_X), ("VGND", 43), ("M33", CKC_X), ("DNR", 47)]),
+    ("mN", [("DI", 17), ("M9", DN_X), ("XI", 21), ("M10", DB_X), ("VGND", 31), ("M8", D_X), ("XN", 35)]),
+    ("mN", [("DIL", 40), ("M34", CKB_X), ("VGND", 44), ("M33", CKC_X), ("DNR", 48)]),
     # input inverter
-    ("mP", [("DB", 52), ("M11", INV_X), ("VPWR", 56)]),
-    ("mN", [("DB", 52), ("M12", INV_X), ("VGND", 56)]),
+    ("mP", [("DB", 53), ("M11", INV_X), ("VPWR", 57)]),
+    ("mN", [("DB", 53), ("M12", INV_X), ("VGND", 57)]),
     # slave, upper half, as in scff_1
     ("sP", [("VPWR", 3), ("M24", DI_X), ("SPN", 8), ("M25", CLK_X), ("SPD", 12)]),
     ("sP", [("VPWR", 17), ("M19", DN_X), ("SPD", 21), ("M27", QNA_X), ("QD", 25)]),
