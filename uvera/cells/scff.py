@@ -94,7 +94,7 @@ def draw(name, sizes=SIZES, sites=12, routes=True):
     return build(name, schematic(sizes), sites, STRIPS, POLY_CONTACTS, PINS, ORDER, routes=routes)
 
 
-def build(name, devices, sites, strips, poly_contacts, pins, order, bars=(), routes=True):
+def build(name, devices, sites, strips, poly_contacts, pins, order, bars=(), contact_dx=None, routes=True):
     """A flop of this family from its devices and column plan."""
     cell = Cell(name, sites * T.SITE_W, T.DBL_H, site=T.DBL_SITE)
     cell.devices = devices
@@ -105,7 +105,7 @@ def build(name, devices, sites, strips, poly_contacts, pins, order, bars=(), rou
     stored = ROUTES / f"{name}.route"
     text = stored.read_text() if routes and stored.is_file() else None
     builder = Builder(cell, [Strip(row, items) for row, items in strips], poly_contacts, pins,
-                      bars=list(bars), routes_text=text)
+                      bars=list(bars), contact_dx=contact_dx or {}, routes_text=text)
     builder.build(order)
     cell.routes_text = builder.routed_text
     return cell

@@ -82,6 +82,9 @@ POLY_CONTACTS = {
     (DI_X, False), (DN_X, False), (CKL_X, False), (DB_X, False), (D_X, False), (CKB_X, False),
     (INV_X, False), (CLK_X, True), (CK2_X, True), (QNA_X, True), (QD_X, True), (QNB_X, True),
 }
+# the D contact sits 20 nm right of its gate line, so that its poly pad keeps
+# poly.2 from the DB pad four lines away; its li1 stays on D's own nodes
+CONTACT_DX = {(D_X, False): 20}
 PINS = {"D": (34, 7), "CLK": (14, 25), "Q": (38, 23)}
 ORDER = ["CLK", "D", "Q", "DB", "DN", "XN", "MR", "DI", "XI", "DIL", "DNR", "QN", "QD",
          "SPN", "SPD", "SWN", "SWD"]
@@ -90,7 +93,8 @@ SITES = 15
 
 def draw(name=NAME, sites=SITES, routes=True):
     """The cell; with routes, the committed route file is reused where it still fits."""
-    return scff.build(name, schematic(), sites, STRIPS, POLY_CONTACTS, PINS, ORDER, bars=BARS, routes=routes)
+    return scff.build(name, schematic(), sites, STRIPS, POLY_CONTACTS, PINS, ORDER, bars=BARS,
+                      contact_dx=CONTACT_DX, routes=routes)
 
 
 def scffm_1(routes=True):

@@ -83,6 +83,7 @@ class Builder:
     met1_rows: tuple = (3, 5, 7, 9, 11, 13)
     routes_text: str = None        # a route file of an earlier run
     wide_nets: tuple = ("Q",)      # nets whose wide P nodes get a second contact
+    contact_dx: dict = field(default_factory=dict)   # (gate line, upper) -> nm a poly contact sits off its line
     devices: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -218,7 +219,7 @@ class Builder:
                 self.cell.add("poly", x - GATE_HALF, y0, x + GATE_HALF, y1, net=net)
                 for upper in sorted({s[2] for s in spans}):
                     if (g, upper) in self.poly_contacts:
-                        self.poly_contact(net, g, mirror_y(POLY_CONTACT_Y, upper))
+                        self.poly_contact(net, g, mirror_y(POLY_CONTACT_Y, upper), self.contact_dx.get((g, upper), 0))
         for a, b, y, upper in self.bars:
             yy = mirror_y(y, upper)
             net = self.gate_net(a, upper)
@@ -236,8 +237,8 @@ class Builder:
             raise GeometryError(f"gate line {line} holds {sorted(nets)}")
         return nets.pop()
 
-    def poly_contact(self, net, line, y):
-        x = x_of(line)
+    def poly_contact(self, net, line, y, dx=0):
+        x = x_of(line) + dx
         self.cell.add("licon1", x - HC, y - HC, x + HC, y + HC, net=net)
         self.cell.add("poly", x - PAD_X, y - PAD_Y, x + PAD_X, y + PAD_Y, net=net)
         y0, y1 = y - HC - R["li.5"], y + HC + R["li.5"]
