@@ -166,8 +166,11 @@ yet, ``open:`` names the part of the project that will.
        ss_100C_1v60, with no function error and 0.0005% droop
        (tests/cases/scffm/edits.txt); its held clock energy rises from
        8.8 to 20.0 fJ at tt, because MR and DNR or DIL swing every cycle.
-       stress_scffm_1 on the drawn cell and the fault scffm_no_bridge:
-       open
+       On the drawn uvera_scffm_1, stress_scffm_1 gives M3 0.333 and M6
+       0.345 at tt_025C_1v80 (0.264 and 0.281 at ss_100C_1v60), under the
+       0.35 rows; the fault scffm_no_bridge (M33 out of schematic and
+       layout) gives M3 0.452 and fails the row, scffm_no_bridge_layout
+       fails lvs (both caught in ``signoff run``)
    * - R16
      - with CLK high, scffm_1's slave node QN floats or sits at vdd - Vtn,
        44% low at ss_100C_1v60
@@ -270,6 +273,24 @@ the same form.
      - The edit is not carried; scffm_1 keeps scff_1's M2 and M7. Its
        stress shares (M2 0.40, M7 0.45 at tt) are printed only.
      - tests/cases/scffm/edits.txt (each edit alone, both corners)
+   * - R24
+     - the drawn uvera_scffm_1 costs more clock than its rows allow:
+       clock_scffm_1 gives e_held_ratio 0.788 and overhead_ratio 1.880 at
+       tt_025C_1v80 (0.778 and 1.862 at ss_100C_1v60) against 0.7 and 1.5,
+       with an 8.2 fF CLK pin and 592 ps of setup for D rising
+     - serious
+     - None yet: smaller bridge devices and a shorter master path are the
+       next step; both rows stand in signoff/pending with these figures.
+     - clock_scffm_1 in ``signoff run``
+   * - R25
+     - met1 of QN and DB inside uvera_scffm_1 covers the mcon landings of
+       its CLK, D and Q pins; with the cell on bits 4 to 7 of reg16, global
+       routing stops at DRT-0073 (no access point for Q)
+     - serious
+     - None yet: the cell needs a route that keeps met1 off its pin
+       landings, and reg16 keeps dfxtp_1 on those bits meanwhile.
+     - tests/test_pins.py (a listed miss, miss:pins:uvera_scffm_1 in
+       signoff/pending); ``make block`` with the cell in reg16
 
 Runs
 ----

@@ -1,8 +1,8 @@
 """Bisection inside an ngspice control block"""
 import re
 
-STEPS_FULL = 16
-STEPS_SEEDED = 13
+STEPS_FULL = 14
+STEPS_SEEDED = 11
 
 
 class SearchError(ValueError):

@@ -330,10 +330,11 @@ def flop_timing(cell, libs):
            "arcs with fresh ngspice runs (its arcs check).", ""]
     out += table(["figure", f"scff_1, {TT}", f"{short}, {TT}", f"scff_1, {SS}", f"{short}, {SS}"],
                  [[label] + values for label, values in rows.items()])
-    out += ["", "The setup and CLK capacitance above are larger than the Sizing table's schematic figures. The "
+    note = ("The setup and CLK capacitance above are larger than the Sizing table's schematic figures. The "
             "netlist that `signoff extract` writes adds about 2 fF of wiring to each of DN and DI, which slows "
-            "the master's write, and about 0.9 fF to CLK. The kit's leakage is left out, because the models "
-            "signoff simulates do not reproduce the kit's Liberty leakage for the kit's own cells."]
+            "the master's write, and about 0.9 fF to CLK. ") if cell.name == "uvera_scff_1" else ""
+    out += ["", note + "The kit's leakage is left out, because the models signoff simulates do not reproduce the "
+            "kit's Liberty leakage for the kit's own cells."]
     return out
 
 

@@ -87,12 +87,12 @@ The figures come from `make char` on the extracted netlist, beside dfxtp_1 read 
 |--------------------------------|----------------------|-----------------------|----------------------|-----------------------|
 | CLK->Q, Q rising (ps)          | 164.6                | 291.3                 | 275.2                | 579.8                 |
 | CLK->Q, Q falling (ps)         | 252.1                | 281.4                 | 387.2                | 534.5                 |
-| setup, D rising (ps)           | 332.0                | 50.8                  | 517.8                | 122.8                 |
-| setup, D falling (ps)          | 225.2                | 103.3                 | 361.1                | 260.2                 |
-| hold, D rising (ps)            | -198.1               | -28.5                 | -279.5               | -67.6                 |
-| hold, D falling (ps)           | -139.1               | -46.8                 | -215.4               | -96.9                 |
-| min pulse width, CLK high (ps) | 121.5                | 168.7                 | 253.9                | 375.2                 |
-| min pulse width, CLK low (ps)  | 312.8                | 208.2                 | 465.5                | 454.3                 |
+| setup, D rising (ps)           | 332.0                | 50.8                  | 518.0                | 122.8                 |
+| setup, D falling (ps)          | 225.3                | 103.3                 | 361.2                | 260.2                 |
+| hold, D rising (ps)            | -198.0               | -28.5                 | -279.2               | -67.6                 |
+| hold, D falling (ps)           | -139.0               | -46.8                 | -215.2               | -96.9                 |
+| min pulse width, CLK high (ps) | 121.6                | 168.7                 | 253.9                | 375.2                 |
+| min pulse width, CLK low (ps)  | 312.8                | 208.2                 | 465.6                | 454.3                 |
 | CLK capacitance (fF)           | 3.44                 | 1.79                  | 3.30                 | 1.66                  |
 | D capacitance (fF)             | 3.63                 | 1.68                  | 3.54                 | 1.58                  |
 | leakage, mean of 8 states (pW) | 41.99                |                       | 45.09                |                       |
