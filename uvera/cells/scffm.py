@@ -65,13 +65,7 @@ STRIPS = [
     ("mP", [("DB", 53), ("M11", INV_X), ("VPWR", 57)]),
     ("mN", [("DB", 53), ("M12", INV_X), ("VGND", 57)]),
     # slave, upper half, as in scff_1
-    ("sP", [("VPWR", 3), ("M24", DI_X), ("SPN", 8), ("M25", CLK_X), ("SPD", 12)]),
-    ("sP", [("VPWR", 17), ("M19", DN_X), ("SPD", 21), ("M27", QNA_X), ("QD", 25)]),
-    ("sP", [("QN", 30), ("M26", QD_X), ("SPN", 34)]),
-    ("sP", [("Q", 39), ("M22", QNB_X), ("VPWR", 43)]),
-    ("sN", [("QN", 3), ("M13", DI_X), ("SWN", 8), ("M14", CLK_X), ("VGND", 12), ("M16", CK2_X), ("SWD", 17),
-            ("M15", DN_X), ("QD", 21), ("M28", QNA_X), ("VGND", 27), ("M30", QD_X), ("QN", 34)]),
-    ("sN", [("Q", 39), ("M23", QNB_X), ("VGND", 43)]),
+    *[strip for strip in scff.STRIPS if strip[0].startswith("s")],
 ]
 
 # M33 has no poly contact: a strap above the N strip ties its gate to M34's
