@@ -64,7 +64,7 @@ figures its datasheet prints.
 | uvera_xor2_1 | X = A ^ B | 3.22 x 2.72 (7 sites, as the kit's xor2_1) | 0.495 | drawn, characterised at tt and ss |
 | uvera_dqcmp_1 | CHG = D ^ Q, least load on Q | 3.22 x 2.72 | 0.234 | drawn, characterised at tt and ss |
 | uvera_scff_1 | Q takes D on the rising edge of CLK | 5.52 x 5.44 (12 sites, double height) | | drawn, characterised at tt and ss |
-| uvera_scffm_1 | Q takes D on the rising edge of CLK, M3 and M6 out of inversion while CLK is high | | | schematic |
+| uvera_scffm_1 | Q takes D on the rising edge of CLK, M3 and M6 out of inversion while CLK is high | 6.90 x 5.44 (15 sites, double height) | | drawn, characterised; pins not yet reachable by a router, clock rows not met |
 | uvera_ddcg_1, uvera_scff_2 | flops, double height | | | not drawn |
 | uvera_xnor2_1, uvera_xor4_1, uvera_chg4_1 | comparators | | | not drawn |
 
@@ -88,7 +88,9 @@ bench.
 block/reg16 is a 16-bit register that a real flow places and routes with
 the library's views: bits 0 to 3 on uvera_scff_1, a uvera_dqcmp_1 that
 compares d[0] with q[0], and a uvera_xor2_1 on q[0] and q[1]. Bits 4 to 15
-stand on the kit's dfxtp_1 until scffm_1, ddcg_1 and scff_2 are drawn.
+stand on the kit's dfxtp_1: uvera_scffm_1 waits for a route that keeps met1
+off its pin landings (global routing finds no access point on its Q), and
+ddcg_1 and scff_2 are not drawn.
 `make block` runs ORFS on sky130hd in build/block/work with the cells' LEF
 and GDS, the committed tt Liberty and the extra site uvera_dbl, and copies
 6_final.odb and 6_final.gds to build/block/reg16, where `signoff run`
@@ -141,7 +143,11 @@ changes as separate edits. Each was simulated alone at schematic level
 (tests/cases/scffm/edits.py and its output edits.txt): the bridge edit
 brings M3 and M6 under the 0.35 row and keeps every state static, while the
 recovery edit and the slave feedback cut, as read so far, lose data with
-the clock stopped or running. The cell carries the bridge edit only.
+the clock stopped or running. The cell carries the bridge edit only. Drawn
+and extracted, it keeps M3 and M6 at 0.333 and 0.345 at tt_025C_1v80, but
+clock_scffm_1 gives 0.79 x dfxtp_1's held clock energy and 1.88 x its
+overhead, against rows of 0.7 and 1.5, so both rows stand in
+signoff/pending.
 
 `signoff/pending` lists what is open. `doc/design_review.rst` holds the design
 review's findings and what covers each one.
