@@ -50,7 +50,8 @@ yet, ``open:`` names the part of the project that will.
        is printed.
      - step times printed by .ci/run and ``make test`` (see Runs: with
        the characteriser, reg16 and clock_scff_1, 730 s on 8 cores and
-       1,689 s under ``taskset -c 0,1``); the studies' and the
+       1,689 s under ``taskset -c 0,1``; with scffm_1 added, 3,177 s under
+       ``taskset -c 0,1``, 7 minutes inside the limit); the studies' and the
        characteriser's pools are sized from os.sched_getaffinity and the
        cgroup quota (tests/test_ngspice.py).
        ``make char`` prints each job's transients and ngspice CPU time:
@@ -306,6 +307,23 @@ run's output was read in full.
    * - run
      - cores
      - result
+   * - ``bash .ci/run`` on a clean clone with uvera_scffm_1 drawn and its
+       benches, under ``taskset -c 2-7``
+     - 6
+     - Install 5 s, views 22 s, char 573 s, block 81 s, pytest 249 s (409
+       passed), ``signoff run`` 581 s, 1,513 s in all, exit 0 with
+       ``SIGNOFF OPEN``; the 2-core run below ran beside it on cores 0
+       and 1. rebuilt 23 of 23, faults 4 of 4.
+   * - ``bash .ci/run`` on a clean clone with uvera_scffm_1, under
+       ``taskset -c 0,1``
+     - 2
+     - Install 4 s, views 23 s, char 1,508 s, block 113 s, pytest 280 s,
+       ``signoff run`` 1,246 s, 3,177 s in all (53 min against the 60-min
+       limit), exit 0 with ``SIGNOFF OPEN``. The 6-core run above shared
+       the machine. The margin is 7 minutes: the next flop's
+       characterisation and benches will pass the limit unless the flops'
+       constraint searches and clock benches get cheaper, which is an open
+       defect of the flow (R4).
    * - ``bash .ci/run`` on a clean clone, with reg16 and clock_scff_1
      - 8
      - Install 6 s, views 26 s, char 261 s, block 88 s, pytest 169 s
