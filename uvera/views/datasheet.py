@@ -50,6 +50,12 @@ PHASES = [
 ]
 
 
+# pins of a flop, for its datasheet
+FLOP_PINS = [["CLK", "input", "clock, Q takes D on its rising edge"], ["D", "input", "data"],
+             ["Q", "output", "stored data"], ["VPWR, VGND", "supply", "met1 rails"],
+             ["VPB, VNB", "body", "nwell and substrate"]]
+
+
 def kit_size(name):
     root = os.environ.get("PDK_ROOT")
     path = pathlib.Path(root or "/nonexistent") / KIT_LEF
@@ -226,10 +232,7 @@ def text(cell, libs=None):
            "on both outer rails, VPWR on the middle one, one nwell across the middle. Place it with "
            "initialize_floorplan -additional_sites uvera_dbl and the kit's tap cells in the unithd rows.", "",
            "## Pins", ""]
-    out += table(["pin", "direction", "function"],
-                 [["CLK", "input", "clock, Q takes D on its rising edge"], ["D", "input", "data"],
-                  ["Q", "output", "stored data"], ["VPWR, VGND", "supply", "met1 rails"],
-                  ["VPB, VNB", "body", "nwell and substrate"]])
+    out += table(["pin", "direction", "function"], FLOP_PINS)
     out += ["", "## Operation", ""]
     out += table(["CLK", "D", "conducts", "driven", "held by feedback", "M3 or M6 in inversion"],
                  [list(p) for p in PHASES])
@@ -478,10 +481,7 @@ def bridged_text(cell, libs):
            f"The cell is {fmt(w)} x {fmt(h)} um ({cell.width // 460} sites, double height on site uvera_dbl), "
            "with VGND on both outer rails and VPWR on the middle one.", "",
            "## Pins", ""]
-    out += table(["pin", "direction", "function"],
-                 [["CLK", "input", "clock, Q takes D on its rising edge"], ["D", "input", "data"],
-                  ["Q", "output", "stored data"], ["VPWR, VGND", "supply", "met1 rails"],
-                  ["VPB, VNB", "body", "nwell and substrate"]])
+    out += table(["pin", "direction", "function"], FLOP_PINS)
     out += ["", "## Operation", ""]
     out += table(["CLK", "D", "conducts", "driven"], [list(p) for p in BRIDGED_PHASES])
     out += ["", "## Devices", ""]
