@@ -42,9 +42,11 @@ study: views
 	$(PY) -m uvera study clock
 	$(PY) -m uvera study stress
 
-# route a cell afresh and rewrite its committed route file (slow; after a placement change)
+# route a cell afresh and rewrite its committed route file (slow; after a placement change);
+# KEEP=1 routes only the nets the committed file no longer fits, and the nets in AGAIN
 route: .venv/ok
-	$(PY) -m uvera route $(if $(CELL),--cell $(CELL),--cell uvera_scff_1)
+	$(PY) -m uvera route $(if $(CELL),--cell $(CELL),--cell uvera_scff_1) $(if $(KEEP),--keep) \
+	  $(foreach n,$(AGAIN),--again $(n))
 
 # the one writer of views/: copies the built views for a commit
 update-views: views

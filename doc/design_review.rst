@@ -288,10 +288,39 @@ the same form.
        its CLK, D and Q pins; with the cell on bits 4 to 7 of reg16, global
        routing stops at DRT-0073 (no access point for Q)
      - serious
-     - None yet: the cell needs a route that keeps met1 off its pin
-       landings, and reg16 keeps dfxtp_1 on those bits meanwhile.
-     - tests/test_pins.py (a listed miss, miss:pins:uvera_scffm_1 in
-       signoff/pending); ``make block`` with the cell in reg16
+     - The builder claims the met1 round each pin's landing for the pin
+       before routing (3 lines in x, 2 rows in y, the landing with m1.2),
+       and a stored route that reaches into it is routed again. D moved to
+       the input inverter (line 54, row 9), where no other net's met1
+       passes; D, QN and QD were routed again (``make route
+       CELL=uvera_scffm_1 KEEP=1 AGAIN=QD``). With that alone Q still had
+       no access point: the LEF wrote Q's own met1 as obstruction (R27).
+     - tests/test_pins.py (no listed miss left);
+       tests/test_layout.py::test_a_pin_keeps_other_met1_off_its_landing;
+       ``make block`` with scffm_1 on bits 4 to 7 of reg16; routed in
+       ``signoff run``
+   * - R26
+     - routing only the nets a stored route file no longer fits let a new
+       met1 wire pass within 0.14 um of a kept via's 0.29 um landing and a
+       new via sit within mcon.2 of a kept one (KLayout and Magic: m1.2,
+       mcon.2 and ct.2 in uvera_scffm_1); and D's poly pad, set 20 nm off
+       its line, left a li1 notch once the pin no longer filled it (li.3)
+     - serious
+     - The kept routes' vias now enter the negotiated router's halo and
+       mcon.2 maps, and a via whose landing reaches met1 held before
+       routing clashes. A pad set off its line takes the next line's nodes
+       as part of its terminal.
+     - tests/test_layout.py::test_a_kept_via_keeps_its_landing_from_new_met1
+       (fails with the kept vias left out); drc of uvera_scffm_1 in
+       ``signoff run``
+   * - R27
+     - the LEF writer put every met1 shape that is not a rail under OBS,
+       the pins' own met1 too, so a router saw Q's landing walled in by an
+       obstruction 115 nm away (DRT-0073 for scffm[4].bit_reg/Q)
+     - serious
+     - A pin's own met1 is written in its PORT, not under OBS.
+     - tests/test_views.py::test_a_pins_met1_is_port_not_obstruction;
+       lef in ``signoff run``; ``make block``
 
 Runs
 ----

@@ -94,6 +94,38 @@ def test_a_pin_off_a_track_crossing_fails():
         b.place_pins()
 
 
+def test_a_pin_keeps_other_met1_off_its_landing():
+    c = flop([Device("M1", "nfet", "A", "A", "VGND", 420)])
+    b = Builder(c, [Strip("mN", [("A", 3), ("M1", 5), ("VGND", 7)])], set(), {"A": (14, 9)})
+    b.rails()
+    b.place_pins()
+    r = b.router
+    # the landing with m1.2 round it reaches 3 lines in x and 2 rows in y
+    assert not r.usable("B", (MET1, 17, 9)) and r.usable("B", (MET1, 18, 9))
+    assert not r.usable("B", (MET1, 11, 9)) and r.usable("B", (MET1, 10, 9))
+    assert not r.usable("B", (MET1, 14, 11)) and r.usable("B", (MET1, 14, 12))
+    assert r.usable("A", (MET1, 14, 9))
+    # a stored route of another net across the landing no longer fits
+    assert not b.fits("B", {(MET1, 16, 9)})
+    assert b.fits("B", {(MET1, 18, 9)})
+
+
+def test_a_kept_via_keeps_its_landing_from_new_met1():
+    r = Router(4600, 2720)
+    r.allow_vias({(i, j) for i in range(41) for j in range(17)})
+    kept = {"K": ("K", ({(LI1, 10, 5), (MET1, 10, 5)}, set(), {(10, 5)}))}
+    # li1 walled off between N's terminals, so N must cross on met1
+    r.forbid({(LI1, i, j) for i in range(41) for j in range(3, 8)})
+    n = [{(LI1, 13, 1)}, {(LI1, 13, 9)}]
+    for t in n:
+        r.claim("N", t, draw=True)
+    r.route_all([("N", "N", n)], known=kept)
+    m1 = {(i, j) for layer, i, j in r.drawn["N"] if layer == MET1}
+    assert m1
+    # the via's 0.29 landing keeps met1 of N four lines off in its row
+    assert all(abs(i - 10) > 3 for i, j in m1 if j == 5)
+
+
 ROW_CELLS = sorted(name for name, make in CELLS.items() if make().site == T.SITE)
 
 

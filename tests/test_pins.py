@@ -12,11 +12,7 @@ from uvera.tech.rules import RULES as R
 PENDING = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "pending"
 
 # listed misses: each cell's faults as found, and its row in signoff/pending
-MISSES = {
-    "uvera_scffm_1": ["CLK: met1 of QN blocks the landing at (1610, 4250)",
-                      "D: met1 of DB blocks the landing at (3910, 1190)",
-                      "Q: met1 of QN blocks the landing at (4370, 3910)"],
-}
+MISSES = {}
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))

@@ -19,9 +19,10 @@ def run(name, placed=True, edit=None):
 def test_routed_block_passes(name, placed):
     errors, counts = run(name, placed)
     print(counts)
-    assert errors == [] and counts["rows"] == 16 and counts["followpins"] == 12
+    # reg16: 18 rows, 13 followpins, the rails of 2 row cells and 8 flops
+    assert errors == [] and counts["rows"] == 18 and counts["followpins"] == 13
     if placed:
-        assert counts["pin shapes"] == 16
+        assert counts["pin shapes"] == 28
 
 
 def test_flipped_floorplan_fails():

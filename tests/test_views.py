@@ -242,6 +242,14 @@ def test_flop_lef():
     assert pins == ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
 
 
+def test_a_pins_met1_is_port_not_obstruction():
+    cell = flop()
+    cell.add("met1", 620, 1120, 760, 1500, net="D")
+    got = lef_shapes(lef.text(cell))
+    assert got["D"]["met1"] == [(620, 1120, 760, 1500)]
+    assert "met1" not in got.get("OBS", {}) or (620, 1120, 760, 1500) not in got["OBS"]["met1"]
+
+
 @pytest.mark.parametrize("name", sorted(CELLS) + ["uvera_tflop_1"])
 def test_lef_rects_disjoint_and_exact(name):
     cell = flop() if name == "uvera_tflop_1" else CELLS[name]()
@@ -252,7 +260,7 @@ def test_lef_rects_disjoint_and_exact(name):
             if layer == "pwell":
                 continue
             if pin == "OBS":
-                nets = lambda r: r.net not in (cell.pins if layer == "li1" else ("VGND", "VPWR"))
+                nets = lambda r: r.net not in cell.pins and (layer == "li1" or r.net not in ("VGND", "VPWR"))
             else:
                 nets = lambda r: r.net == pin
             want = [(r.x0, r.y0, r.x1, r.y1) for r in drawn if r.layer == layer and nets(r)]

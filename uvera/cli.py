@@ -33,14 +33,15 @@ def views(names, out):
         print(f"uvera views: {name} {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, {len(cell.devices)} devices")
 
 
-def route(names):
-    """Route each flop afresh and write its route file beside the cell source."""
+def route(names, keep=False, again=()):
+    """Route each flop and write its route file beside the cell source; with keep,
+    only the nets the committed file no longer fits, and those named again, are routed again."""
     from uvera.cells import scff, scffm
     routed = {**scff.CELLS, **scffm.CELLS}
     for name in names:
         if name not in routed:
             raise SystemExit(f"uvera route: {name!r} is no routed cell (routed: {', '.join(sorted(routed))})")
-        cell = routed[name](routes=False)
+        cell = routed[name](routes=keep, reroute=again)
         path = scff.ROUTES / f"{name}.route"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(cell.routes_text)
@@ -105,8 +106,10 @@ def main(argv=None):
     v = sub.add_parser("views", help="write GDS, CDL, .mag, LEF and Verilog into build/")
     v.add_argument("--cell", action="append", default=[], help="one cell (default: every drawn cell)")
     v.add_argument("--out", default="build")
-    r = sub.add_parser("route", help="route cells afresh and write their route files")
+    r = sub.add_parser("route", help="route cells and write their route files")
     r.add_argument("--cell", action="append", required=True)
+    r.add_argument("--keep", action="store_true", help="keep the committed routes that still fit")
+    r.add_argument("--again", action="append", default=[], help="with --keep, a net to route again all the same")
     st = sub.add_parser("study", help="rerun a study of uvera_scff_1 and rewrite what it reports")
     st.add_argument("what", nargs="?", default="readings", choices=["readings", "clock", "stress"],
                     help="readings: schematic readings and sizing (its figures file); clock: reports/clock.md; "
@@ -135,7 +138,7 @@ def main(argv=None):
         from uvera.studies import readings
         readings.main()
     elif a.cmd == "route":
-        route(a.cell)
+        route(a.cell, a.keep, a.again)
     elif a.cmd == "rails":
         from uvera.block import rails
         return rails.main(a.dump, a.placed)

@@ -89,12 +89,13 @@ ORDER = ["CLK", "D", "Q", "DB", "DN", "DI", "MR", "XN", "XI", "QN", "QD", "SPN",
 ROUTES = pathlib.Path(__file__).parent / "routes"
 
 
-def draw(name, sizes=SIZES, sites=12, routes=True):
+def draw(name, sizes=SIZES, sites=12, routes=True, reroute=()):
     """The cell; with routes, the committed route file of the cell is reused where it still fits."""
-    return build(name, schematic(sizes), sites, STRIPS, POLY_CONTACTS, PINS, ORDER, routes=routes)
+    return build(name, schematic(sizes), sites, STRIPS, POLY_CONTACTS, PINS, ORDER, routes=routes, reroute=reroute)
 
 
-def build(name, devices, sites, strips, poly_contacts, pins, order, bars=(), contact_dx=None, routes=True):
+def build(name, devices, sites, strips, poly_contacts, pins, order, bars=(), contact_dx=None, routes=True,
+          reroute=()):
     """A flop of this family from its devices and column plan."""
     cell = Cell(name, sites * T.SITE_W, T.DBL_H, site=T.DBL_SITE)
     cell.devices = devices
@@ -105,14 +106,14 @@ def build(name, devices, sites, strips, poly_contacts, pins, order, bars=(), con
     stored = ROUTES / f"{name}.route"
     text = stored.read_text() if routes and stored.is_file() else None
     builder = Builder(cell, [Strip(row, items) for row, items in strips], poly_contacts, pins,
-                      bars=list(bars), contact_dx=contact_dx or {}, routes_text=text)
+                      bars=list(bars), contact_dx=contact_dx or {}, routes_text=text, reroute=tuple(reroute))
     builder.build(order)
     cell.routes_text = builder.routed_text
     return cell
 
 
-def scff_1(routes=True):
-    return draw("uvera_scff_1", routes=routes)
+def scff_1(routes=True, reroute=()):
+    return draw("uvera_scff_1", routes=routes, reroute=reroute)
 
 
 CELLS = {"uvera_scff_1": scff_1}

@@ -79,20 +79,21 @@ POLY_CONTACTS = {
 # the D contact sits 20 nm right of its gate line, so that its poly pad keeps
 # poly.2 from the DB pad four lines away; its li1 stays on D's own nodes
 CONTACT_DX = {(D_X, False): 20}
-PINS = {"D": (34, 7), "CLK": (14, 25), "Q": (38, 23)}
+# D sits by the input inverter, where no other net's met1 reaches its landing
+PINS = {"D": (54, 9), "CLK": (14, 25), "Q": (38, 23)}
 ORDER = ["CLK", "D", "Q", "DB", "DN", "XN", "MR", "DI", "XI", "DIL", "DNR", "QN", "QD",
          "SPN", "SPD", "SWN", "SWD"]
 SITES = 15
 
 
-def draw(name=NAME, sites=SITES, routes=True):
+def draw(name=NAME, sites=SITES, routes=True, reroute=()):
     """The cell; with routes, the committed route file is reused where it still fits."""
     return scff.build(name, schematic(), sites, STRIPS, POLY_CONTACTS, PINS, ORDER, bars=BARS,
-                      contact_dx=CONTACT_DX, routes=routes)
+                      contact_dx=CONTACT_DX, routes=routes, reroute=reroute)
 
 
-def scffm_1(routes=True):
-    return draw(routes=routes)
+def scffm_1(routes=True, reroute=()):
+    return draw(routes=routes, reroute=reroute)
 
 
 CELLS = {NAME: scffm_1}

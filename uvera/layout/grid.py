@@ -182,11 +182,15 @@ class Router:
             return 0
         history = defaultdict(float)
         self.entry_terminals = {key: terminals for key, net, terminals in entries}
+        # the vias of kept routes keep their landings and mcon.2 from the nets routed now
+        kept_halo, kept_via_near = defaultdict(set), defaultdict(set)
+        for net, (nodes, links, vias) in known.values():
+            self.mark_vias(net, vias, kept_halo, kept_via_near)
         for k in range(rounds):
             pressure = 0.5 * 1.15 ** k
             occupied = defaultdict(set)
-            halo = defaultdict(set)
-            via_near = defaultdict(set)
+            halo = defaultdict(set, {n: set(v) for n, v in kept_halo.items()})
+            via_near = defaultdict(set, {n: set(v) for n, v in kept_via_near.items()})
             result = {}
             for key, net, terminals in entries:
                 def cost(node, net=net, via=False):
@@ -201,17 +205,15 @@ class Router:
                 result[key] = (net, got)
                 for node in got[0]:
                     occupied[node].add(net)
-                for node in self.via_halo(got[2]):
-                    halo[node].add(net)
-                for i, j in got[2]:
-                    for di in range(-VIA_REACH_X, VIA_REACH_X + 1):
-                        for dj in range(-2, 3):
-                            via_near[(i + di, j + dj)].add(net)
+                self.mark_vias(net, got[2], halo, via_near)
             clashes = set()
             for net, (nodes, links, vias) in result.values():
                 for ij in vias:
                     if via_near.get(ij, set()) - {net}:
                         clashes.add((MET1,) + ij)
+                # a via's landing may not reach met1 held before routing
+                if any(self.owner.get(n) not in (None, net) for n in self.via_halo(vias)):
+                    clashes.update((MET1,) + ij for ij in vias)
             for node, owners in occupied.items():
                 if halo.get(node, set()) - owners:
                     clashes.add(node)
@@ -231,6 +233,15 @@ class Router:
             self.last = (result, clashes)
         raise RouteError(f"routing did not settle in {rounds} rounds: {len(clashes)} nodes clash, "
                          f"e.g. {sorted(clashes)[:4]}")
+
+    def mark_vias(self, net, vias, halo, via_near):
+        """Record a net's vias: the met1 their landings keep, the (i, j) mcon.2 keeps."""
+        for node in self.via_halo(vias):
+            halo[node].add(net)
+        for i, j in vias:
+            for di in range(-VIA_REACH_X, VIA_REACH_X + 1):
+                for dj in range(-2, 3):
+                    via_near[(i + di, j + dj)].add(net)
 
     def save(self, signatures):
         """The routes as text, each with the signature of its terminals."""

@@ -82,6 +82,7 @@ class Builder:
     # lower-half rows open to met1, each a kit met1 track
     met1_rows: tuple = (3, 5, 7, 9, 11, 13)
     routes_text: str = None        # a route file of an earlier run
+    reroute: tuple = ()            # nets routed again though the file still fits them
     wide_nets: tuple = ("Q",)      # nets whose wide P nodes get a second contact
     contact_dx: dict = field(default_factory=dict)   # (gate line, upper) -> nm a poly contact sits off its line
     devices: dict = field(default_factory=dict)
@@ -244,6 +245,9 @@ class Builder:
         y0, y1 = y - HC - R["li.5"], y + HC + R["li.5"]
         self.cell.add("li1", x - HC, y0, x + HC, y1, net=net)
         nodes = {(LI1, line, j) for j in rows_under(y0, y1)}
+        if dx:
+            # a pad set off its line takes the next line too, so that li1 off the grid leaves no notch
+            nodes |= {(LI1, line + (1 if dx > 0 else -1), j) for j in rows_under(y0, y1)}
         self.router.claim(net, nodes, draw=True)
         self.terminals[net].append(nodes)
         self.npc_boxes.append([x - NPC, y - NPC, x + NPC, y + NPC])
@@ -279,6 +283,8 @@ class Builder:
             node = {(LI1, i, j)}
             self.router.claim(pin, node, draw=True)
             self.terminals[pin].append(node)
+            # keep other nets' met1 off the landing a block router's mcon needs
+            self.router.claim(pin, {(MET1, i + di, j + dj) for di in (-1, 0, 1) for dj in (-1, 0, 1)})
             x, y = x_of(i), y_of(j)
             self.cell.add("li1", x - HC, y - HC, x + HC, y + HC, purpose="pin", net=pin)
             self.cell.label("li1", "label", pin, x, y)
@@ -327,11 +333,14 @@ class Builder:
         if self.routes_text:
             routes, signatures = Router.load(self.routes_text)
             known = {key: r for key, r in routes.items()
-                     if self.signatures.get(key) == signatures[key] and routes[key][0] == key}
-        stale = [key for key, net, t in entries if key not in known]
+                     if self.signatures.get(key) == signatures[key] and routes[key][0] == key
+                     and key not in self.reroute and self.fits(key, r[1][0])}
+        stale = [key for key, net, t in entries if key not in known and key not in self.reroute]
         if self.routes_text and stale:
             print(f"uvera: routing {', '.join(stale)} afresh; the committed route file no longer fits them",
                   file=sys.stderr)
+        if self.routes_text and self.reroute:
+            print(f"uvera: routing {', '.join(self.reroute)} afresh as asked", file=sys.stderr)
         self.rounds = self.router.route_all(entries, known=known)
         self.routed_text = ROUTES_HEADER + self.router.save(self.signatures)
         for net in sorted(self.router.drawn):
@@ -348,6 +357,10 @@ class Builder:
                 self.cell.add("mcon", x - HC, y - HC, x + HC, y + HC, net=net)
                 self.cell.add("met1", x - HC - R["m1.5"], y - HC - R["m1.4"], x + HC + R["m1.5"],
                               y + HC + R["m1.4"], net=net)
+
+    def fits(self, net, nodes):
+        """True if a stored route keeps out of reach of every node claimed before routing."""
+        return all(self.router.owner.get(n) in (None, net) and not self.router.crowded(net, n) for n in nodes)
 
     def via_groups(self, net):
         """A net's vias that mcon.2 lets stand, and the straight joins that replace the others."""

@@ -24,6 +24,9 @@ CYCLES = 16
 PUSHOUT = 0.10
 STEPS = 14
 BENCH_PERIOD = 4e-9       # the clock bench's period at every corner
+# ngspice caps its step at the print step unless told: 2 ps printed, steps
+# up to 10 ps where nothing moves (CLK->Q within 0.7 ps of a 2 ps cap, setup_3 at ss)
+STEP, TMAX = 2e-12, 10e-12
 
 
 def crossing_time(t, v, level, after, rising):
@@ -68,7 +71,7 @@ class Timing:
         b = self.bench
         sources, edges = self.sources(setup)
         w = b.transient(name, sources, edges[1] + self.period, ["v(clk)", "v(d)", "v(q)"],
-                        step=2e-12, extra=[self.kit(BUFFER)])
+                        step=STEP, tmax=TMAX, extra=[self.kit(BUFFER)])
         t = w["time"]
         half = b.vdd / 2
         clk = crossing_time(t, w["v(clk)"], half, edges[1] - self.period / 4, True)
@@ -109,11 +112,11 @@ class Energy:
     """Clock energy a cycle with D held at 0, at 1, and toggling: the DUT's
     supply plus its own clkbuf_1's, less an unloaded clkbuf_1's, less leakage."""
 
-    def __init__(self, bench, period=None, kit=ngspice.kit_subckt, step=2e-12):
+    def __init__(self, bench, period=None, kit=ngspice.kit_subckt, step=STEP, tmax=TMAX):
         self.bench = bench
         self.period = period or PERIOD[bench.corner]
         self.kit = kit
-        self.step = step
+        self.step, self.tmax = step, tmax
 
     def run(self):
         b, T = self.bench, self.period
@@ -141,12 +144,14 @@ class Energy:
                    "vpin clkb clk 0",
                    f"xidle ramp vgnd vnb vidle vidle idle {BUFFER}"]
         vectors = ["i(vvpwr)", "i(vbuf)", "i(vidle)", "i(vpin)"]
-        w = b.transient("energy", sources, stop, vectors, step=self.step, extra=[self.kit(BUFFER)])
+        w = b.transient("energy", sources, stop, vectors, step=self.step, tmax=self.tmax, extra=[self.kit(BUFFER)])
         t = w["time"]
         # supplies deliver -i through their own source
         power = -b.vdd * (w["i(vvpwr)"] + w["i(vbuf)"] - w["i(vidle)"])
         leak_window = (t >= quiet / 2) & (t <= quiet - T / 4)
-        leak = float(np.mean(power[leak_window]))
+        # time-weighted: ngspice's steps are not even
+        lt = t[leak_window]
+        leak = float(np.trapezoid(power[leak_window], lt) / (lt[-1] - lt[0]))
         per_cycle = []
         for s in starts[1:]:
             keep = (t >= s + 2 * T) & (t <= s + span)

@@ -61,11 +61,16 @@ def macro(cell):
             out.append(f"    ANTENNAGATEAREA {gate / 1e6:.6f} ;")
         out += ["    PORT", "      LAYER li1 ;"]
         out += _rects((r for r in drawn if r.layer == "li1" and r.net == pin), f"{cell.name} {pin} li1")
+        # a pin's own met1 is port, not obstruction, or it walls off the pin's landing
+        m1 = [r for r in drawn if r.layer == "met1" and r.net == pin]
+        if m1:
+            out.append("      LAYER met1 ;")
+            out += _rects(m1, f"{cell.name} {pin} met1")
         out += ["    END", f"  END {pin}"]
 
     # write every other shape as obstruction
     obs_li = [r for r in drawn if r.layer == "li1" and r.net not in cell.pins]
-    obs_m1 = [r for r in drawn if r.layer == "met1" and r.net not in RAILS]
+    obs_m1 = [r for r in drawn if r.layer == "met1" and r.net not in RAILS and r.net not in cell.pins]
     if obs_li or obs_m1:
         out.append("  OBS")
         for layer, rects in (("li1", obs_li), ("met1", obs_m1)):

@@ -439,31 +439,30 @@ rect 1248 221 1282 238
 rect 167 238 420 255
 rect 569 238 592 255
 rect 742 238 746 272
-rect 780 238 799 255
+rect 780 238 799 272
 rect 903 238 949 255
 rect 167 255 201 323
 rect 454 255 477 272
-rect 780 255 868 272
 rect 1156 255 1190 391
+rect 1225 255 1248 272
 rect 98 272 132 289
 rect 420 272 477 289
 rect 535 272 569 289
 rect 650 272 684 289
-rect 742 272 868 289
+rect 742 272 799 289
 rect 949 272 983 289
-rect 1248 272 1282 289
+rect 1225 272 1282 289
 rect 282 289 351 323
 rect 443 289 477 357
-rect 834 289 914 323
+rect 765 289 868 323
 rect 949 289 1121 323
-rect 1259 289 1282 323
 rect 29 323 201 357
 rect 282 323 316 425
-rect 880 323 914 357
+rect 834 323 868 357
 rect 1087 323 1121 493
 rect 29 357 63 425
 rect 443 357 799 391
-rect 880 357 1018 391
+rect 834 357 1018 391
 rect 1225 357 1351 391
 rect 765 391 799 527
 rect 1156 391 1259 425
@@ -505,63 +504,58 @@ rect 167 595 201 612
 rect 259 595 293 612
 rect 466 595 500 612
 rect 558 595 592 612
-rect 627 595 707 612
+rect 673 595 707 612
 rect 765 595 799 612
 rect 880 595 914 612
-rect 627 612 673 646
 rect 293 629 316 646
 rect 443 629 466 646
-rect 535 629 558 646
-rect 707 629 730 646
 rect 52 646 86 663
 rect 167 646 201 663
 rect 259 646 316 663
 rect 374 646 408 663
 rect 443 646 500 663
-rect 535 646 592 663
-rect 627 646 730 663
+rect 558 646 592 663
+rect 673 646 707 731
 rect 880 646 914 680
 rect 972 646 1006 663
 rect 167 663 224 697
 rect 282 663 316 697
 rect 443 663 477 697
-rect 535 663 569 697
-rect 627 663 661 799
-rect 696 663 730 697
+rect 558 663 615 697
 rect 190 697 213 731
 rect 282 697 477 731
-rect 546 697 569 731
-rect 696 697 822 731
-rect 788 731 822 833
+rect 650 731 822 765
 rect 857 731 914 765
 rect 1018 731 1098 765
-rect 431 765 500 799
+rect 431 765 477 799
+rect 627 765 684 799
+rect 788 765 822 833
 rect 857 765 891 799
 rect 1018 765 1052 901
 rect 213 799 247 816
 rect 328 799 362 816
-rect 466 799 661 816
+rect 443 799 661 816
 rect 719 799 753 816
 rect 926 799 960 816
-rect 466 816 512 833
+rect 443 816 512 833
 rect 546 816 661 833
 rect 247 833 328 850
 rect 362 833 408 850
-rect 822 833 926 850
+rect 788 833 926 850
 rect 213 850 408 867
 rect 512 850 546 867
-rect 730 850 753 867
-rect 822 850 960 867
+rect 788 850 960 867
 rect 374 867 477 901
-rect 75 901 259 935
 rect 443 901 1052 935
-rect 52 935 109 969
-rect 52 969 86 986
+rect 52 969 190 986
 rect 259 969 293 986
 rect 466 969 512 986
 rect 604 969 638 986
+rect 707 969 799 986
 rect 972 969 1006 986
+rect 86 986 190 1003
 rect 500 986 512 1003
+rect 707 986 765 1003
 rect 52 1020 86 1037
 rect 259 1020 293 1071
 rect 466 1020 500 1037
@@ -623,14 +617,14 @@ rect 972 527 1006 561
 rect 1317 527 1351 561
 rect 765 629 799 663
 rect 213 697 247 731
-rect 512 697 546 731
+rect 581 697 615 731
 rect 880 697 914 731
 rect 397 765 431 799
-rect 696 833 730 867
-rect 788 833 822 867
-rect 259 901 293 935
+rect 627 833 661 867
+rect 719 833 753 867
+rect 190 969 224 1003
 rect 512 969 546 1003
-rect 765 969 799 1003
+rect 673 969 707 1003
 rect 880 969 914 1003
 rect 29 1071 63 1105
 rect 121 1071 155 1105
@@ -780,57 +774,56 @@ rect 423 660 451 700
 rect 753 660 765 663
 rect 753 663 811 669
 rect 201 691 259 697
-rect 500 691 558 697
+rect 569 691 627 697
 rect 868 691 926 697
 rect 201 697 213 731
 rect 247 697 259 700
-rect 500 697 512 731
-rect 546 697 558 731
+rect 569 697 581 731
+rect 615 697 627 731
 rect 868 697 880 731
 rect 914 697 926 731
 rect 247 700 451 728
 rect 247 728 259 731
 rect 201 731 259 737
-rect 500 731 558 737
+rect 569 731 627 737
 rect 868 731 926 737
-rect 515 737 543 836
+rect 584 737 612 768
 rect 883 737 911 963
 rect 385 759 443 765
-rect 385 765 397 768
+rect 385 765 397 799
 rect 431 765 443 799
-rect 262 768 397 796
-rect 262 796 290 895
-rect 385 796 397 799
+rect 515 768 750 796
+rect 515 796 543 963
+rect 722 796 750 827
 rect 385 799 443 805
-rect 684 827 742 833
-rect 776 827 834 833
-rect 684 833 696 836
-rect 730 833 742 867
-rect 776 833 788 867
-rect 822 833 834 867
-rect 515 836 696 864
-rect 515 864 543 963
-rect 684 864 696 867
-rect 684 867 742 873
-rect 776 867 834 873
-rect 791 873 819 904
-rect 247 895 305 901
-rect 247 901 259 935
-rect 293 901 305 935
-rect 768 904 819 932
-rect 768 932 796 963
-rect 247 935 305 941
+rect 400 805 428 972
+rect 615 827 673 833
+rect 707 827 765 833
+rect 615 833 627 867
+rect 661 833 673 867
+rect 707 833 719 867
+rect 753 833 765 867
+rect 615 867 673 873
+rect 707 867 765 873
+rect 630 873 658 963
+rect 178 963 236 969
 rect 500 963 558 969
-rect 753 963 811 969
+rect 630 963 719 969
 rect 868 963 926 969
+rect 178 969 190 1003
+rect 224 969 236 972
 rect 500 969 512 1003
 rect 546 969 558 1003
-rect 753 969 765 1003
-rect 799 969 811 1003
+rect 630 969 673 1000
+rect 707 969 719 1003
 rect 868 969 880 1003
 rect 914 969 926 1003
+rect 224 972 428 1000
+rect 224 1000 236 1003
+rect 661 1000 673 1003
+rect 178 1003 236 1009
 rect 500 1003 558 1009
-rect 753 1003 811 1009
+rect 661 1003 719 1009
 rect 868 1003 926 1009
 rect 0 1040 1380 1071
 rect 0 1071 29 1105
@@ -869,7 +862,7 @@ flabel pwell s 46 0 46 0 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel pwell s 46 1088 46 1088 0 FreeSans 200 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel locali s 765 221 799 255 0 FreeSans 340 0 0 0 D
+flabel locali s 1225 289 1259 323 0 FreeSans 340 0 0 0 D
 port 2 nsew signal input
 flabel locali s 305 833 339 867 0 FreeSans 340 0 0 0 CLK
 port 1 nsew signal input

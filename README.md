@@ -64,7 +64,7 @@ figures its datasheet prints.
 | uvera_xor2_1 | X = A ^ B | 3.22 x 2.72 (7 sites, as the kit's xor2_1) | 0.495 | drawn, characterised at tt and ss |
 | uvera_dqcmp_1 | CHG = D ^ Q, least load on Q | 3.22 x 2.72 | 0.234 | drawn, characterised at tt and ss |
 | uvera_scff_1 | Q takes D on the rising edge of CLK | 5.52 x 5.44 (12 sites, double height) | | drawn, characterised at tt and ss |
-| uvera_scffm_1 | Q takes D on the rising edge of CLK, M3 and M6 out of inversion while CLK is high | 6.90 x 5.44 (15 sites, double height) | | drawn, characterised; pins not yet reachable by a router, clock rows not met |
+| uvera_scffm_1 | Q takes D on the rising edge of CLK, M3 and M6 out of inversion while CLK is high | 6.90 x 5.44 (15 sites, double height) | | drawn, characterised at tt and ss, routed in reg16; clock rows not met |
 | uvera_ddcg_1, uvera_scff_2 | flops, double height | | | not drawn |
 | uvera_xnor2_1, uvera_xor4_1, uvera_chg4_1 | comparators | | | not drawn |
 
@@ -87,10 +87,9 @@ bench.
 
 block/reg16 is a 16-bit register that a real flow places and routes with
 the library's views: bits 0 to 3 on uvera_scff_1, a uvera_dqcmp_1 that
-compares d[0] with q[0], and a uvera_xor2_1 on q[0] and q[1]. Bits 4 to 15
-stand on the kit's dfxtp_1: uvera_scffm_1 waits for a route that keeps met1
-off its pin landings (global routing finds no access point on its Q), and
-ddcg_1 and scff_2 are not drawn.
+compares d[0] with q[0], and a uvera_xor2_1 on q[0] and q[1]. Bits 4 to 7
+are uvera_scffm_1. Bits 8 to 15 stand on the kit's dfxtp_1 until ddcg_1 and
+scff_2 are drawn.
 `make block` runs ORFS on sky130hd in build/block/work with the cells' LEF
 and GDS, the committed tt Liberty and the extra site uvera_dbl, and copies
 6_final.odb and 6_final.gds to build/block/reg16, where `signoff run`
@@ -113,7 +112,9 @@ their extracted netlists, each CLK driven through a kit clkbuf_1, and
 prints their clock energy with D held and toggling, CLK capacitance, and
 CLK->Q and setup for each data value. `make study` writes the same figures
 at both corners to reports/clock.md, with one dlclkp_1 shared by 4 and by
-16 dfxtp_1 beside them.
+16 dfxtp_1 beside them. Its transients print every 2 ps and let ngspice
+step up to 10 ps where nothing moves; CLK->Q moves by 0.7 ps against a
+2 ps cap on the step.
 
 ## The stress bench
 
@@ -156,7 +157,9 @@ review's findings and what covers each one.
 
     uvera/tech     layer table, template (site, rails, wells), kit rule numbers
     uvera/geom     Rect/Label/Cell, own GDSII and .mag writers
-    uvera/layout   frame (boundary, rails, wells, implants), stacks and contacts, transistor rows, router
+    uvera/layout   frame (boundary, rails, wells, implants), stacks and contacts, transistor rows, router;
+               the router keeps other nets' met1 off each pin's landing, and `make route CELL=.. KEEP=1`
+               routes again only the nets a cell's route file no longer fits
     uvera/cells    one module a family: schematic (M1..Mn) and layout; routes/ and figures/ are generated
     uvera/views    CDL, LEF, Verilog, datasheet
     uvera/char     characteriser: ngspice decks, one class an analysis, Liberty reader and writer
