@@ -167,8 +167,8 @@ yet, ``open:`` names the part of the project that will.
        ss_100C_1v60, with no function error and 0.0005% droop
        (tests/cases/scffm/edits.txt); its held clock energy rises from
        8.8 to 20.0 fJ at tt, because MR and DNR or DIL swing every cycle.
-       On the drawn uvera_scffm_1, stress_scffm_1 gives M3 0.333 and M6
-       0.345 at tt_025C_1v80 (0.264 and 0.281 at ss_100C_1v60), under the
+       On the drawn uvera_scffm_1, stress_scffm_1 gives M3 0.332 and M6
+       0.347 at tt_025C_1v80 (0.264 and 0.281 at ss_100C_1v60), under the
        0.35 rows; the fault scffm_no_bridge (M33 out of schematic and
        layout) gives M3 0.452 and fails the row, scffm_no_bridge_layout
        fails lvs (both caught in ``signoff run``)
@@ -276,9 +276,10 @@ the same form.
      - tests/cases/scffm/edits.txt (each edit alone, both corners)
    * - R24
      - the drawn uvera_scffm_1 costs more clock than its rows allow:
-       clock_scffm_1 gives e_held_ratio 0.788 and overhead_ratio 1.880 at
-       tt_025C_1v80 (0.778 and 1.862 at ss_100C_1v60) against 0.7 and 1.5,
-       with an 8.2 fF CLK pin and 592 ps of setup for D rising
+       clock_scffm_1 gives e_held_ratio 0.784 and overhead_ratio 1.897 at
+       tt_025C_1v80 (0.776 and 1.867 at ss_100C_1v60) against 0.7 and 1.5,
+       with an 8.2 fF CLK pin and 592 ps of setup for D rising (``signoff
+       run --only spec`` after the pin reroute of R25)
      - serious
      - None yet: smaller bridge devices and a shorter master path are the
        next step; both rows stand in signoff/pending with these figures.

@@ -145,8 +145,8 @@ changes as separate edits. Each was simulated alone at schematic level
 brings M3 and M6 under the 0.35 row and keeps every state static, while the
 recovery edit and the slave feedback cut, as read so far, lose data with
 the clock stopped or running. The cell carries the bridge edit only. Drawn
-and extracted, it keeps M3 and M6 at 0.333 and 0.345 at tt_025C_1v80, but
-clock_scffm_1 gives 0.79 x dfxtp_1's held clock energy and 1.88 x its
+and extracted, it keeps M3 and M6 at 0.332 and 0.347 at tt_025C_1v80, but
+clock_scffm_1 gives 0.78 x dfxtp_1's held clock energy and 1.90 x its
 overhead, against rows of 0.7 and 1.5, so both rows stand in
 signoff/pending.
 
