@@ -3,7 +3,7 @@
 
 A pfet ages under NBTI while it is in inversion. This report gives, for every pfet of the two split-controlled flops, the share of time the higher of its drain and source sits more than |Vth0| above its gate, over 200 cycles of random D (fixed seed, p = 0.5), CLK at a 50% duty cycle and D moving 10% of a period after each rising edge. |Vth0| is that of a minimum hvt pfet at the corner, by constant current (100 nA x W/L at 50 mV), from a DC sweep in the same run. uvera_scffm_1 carries the bridge edit of scffm.py (M3 and M6 write DNR and DIL, passed to DN and DI by M31 and M32 while CLK is low and held low by M33 and M34 while CLK is high).
 
-The figures come from `make study` (66 s on this machine), on each flop's extracted netlist where the flop is drawn and on its schematic where it is not; the table says which. The locked rows hold scffm_1's M3 and M6 to at most 0.35.
+The figures come from `make study` (52 s on this machine), on each flop's extracted netlist where the flop is drawn and on its schematic where it is not; the table says which. The locked rows hold scffm_1's M3 and M6 to at most 0.35.
 
 With its bridge, the reference paper reports M3's conduction time falling from 50% to 25% and its threshold drift from 23.3 mV to 5.0 mV (section 3.2.1, in its own process and aging model). Those figures are given for comparison only; no row judges them.
 
@@ -15,12 +15,12 @@ With its bridge, the reference paper reports M3's conduction time falling from 5
 |---|---|---|
 | M1 | 0.502 | 0.502 |
 | M2 | 0.471 | 0.470 |
-| M3 | 0.425 | 0.333 |
-| M6 | 0.467 | 0.345 |
+| M3 | 0.425 | 0.332 |
+| M6 | 0.467 | 0.347 |
 | M7 | 0.517 | 0.513 |
 | M11 | 0.480 | 0.480 |
 | M19 | 0.516 | 0.513 |
-| M22 | 0.533 | 0.533 |
+| M22 | 0.533 | 0.534 |
 | M24 | 0.471 | 0.470 |
 | M25 | 0.503 | 0.503 |
 | M26 | 0.482 | 0.483 |
@@ -35,17 +35,17 @@ With its bridge, the reference paper reports M3's conduction time falling from 5
 | pfet | uvera_scff_1 (extracted) | uvera_scffm_1 (extracted) |
 |---|---|---|
 | M1 | 0.500 | 0.500 |
-| M2 | 0.471 | 0.469 |
+| M2 | 0.471 | 0.468 |
 | M3 | 0.391 | 0.264 |
 | M6 | 0.435 | 0.281 |
 | M7 | 0.517 | 0.512 |
 | M11 | 0.480 | 0.479 |
-| M19 | 0.516 | 0.511 |
+| M19 | 0.516 | 0.512 |
 | M22 | 0.530 | 0.530 |
 | M24 | 0.470 | 0.468 |
 | M25 | 0.500 | 0.500 |
 | M26 | 0.481 | 0.482 |
 | M27 | 0.525 | 0.525 |
-| M31 |  | 0.303 |
-| M32 |  | 0.333 |
+| M31 |  | 0.304 |
+| M32 |  | 0.334 |
 
