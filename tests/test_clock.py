@@ -45,38 +45,96 @@ def test_report_prints_name_equals_number():
         "e_held_ratio = 0.241198", "tcq_rise_ps = 173.69"]
 
 
-def flat_waves(level_q, buffer_sign=1.0):
-    """A fake transient: every supply flat, Q parked at one level."""
+def flat_waves():
+    """A fake transient: every supply flat but the DUT's, which hands charge back late."""
     def transient(self, name, sources, stop, vectors, **kw):
         t = np.linspace(0, stop, 2001)
         out = {"time": t}
         for v in vectors:
             out[v] = np.zeros_like(t)
-        if "v(q)" in out:
-            out["v(q)"] += level_q
-        if "v(clk)" in out:
-            out["v(clk)"] = np.where(np.sin(2 * np.pi * t / 4e-9) > 0, self.vdd, 0.0)
-            out["v(d)"] = np.where(t > stop / 2, self.vdd, 0.0)
-        if "i(vbuf)" in out:
-            out["i(vbuf)"] -= buffer_sign * 1e-6
-            # the DUT hands charge back to VPWR once the leakage window is over
-            out["i(vvpwr)"] += np.where(t > 5 * clock.BENCH_PERIOD, 2e-6, 0.0)
+        out["i(vbuf)"] -= 1e-6
+        # the DUT hands charge back to VPWR once the leakage window is over
+        out["i(vvpwr)"] += np.where(t > 5 * clock.BENCH_PERIOD, 2e-6, 0.0)
         return out
     return transient
 
 
 def test_negative_clock_energy_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(FlopBench, "transient", flat_waves(0.0))
+    monkeypatch.setattr(FlopBench, "transient", flat_waves())
     bench = FlopBench("uvera_scff_1", "", "tt_025C_1v80", tmp_path, header=[])
     with pytest.raises(ngspice.SimError, match="not positive"):
         clock.Energy(bench, clock.BENCH_PERIOD).run()
 
 
-def test_q_that_never_moves_fails_the_timing(monkeypatch, tmp_path):
-    monkeypatch.setattr(FlopBench, "transient", flat_waves(0.0))
-    bench = FlopBench("uvera_scff_1", "", "tt_025C_1v80", tmp_path, header=[])
+# model-free stand-ins, so that ngspice runs the whole search in a fraction of a second
+IDEAL_BUFFER = f"""
+.subckt {clock.BUFFER} A VGND VNB VPB VPWR X
+ex X VGND A VGND 1
+.ends
+"""
+# a master switch open while CLK is high, a slave switch closed while it is high
+SWITCH_FLOP = """
+.model pass sw vt=0.9 vh=0.01 ron=10k roff=1e12
+s1 D m VPWR CLK pass
+cm m VGND 20f
+em held VGND m VGND 1
+s2 held Q CLK VGND pass
+"""
+STUCK_LOW = "rq Q VGND 1k"
+FOLLOWS_CLK = "rq CLK Q 50k"
+
+
+def ideal_timing(body, value, folder):
+    netlist = f".subckt uvera_scff_1 CLK D VGND VNB VPB VPWR Q\n{body.strip()}\n.ends uvera_scff_1"
+    bench = FlopBench("uvera_scff_1", netlist, "tt_025C_1v80", folder, header=[])
+    return clock.Timing(bench, value, clock.BENCH_PERIOD, kit=lambda name: IDEAL_BUFFER)
+
+
+def test_switch_flop_search_finds_its_setup(tmp_path):
+    tcq, setup = ideal_timing(SWITCH_FLOP, 1, tmp_path).run()
+    print(f"switch flop: CLK->Q {tcq * 1e12:.2f} ps, setup {setup * 1e12:.2f} ps")
+    assert 0 < tcq < clock.BENCH_PERIOD / 2
+    assert 0 < setup < clock.BENCH_PERIOD
+
+
+@pytest.mark.parametrize("value,match", [(1, "reference run did not pass"), (0, "reset cycle left Q")])
+def test_q_that_never_moves_fails_the_timing(tmp_path, value, match):
+    print(f"Q stuck low, D moving to {value}")
+    with pytest.raises(ngspice.SimError, match=match):
+        ideal_timing(STUCK_LOW, value, tmp_path).run()
+
+
+def test_search_window_without_a_failure_fails(tmp_path):
+    print("Q follows CLK whatever D does")
+    with pytest.raises(ngspice.SimError, match="does not bracket"):
+        ideal_timing(FOLLOWS_CLK, 1, tmp_path).run()
+
+
+@pytest.fixture(scope="module")
+def switch_log(tmp_path_factory):
+    """The search log of the switch flop, with D rising."""
+    timing = ideal_timing(SWITCH_FLOP, 1, tmp_path_factory.mktemp("switch"))
+    timing.run()
+    return timing, (timing.bench.folder / f"{timing.tag}.log").read_text()
+
+
+@pytest.mark.parametrize("damage", ["truncated", "no figures", "garbled figures", "garbled step"])
+def test_damaged_search_log_fails(switch_log, damage):
+    timing, log = switch_log
+    lines = log.splitlines()
+    step = next(k for k, line in enumerate(lines) if line.startswith("step setup 5 "))
+    figures = next(k for k, line in enumerate(lines) if line.startswith("figures setup "))
+    if damage == "truncated":
+        lines = lines[:step] + lines[figures:]
+    elif damage == "no figures":
+        del lines[figures]
+    elif damage == "garbled figures":
+        lines[figures] = lines[figures].replace("figures setup ", "figures setup x")
+    else:
+        lines[step] = lines[step].replace("step setup 5 ", "step setup 6 ")
+    print(f"{damage} log")
     with pytest.raises(ngspice.SimError):
-        clock.Timing(bench, 1, clock.BENCH_PERIOD).run()
+        timing.read("\n".join(lines))
 
 
 def test_gated_reference_has_an_enable(extracted, tmp_path):

@@ -3,7 +3,6 @@ import numpy as np
 import pytest
 
 from uvera.char import ngspice
-from uvera.studies import clock
 from uvera.studies.bench import pwl
 from uvera.studies.function import Function, Quiet
 
@@ -79,15 +78,6 @@ def test_pwl_ramps_each_step():
     assert text == "pwl(0.000000e+00 0 1.000000e-09 0 1.100000e-09 1.8 2.000000e-09 1.8 2.100000e-09 0)"
     with pytest.raises(ValueError):
         pwl([(2e-9, 1), (1e-9, 0)], 1.8, 1e-10)
-
-
-def test_crossing_time_in_both_senses():
-    t = np.array([0, 1, 2, 3, 4.0])
-    v = np.array([0, 1, 0, 1, 0.0])
-    assert clock.crossing_time(t, v, 0.5, 0, True) == pytest.approx(0.5)
-    assert clock.crossing_time(t, v, 0.5, 0, False) == pytest.approx(1.5)
-    assert clock.crossing_time(t, v, 0.5, 2.6, True) is None
-    assert clock.crossing_time(t, v, 2.0, 0, True) is None
 
 
 def test_workers_stay_within_the_cores():

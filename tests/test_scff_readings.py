@@ -133,7 +133,7 @@ def test_clk_to_q_matches_a_second_measurement(tmp_path):
     from uvera.char import ngspice
     from uvera.studies import clock
     timing = clock.Timing(chosen("tt_025C_1v80", tmp_path / "a"), 0)
-    tcq, _ = timing.tcq(timing.period, "tcq")
+    tcq, _ = timing.run()
     sources, edges = timing.sources(timing.period)
     control = [f"tran 2p {edges[1] + timing.period} 0",
                f"meas tran tq trig v(clk) val=0.9 rise=1 from={edges[1] - 1e-9} targ v(q) val=0.9 fall=1 from={edges[1] - 1e-9}",

@@ -54,9 +54,9 @@ class FlopBench:
                  ".option method=gear", ".control", *control, "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def transient(self, name, sources, stop, vectors, step=10e-12, tmax=None, extra=(), before=()):
-        """Run one transient and return the named vectors; before holds control
-        lines (another analysis and its wrdata) to run ahead of it.
+    def simulate(self, name, sources, stop, control, step=10e-12, tmax=None, extra=(), may_fail=()):
+        """Run a deck whose control lines, control(tran), hold the given
+        transient command wherever they run one; returns the log.
 
         ngspice now and then stops with 'timestep too small' at a ramp corner
         for one step setting and not for another, so two more settings are
@@ -64,17 +64,22 @@ class FlopBench:
         tries = [(step, tmax), (step, 5 * step), (2.5 * step, None)]
         for k, (tstep, limit) in enumerate(tries):
             cap = f" {limit:.3e}" if limit else ""
-            control = ["set wr_singlescale", "set wr_vecnames", *before,
-                       f"save {' '.join(vectors)}",
-                       f"tran {tstep:.3e} {stop:.6e} 0{cap}",
-                       f"wrdata {name}.txt {' '.join(vectors)}"]
-            deck = self.deck(f"{self.cell} {name} at {self.corner}", sources, control, extra)
+            tran = f"tran {tstep:.3e} {stop:.6e} 0{cap}"
+            deck = self.deck(f"{self.cell} {name} at {self.corner}", sources, control(tran), extra)
             try:
-                ngspice.run(deck, self.folder, name)
-                break
+                return ngspice.run(deck, self.folder, name, may_fail=may_fail)
             except ngspice.SimError as e:
                 if "timestep too small" not in str(e).lower() or k == len(tries) - 1:
                     raise
+
+    def transient(self, name, sources, stop, vectors, step=10e-12, tmax=None, extra=(), before=()):
+        """Run one transient and return the named vectors; before holds control
+        lines (another analysis and its wrdata) to run ahead of it."""
+        def control(tran):
+            return ["set wr_singlescale", "set wr_vecnames", *before,
+                    f"save {' '.join(vectors)}", tran,
+                    f"wrdata {name}.txt {' '.join(vectors)}"]
+        self.simulate(name, sources, stop, control, step, tmax, extra)
         return ngspice.read_wrdata(self.folder / f"{name}.txt", vectors)
 
 

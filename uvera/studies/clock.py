@@ -1,11 +1,12 @@
 """Clock energy, CLK->Q and setup beside the kit's flop"""
 import concurrent.futures as futures
 import pathlib
+import re
 
 import numpy as np
 
-from uvera.char import ngspice
-from uvera.studies.bench import PORTS, FlopBench, level_at, pwl
+from uvera.char import ngspice, search
+from uvera.studies.bench import PORTS, FlopBench, pwl
 from uvera.studies.function import PERIOD
 
 REFERENCE = "sky130_fd_sc_hd__dfxtp_1"
@@ -29,23 +30,14 @@ BENCH_PERIOD = 4e-9       # the clock bench's period at every corner
 STEP, TMAX = 2e-12, 10e-12
 
 
-def crossing_time(t, v, level, after, rising):
-    """First time after `after` that v crosses level in the given sense, or None."""
-    keep = t >= after
-    t, v = t[keep], v[keep]
-    if len(t) < 2:
-        return None
-    above = v > level
-    idx = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    if not len(idx):
-        return None
-    i = idx[0]
-    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
-
-
 class Timing:
     """CLK->Q with early data, and setup as the D arrival that pushes CLK->Q
-    out by 10%, for one data value, with CLK driven through clkbuf_1."""
+    out by 10%, for one data value, with CLK driven through clkbuf_1.
+
+    The whole search runs in one ngspice process: a reference with a whole
+    period of setup, the window's two ends, then STEPS halvings."""
+
+    tag = "setup"
 
     def __init__(self, bench, value, period=None, kit=ngspice.kit_subckt):
         self.bench = bench
@@ -67,45 +59,79 @@ class Timing:
                 f"vd d 0 {pwl(d, b.vdd, RAMP, start=1 - v)}",
                 f"xbuf ramp vgnd vnb vpb vpwr clk {BUFFER}", *gate], edges
 
-    def tcq(self, setup, name):
-        b = self.bench
-        sources, edges = self.sources(setup)
-        w = b.transient(name, sources, edges[1] + self.period, ["v(clk)", "v(d)", "v(q)"],
-                        step=STEP, tmax=TMAX, extra=[self.kit(BUFFER)])
-        t = w["time"]
-        half = b.vdd / 2
-        clk = crossing_time(t, w["v(clk)"], half, edges[1] - self.period / 4, True)
-        d = crossing_time(t, w["v(d)"], half, edges[0] + self.period / 2, bool(self.value))
-        q0 = level_at(t, w["v(q)"], edges[1] - RAMP)
-        if abs(q0 - (1 - self.value) * b.vdd) > 0.1 * b.vdd:
-            raise ngspice.SimError(f"{b.cell}: the reset cycle left Q at {q0:.3f} V")
-        q = crossing_time(t, w["v(q)"], half, clk, bool(self.value))
-        if clk is None or d is None:
-            raise ngspice.SimError(f"{b.cell}: CLK or D never crossed vdd/2 in {name}")
-        return (None if q is None or q > clk + self.period / 2 else q - clk), clk - d
+    def step(self, tran, edges):
+        """Control lines of one transient with D moving `s` before the edge.
+
+        They leave ok and tcq for the search, keep the CLK pin crossing of
+        the last pass in clock_pass and the largest miss of Q's reset level
+        in reset_worst."""
+        b, T, v = self.bench, self.period, self.value
+        half, reset = b.vdd / 2, (1 - v) * b.vdd
+        sense = "rise" if v else "fall"
+        return [
+            # move D's ramp by s
+            f"compose pw values 0 {reset:g} 1 {reset:g} 2 {v * b.vdd:g}",
+            f"let pw[2] = {edges[1] - RAMP / 2:.9e} - s", f"let pw[4] = pw[2] + {RAMP:.9e}",
+            "alter @vd[pwl] = pw", tran,
+            # meas keeps 7 digits, which at 12 ns is 0.01 ps, so times are taken from the edge
+            f"meas tran clock_cross trig at={edges[1]:.9e} targ v(clk) val={half:g} rise=1 td={edges[1] - T / 4:.9e}",
+            f"let clock_at = {edges[1]:.9e} + clock_cross",
+            # a Q that never crosses keeps 1 s and fails
+            "let q_cross = 1",
+            f"meas tran q_cross trig at={edges[1]:.9e} targ v(q) val={half:g} {sense}=1 td=$&clock_at",
+            f"meas tran q_before find v(q) at={edges[1] - RAMP:.9e}",
+            # judge the push-out
+            "let tcq = q_cross - clock_cross",
+            f"let ok = (tcq le {T / 2:.9e}) and (tcq le {1 + PUSHOUT:g}*tref)",
+            "if ok", "let clock_pass = clock_cross", "end",
+            # keep the worst reset level
+            f"let reset_off = abs(q_before - {reset:g})",
+            "if reset_off gt reset_worst", "let reset_worst = reset_off", "end",
+            "destroy all"]
+
+    def control(self, tran, edges):
+        """The search's control lines around one transient command."""
+        T = self.period
+        step = self.step(tran, edges)
+        return [*search.declare(search.KEPT + ("clock_pass", "reset_worst", "clock_ps", "reference_ps")),
+                "save v(clk) v(q)",
+                *search.block(self.tag, (f"{-T / 4:.9e}", f"{T:.9e}"), STEPS, step, f"{T:.9e}"),
+                "let clock_ps = clock_pass * 1e12", "let reference_ps = tref * 1e12",
+                f"echo \"figures {self.tag} $&reference_ps $&clock_ps $&reset_worst\""]
 
     def run(self):
         """(tcq, setup) in seconds; setup by a fixed-count bisection."""
-        T = self.period
-        base, _ = self.tcq(T, "tcq")
-        if base is None:
-            raise ngspice.SimError(f"{self.bench.cell}: Q never took D with a whole period of setup")
-        limit = base * (1 + PUSHOUT)
-        good, bad = T, -T / 4
-        worse, _ = self.tcq(bad, "setup_low")
-        if worse is not None and worse <= limit:
-            raise ngspice.SimError(f"{self.bench.cell}: the setup search window holds no failure")
-        setup_at_good = None
-        for k in range(STEPS):
-            mid = (good + bad) / 2
-            delay, measured = self.tcq(mid, f"setup_{k}")
-            if delay is not None and delay <= limit:
-                good, setup_at_good = mid, measured
-            else:
-                bad = mid
-        if setup_at_good is None:
-            raise ngspice.SimError(f"{self.bench.cell}: the setup search never passed")
-        return base, setup_at_good
+        b, T = self.bench, self.period
+        sources, edges = self.sources(T)
+        log = b.simulate(self.tag, sources, edges[1] + T, lambda tran: self.control(tran, edges),
+                         step=STEP, tmax=TMAX, extra=[self.kit(BUFFER)], may_fail=("q_cross",))
+        return self.read(log)
+
+    def read(self, log):
+        """(tcq, setup) in seconds from a search log, checked against its record.
+
+        Setup is taken at the CLK pin of the last pass; D is ideal, so its 50%
+        crossing is exactly the searched value before the buffer's edge."""
+        b, T = self.bench, self.period
+        found = re.findall(rf"^figures {self.tag} (\S+) (\S+) (\S+)$", log, re.M)
+        if len(found) != 1:
+            raise ngspice.SimError(f"{b.cell}: {len(found)} figures lines in the setup search log, not 1")
+        try:
+            reference, clock_ps, reset = (float(x) for x in found[0])
+        except ValueError:
+            raise ngspice.SimError(f"{b.cell}: unreadable figures {found[0]} in the setup search log") from None
+        if not np.all(np.isfinite([reference, clock_ps, reset])):
+            raise ngspice.SimError(f"{b.cell}: figures {found[0]} of the setup search are not finite")
+        if reset > 0.1 * b.vdd:
+            raise ngspice.SimError(f"{b.cell}: the reset cycle left Q {reset:.3f} V off {(1 - self.value) * b.vdd:g} V")
+        try:
+            last, width = search.parse(log, self.tag, STEPS)
+        except search.SearchError as e:
+            raise ngspice.SimError(f"{b.cell}: {e}") from None
+        # refuse a search that never passed
+        if last > T * 1e12 - width / 2:
+            raise ngspice.SimError(f"{b.cell}: the setup search never passed")
+        return reference * 1e-12, (clock_ps + last) * 1e-12
 
 
 class Energy:
