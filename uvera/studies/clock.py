@@ -26,7 +26,7 @@ PUSHOUT = 0.10
 STEPS = 14
 BENCH_PERIOD = 4e-9       # the clock bench's period at every corner
 # ngspice caps its step at the print step unless told: 2 ps printed, steps
-# up to 10 ps where nothing moves (CLK->Q within 0.7 ps of a 2 ps cap, setup_3 at ss)
+# up to 10 ps where nothing moves (scff_1's CLK->Q at ss moved 0.7 ps against a 2 ps cap)
 STEP, TMAX = 2e-12, 10e-12
 
 
