@@ -461,6 +461,17 @@ def test_row_datasheet_names_both_corners(name):
         assert len({len(line) for line in block}) == 1, block[0]
 
 
+@pytest.mark.parametrize("name", ["uvera_scff_1", "uvera_scffm_1"])
+def test_flop_timing_table_names_its_own_cell(name):
+    libs = datasheet.libraries(COMMITTED)
+    text = datasheet.text(CELLS[name](), libs)
+    timing = text.split("## Timing")[1]
+    short = name.removeprefix("uvera_")
+    head = next(line for line in timing.splitlines() if line.startswith("| figure"))
+    print(head)
+    assert f"| {short}, tt_025C_1v80 " in head and f"| {short}, ss_100C_1v60 " in head
+
+
 @pytest.mark.parametrize("loads,j", [
     ("0.001, 0.0023, 0.0029", 1),    # the smaller neighbour is nearer
     ("0.001, 0.0021, 0.0027", 2),    # the larger neighbour is nearer

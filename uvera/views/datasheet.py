@@ -331,7 +331,8 @@ def flop_timing(cell, libs):
            "the smallest CLK and D slews, and the pulse widths at the smallest CLK slew "
            f"({' or '.join(f'{v * 1000:g}' for v in sorted(slews))} ps). `signoff run` compares the Liberty's "
            "arcs with fresh ngspice runs (its arcs check).", ""]
-    out += table(["figure", f"scff_1, {TT}", f"{short}, {TT}", f"scff_1, {SS}", f"{short}, {SS}"],
+    ours_short = cell.name.removeprefix("uvera_")
+    out += table(["figure", f"{ours_short}, {TT}", f"{short}, {TT}", f"{ours_short}, {SS}", f"{short}, {SS}"],
                  [[label] + values for label, values in rows.items()])
     note = ("The setup and CLK capacitance above are larger than the Sizing table's schematic figures. The "
             "netlist that `signoff extract` writes adds about 2 fF of wiring to each of DN and DI, which slows "

@@ -90,18 +90,18 @@ recovery gates M2 and M7 by D and DB from MR, so DN and DI lose their keepers wh
 
 The figures come from `make char` on the extracted netlist, beside dfxtp_1 read from the kit's Liberty at the same table positions. CLK->Q is read at CLK input slew 10 ps (the smallest) and the load entry nearest 2.5 fF (3.43 fF at tt_025C_1v80, 1.49 fF at ss_100C_1v60), setup and hold at the smallest CLK and D slews, and the pulse widths at the smallest CLK slew (10 ps). `signoff run` compares the Liberty's arcs with fresh ngspice runs (its arcs check).
 
-| figure                         | scff_1, tt_025C_1v80 | dfxtp_1, tt_025C_1v80 | scff_1, ss_100C_1v60 | dfxtp_1, ss_100C_1v60 |
-|--------------------------------|----------------------|-----------------------|----------------------|-----------------------|
-| CLK->Q, Q rising (ps)          | 177.3                | 291.3                 | 299.3                | 579.8                 |
-| CLK->Q, Q falling (ps)         | 266.4                | 281.4                 | 410.3                | 534.5                 |
-| setup, D rising (ps)           | 612.3                | 50.8                  | 1004.4               | 122.8                 |
-| setup, D falling (ps)          | 518.4                | 103.3                 | 873.9                | 260.2                 |
-| hold, D rising (ps)            | -408.6               | -28.5                 | -663.9               | -67.6                 |
-| hold, D falling (ps)           | -332.8               | -46.8                 | -565.3               | -96.9                 |
-| min pulse width, CLK high (ps) | 129.6                | 168.7                 | 268.9                | 375.2                 |
-| min pulse width, CLK low (ps)  | 613.5                | 208.2                 | 1006.1               | 454.3                 |
-| CLK capacitance (fF)           | 7.73                 | 1.79                  | 7.48                 | 1.66                  |
-| D capacitance (fF)             | 4.42                 | 1.68                  | 4.34                 | 1.58                  |
-| leakage, mean of 8 states (pW) | 59.71                |                       | 61.59                |                       |
+| figure                         | scffm_1, tt_025C_1v80 | dfxtp_1, tt_025C_1v80 | scffm_1, ss_100C_1v60 | dfxtp_1, ss_100C_1v60 |
+|--------------------------------|-----------------------|-----------------------|-----------------------|-----------------------|
+| CLK->Q, Q rising (ps)          | 179.7                 | 291.3                 | 304.1                 | 579.8                 |
+| CLK->Q, Q falling (ps)         | 274.3                 | 281.4                 | 422.9                 | 534.5                 |
+| setup, D rising (ps)           | 611.5                 | 50.8                  | 1002.6                | 122.8                 |
+| setup, D falling (ps)          | 519.2                 | 103.3                 | 874.9                 | 260.2                 |
+| hold, D rising (ps)            | -410.0                | -28.5                 | -667.3                | -67.6                 |
+| hold, D falling (ps)           | -334.4                | -46.8                 | -568.4                | -96.9                 |
+| min pulse width, CLK high (ps) | 131.7                 | 168.7                 | 273.6                 | 375.2                 |
+| min pulse width, CLK low (ps)  | 612.6                 | 208.2                 | 1004.2                | 454.3                 |
+| CLK capacitance (fF)           | 7.70                  | 1.79                  | 7.44                  | 1.66                  |
+| D capacitance (fF)             | 4.44                  | 1.68                  | 4.35                  | 1.58                  |
+| leakage, mean of 8 states (pW) | 59.71                 |                       | 61.59                 |                       |
 
 The kit's leakage is left out, because the models signoff simulates do not reproduce the kit's Liberty leakage for the kit's own cells.
