@@ -3,30 +3,30 @@
 
 This report compares uvera_scff_1 with the kit's two ways of clocking a register bit: a plain dfxtp_1, and dfxtp_1 behind a dlclkp_1 clock gate whose enable is an ideal source, low while D is held and high while D toggles (the best case for the kit's way, with no comparator). Each CLK pin is driven by a kit clkbuf_1 on its own supply from an ideal 100 ps ramp, Q carries 2 fF, and the clock runs 16 cycles at a 4 ns period. Clock energy a cycle is the flop's VPWR plus the buffer's supply, less the same buffer unloaded, less leakage. Setup is the D arrival that pushes CLK->Q out by 10%, and the overhead is the larger (CLK->Q + setup) of the two data values.
 
-Every figure comes from `make study` on the netlists that `signoff extract` writes, uvera_scff_1's and the kit cells' alike, with the models signoff simulates (949 s on this machine). The signoff bench clock_scff_1 runs the same code on the same netlists inside `signoff run`, and its rows judge the ratios.
+Every figure comes from `make study` on the netlists that `signoff extract` writes, uvera_scff_1's and the kit cells' alike, with the models signoff simulates (563 s on this machine). The signoff bench clock_scff_1 runs the same code on the same netlists inside `signoff run`, and its rows judge the ratios.
 
 ## tt_025C_1v80
 
 | clocking | CLK cap (fF) | held clock energy (fJ) | toggling (fJ) | D rise: CLK->Q + setup (ps) | D fall: CLK->Q + setup (ps) | overhead (ps) |
 |---|---|---|---|---|---|---|
-| uvera_scff_1 | 3.80 | 11.9 | 71.7 | 174 + 332 | 262 + 238 | 505 |
-| dfxtp_1 | 2.27 | 49.2 | 91.0 | 304 + 71 | 315 + 117 | 432 |
-| dlclkp_1 + dfxtp_1 | 4.73 | 41.7 | 154.1 | 430 - 63 | 440 - 12 | 428 |
+| uvera_scff_1 | 3.81 | 11.8 | 71.6 | 174 + 332 | 262 + 237 | 506 |
+| dfxtp_1 | 2.27 | 49.2 | 91.0 | 304 + 70 | 315 + 117 | 432 |
+| dlclkp_1 + dfxtp_1 | 4.73 | 41.7 | 154.1 | 431 - 65 | 442 - 14 | 428 |
 | dlclkp_1 shared by 4 dfxtp_1, a flop | 1.18 | 11.0 | 106.4 |  |  |  |
 | dlclkp_1 shared by 16 dfxtp_1, a flop | 0.30 | 3.4 | 91.3 |  |  |  |
 
-Against dfxtp_1, uvera_scff_1 takes 0.241 x the held clock energy (row: at most 0.6), 0.787 x the toggling energy, 1.68 x the CLK capacitance and 1.170 x the overhead (row: at most 1.5).
+Against dfxtp_1, uvera_scff_1 takes 0.240 x the held clock energy (row: at most 0.6), 0.787 x the toggling energy, 1.68 x the CLK capacitance and 1.171 x the overhead (row: at most 1.5).
 
 ## ss_100C_1v60
 
 | clocking | CLK cap (fF) | held clock energy (fJ) | toggling (fJ) | D rise: CLK->Q + setup (ps) | D fall: CLK->Q + setup (ps) | overhead (ps) |
 |---|---|---|---|---|---|---|
-| uvera_scff_1 | 3.72 | 9.0 | 56.8 | 334 + 515 | 432 + 370 | 849 |
-| dfxtp_1 | 2.27 | 38.9 | 71.6 | 507 + 131 | 533 + 202 | 735 |
-| dlclkp_1 + dfxtp_1 | 4.72 | 33.1 | 123.4 | 725 - 101 | 751 - 25 | 727 |
+| uvera_scff_1 | 3.72 | 9.0 | 56.8 | 335 + 514 | 432 + 369 | 849 |
+| dfxtp_1 | 2.27 | 38.9 | 71.5 | 507 + 130 | 533 + 201 | 735 |
+| dlclkp_1 + dfxtp_1 | 4.72 | 33.1 | 123.4 | 726 - 102 | 752 - 26 | 726 |
 | dlclkp_1 shared by 4 dfxtp_1, a flop | 1.18 | 8.8 | 87.6 |  |  |  |
 | dlclkp_1 shared by 16 dfxtp_1, a flop | 0.29 | 2.7 | 72.3 |  |  |  |
 
-Against dfxtp_1, uvera_scff_1 takes 0.232 x the held clock energy (row: at most 0.6), 0.794 x the toggling energy, 1.64 x the CLK capacitance and 1.156 x the overhead (row: at most 1.5).
+Against dfxtp_1, uvera_scff_1 takes 0.233 x the held clock energy (row: at most 0.6), 0.794 x the toggling energy, 1.64 x the CLK capacitance and 1.156 x the overhead (row: at most 1.5).
 
 A shared gate's CLK capacitance is given a flop, divided among the flops it clocks. Its enable would have to come from logic that compares every bit, which is not counted here.
