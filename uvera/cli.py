@@ -88,13 +88,13 @@ def bench(kind, cell):
     if kind == "stress":
         from uvera.studies import stress
         corner, netlist, header, folder = signoff_env()
-        print(f"uvera bench: pfet stress of {cell} at {corner}", file=sys.stderr)
+        print(f"uvera bench: device stress of {cell} at {corner}", file=sys.stderr)
         path = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
         if not path.is_file():
             raise ngspice.SimError(f"netlist missing: {path}")
-        pfets = stress.pfet_nets(CELLS[cell]().devices, path.read_text(), cell)
+        devices = stress.device_nets(CELLS[cell]().devices, path.read_text(), cell)
         bench = FlopBench(cell, netlist, corner, folder, header=header)
-        share, vth = stress.Workload(bench, pfets).run()
+        share, vth = stress.Workload(bench, devices).run()
         print("\n".join(stress.report(share, vth)))
         return 0
     raise SystemExit(f"uvera bench: unknown bench {kind!r}")

@@ -1,4 +1,6 @@
-"""NBTI stress of a flop's pfets"""
+"""BTI stress of a flop's devices"""
+from dataclasses import dataclass
+
 import numpy as np
 
 from uvera.char import ngspice
@@ -11,28 +13,50 @@ CYCLES = 200
 WARMUP = 4
 P_ONE = 0.5
 
-# threshold by constant current, minimum hvt pfet
-VTH_MODEL = "sky130_fd_pr__pfet_01v8_hvt"
-VTH_W, VTH_L = 0.42, 0.15
+# threshold by constant current
 VTH_CURRENT = 100e-9
 VTH_VDS = 0.05
 VTH_STEP = 1e-3
-SWEEP = ["v(vthg)", "i(vvthd)"]
 
 
-def vth_lines():
-    """The threshold device, source and bulk at ground, drain 50 mV below."""
-    return [f"xvth vthd vthg 0 0 {VTH_MODEL} w={VTH_W} l={VTH_L}",
-            f"vvthd vthd 0 {-VTH_VDS}", "vvthg vthg 0 0"]
+@dataclass(frozen=True)
+class Threshold:
+    """A minimum device whose Vth0 is found by constant current; tag names its nodes and sweep file."""
+    kind: str
+    model: str
+    w: float          # um
+    l: float          # um
+    tag: str
+    figure: str
+
+    @property
+    def sign(self):
+        """Polarity of the swept Vgs and of Vds: -1 for a pfet."""
+        return -1 if self.kind == "pfet" else 1
+
+    @property
+    def sweep(self):
+        """Its gate voltage and drain current."""
+        return [f"v({self.tag}g)", f"i(v{self.tag}d)"]
+
+    def lines(self):
+        """The device, source and bulk at ground, drain 50 mV off in its polarity."""
+        return [f"x{self.tag} {self.tag}d {self.tag}g 0 0 {self.model} w={self.w} l={self.l}",
+                f"v{self.tag}d {self.tag}d 0 {self.sign * VTH_VDS}", f"v{self.tag}g {self.tag}g 0 0"]
+
+    def control(self, name, vdd):
+        return [f"save {' '.join(self.sweep)}",
+                f"dc v{self.tag}g 0 {self.sign * vdd:g} {self.sign * VTH_STEP:g}",
+                f"wrdata {name}-{self.tag}.txt {' '.join(self.sweep)}"]
 
 
-def vth_control(name, vdd):
-    return [f"save {' '.join(SWEEP)}",
-            f"dc vvthg 0 {-vdd:g} {-VTH_STEP:g}",
-            f"wrdata {name}-vth.txt {' '.join(SWEEP)}"]
+PFET = Threshold("pfet", "sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.15, "vth", "vth0_mv")
+# judge every nfet kind, special_nfet_01v8 too, by the plain nfet_01v8's threshold
+NFET = Threshold("nfet", "sky130_fd_pr__nfet_01v8", 0.42, 0.15, "vthn", "vth0n_mv")
+THRESHOLDS = {threshold.kind: threshold for threshold in (PFET, NFET)}
 
 
-def vth0(vgs, current, w=VTH_W, l=VTH_L):
+def vth0(vgs, current, w, l):
     """|Vgs| where |Id| first reaches 100 nA x W/L, interpolated on log |Id|."""
     vgs, current = np.abs(np.asarray(vgs, float)), np.abs(np.asarray(current, float))
     if len(vgs) < 2 or len(vgs) != len(current) or not np.all(np.isfinite(vgs) & np.isfinite(current)):
@@ -75,40 +99,61 @@ def stressed_share(t, over, start, stop):
     return float(on.sum() / (stop - start))
 
 
-def fractions(t, waves, pfets, vth, start, stop):
-    """Stress share of each pfet from its (drain, gate, source) node waveforms."""
+def overdrive(kind, d, g, s, vth):
+    """How far the gate sits past Vth0 from the diffusion that stresses it: the higher one of a pfet, the lower one
+    of an nfet."""
+    if kind == "pfet":
+        return np.maximum(d, s) - g - vth
+    if kind == "nfet":
+        return g - np.minimum(d, s) - vth
+    raise ValueError(f"no stress rule for kind {kind}")
+
+
+def fractions(t, waves, devices, vth, start, stop):
+    """Stress share of each device from its (kind, drain, gate, source) and the threshold of each kind."""
     out = {}
-    for name, (d, g, s) in pfets.items():
+    for name, (kind, d, g, s) in devices.items():
         for node in (d, g, s):
             if node not in waves:
                 raise ValueError(f"no waveform of node {node} ({name})")
-        over = np.maximum(waves[d], waves[s]) - waves[g] - vth
-        out[name] = stressed_share(t, over, start, stop)
+        if kind not in vth:
+            raise ValueError(f"no {kind} threshold ({name})")
+        out[name] = stressed_share(t, overdrive(kind, waves[d], waves[g], waves[s], vth[kind]), start, stop)
     return out
 
 
-def pfet_nets(devices, netlist, cell):
-    """Extracted (drain, gate, source) nets of every schematic pfet; its fingers share them."""
+def device_nets(devices, netlist, cell):
+    """Extracted (kind, drain, gate, source) of every schematic device; its fingers share them."""
     found = {e.name: e for e in devmap.read(netlist, cell)}
     mapping = devmap.match(devices, list(found.values()))
-    return {d.name: (found[mapping[d.name][0]].d, found[mapping[d.name][0]].g, found[mapping[d.name][0]].s)
-            for d in devices if d.kind == "pfet"}
+    first = {name: found[fingers[0]] for name, fingers in mapping.items()}
+    return {d.name: (d.kind, first[d.name].d, first[d.name].g, first[d.name].s) for d in devices}
+
+
+def schematic_nets(devices):
+    """(kind, drain, gate, source) of every schematic device."""
+    return {d.name: (d.kind, d.d, d.g, d.s) for d in devices}
 
 
 def run(bench, name, sources, stop, vectors, step=10e-12):
-    """One ngspice run: the threshold sweep, then the transient; returns waves and |Vth0|."""
-    w = bench.transient(name, sources, stop, vectors, step=step, extra=vth_lines(),
-                        before=vth_control(name, bench.vdd))
-    sweep = ngspice.read_wrdata(bench.folder / f"{name}-vth.txt", SWEEP, scale="v-sweep")
-    return w, vth0(sweep["v(vthg)"], sweep["i(vvthd)"])
+    """One ngspice run: a threshold sweep for each kind, then the transient; returns waves and Vth0 by kind."""
+    extra = [line for threshold in THRESHOLDS.values() for line in threshold.lines()]
+    before = [line for threshold in THRESHOLDS.values() for line in threshold.control(name, bench.vdd)]
+    w = bench.transient(name, sources, stop, vectors, step=step, extra=extra, before=before)
+    vth = {}
+    for kind, threshold in THRESHOLDS.items():
+        gate, drain = threshold.sweep
+        sweep = ngspice.read_wrdata(bench.folder / f"{name}-{threshold.tag}.txt", threshold.sweep, scale="v-sweep")
+        vth[kind] = vth0(sweep[gate], sweep[drain], threshold.w, threshold.l)
+    return w, vth
 
 
 class Workload:
     """Random D for 200 cycles after a short warm-up, sampled on each rising edge."""
 
-    def __init__(self, bench, pfets, cycles=CYCLES, warmup=WARMUP):
+    def __init__(self, bench, devices, cycles=CYCLES, warmup=WARMUP):
         self.bench = bench
-        self.pfets = pfets
+        self.devices = devices
         self.cycles = cycles
         self.warmup = warmup
         self.period = PERIOD[bench.corner]
@@ -125,7 +170,7 @@ class Workload:
         d_events = [(0.5 * T if k == 0 else edges[k - 1] + 0.1 * T, bit) for k, bit in enumerate(bits)]
         sources = [f"vclk clk 0 {pwl(clock_events(edges, T), b.vdd, SLEW)}",
                    f"vd d 0 {pwl(d_events, b.vdd, SLEW)}"]
-        nodes = sorted({n for nets in self.pfets.values() for n in nets} | {"Q"}, key=str.lower)
+        nodes = sorted({n for _, *nets in self.devices.values() for n in nets} | {"Q"}, key=str.lower)
         vectors = [probe(n) for n in nodes]
         # run a little past the window so its end is inside the waveform
         start = edges[self.warmup]
@@ -138,11 +183,12 @@ class Workload:
             raise ngspice.SimError(f"{b.cell}: Q misses D at {len(errors)} checks, first {errors[0]}")
 
         waves = {n: w[probe(n)] for n in nodes}
-        share = fractions(w["time"], waves, self.pfets, vth, start, stop)
+        share = fractions(w["time"], waves, self.devices, vth, start, stop)
         return share, vth
 
 
 def report(share, vth):
-    """Figures as `name = number` lines."""
+    """Figures as `name = number` lines: every device, then each kind's threshold."""
     names = sorted(share, key=devmap.natural)
-    return [f"{name} = {share[name]:.5f}" for name in names] + [f"vth0_mv = {vth * 1000:.2f}"]
+    return ([f"{name} = {share[name]:.5f}" for name in names]
+            + [f"{threshold.figure} = {vth[kind] * 1000:.2f}" for kind, threshold in THRESHOLDS.items()])

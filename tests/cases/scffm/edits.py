@@ -22,9 +22,9 @@ def run(name, devices, corner, folder):
     held = retention.Retention(bench("retention"), scff.STORAGE).run()
     out["droop_pct"], out["q_ok"] = round(held.droop_pct, 4), held.q_ok
     try:
-        pfets = {d.name: (d.d, d.g, d.s) for d in devices if d.kind == "pfet"}
+        pfets = stress.schematic_nets(d for d in devices if d.kind == "pfet")
         share, vth = stress.Workload(bench("stress"), pfets).run()
-        out["vth0_mv"] = round(vth * 1000, 1)
+        out["vth0_mv"] = round(vth["pfet"] * 1000, 1)
         out.update({f"{k}_stress": round(v, 3) for k, v in share.items() if k in ("M2", "M3", "M6", "M7", "M26")})
     except ngspice.SimError as e:
         out["stress"] = f"not measured: {e}"

@@ -122,16 +122,21 @@ record in its `setup.log` under the bench's folder (dut_d1, dfxtp_d0, ...).
 
 ## The stress bench
 
-stress_scff_1 gives the share of time each pfet of uvera_scff_1 is under
-NBTI stress, on its extracted netlist at each corner. D is random (fixed
-seed, a one with p = 0.5) for 200 cycles after four warm-up cycles, CLK has
-a 50% duty cycle at the period of the function bench (4 ns at tt, 8 ns at
-ss), D moves 10% of a period after each rising edge and Q drives 2 fF. A
-pfet is stressed while the higher of its drain and source sits more than
-|Vth0| above its gate. |Vth0| is that of a minimum hvt pfet (W 0.42 um,
-L 0.15 um) at the corner, the |Vgs| at which |Id| reaches 100 nA x W/L with
-|Vds| at 50 mV, from a DC sweep in the same ngspice run. The bench first
-checks that Q took every bit.
+stress_scff_1 gives the share of time each device of uvera_scff_1 is under
+bias temperature stress, NBTI for a pfet and PBTI for an nfet, on its
+extracted netlist at each corner. D is random (fixed seed, a one with
+p = 0.5) for 200 cycles after four warm-up cycles, CLK has a 50% duty cycle
+at the period of the function bench (4 ns at tt, 8 ns at ss), D moves 10% of
+a period after each rising edge and Q drives 2 fF. A pfet is stressed while
+the higher of its drain and source sits more than |Vth0| of the pfet above
+its gate; an nfet is stressed while its gate sits more than Vth0 of the nfet
+above the lower of its drain and source. Each threshold is the |Vgs| at which
+|Id| of a minimum device (W 0.42 um, L 0.15 um, source and bulk at ground)
+reaches 100 nA x W/L with |Vds| at 50 mV, from its own DC sweep in the same
+ngspice run at the corner: an hvt pfet (sky130_fd_pr__pfet_01v8_hvt) and an
+nfet (sky130_fd_pr__nfet_01v8). The nfets under 0.42 um that the extraction
+gives as special_nfet_01v8 (M5, M14, and scffm_1's M33 and M34) take the
+plain nfet's threshold. The bench first checks that Q took every bit.
 
 The extracted devices are found by schematic name with uvera/studies/devmap.py,
 which matches type, gate, the pair of diffusion nets and bulk, and adds up
@@ -139,9 +144,10 @@ the widths of parallel fingers. Run the bench with
 
     signoff sim signoff/uvera.toml stress_scff_1 --corner ss_100C_1v60
 
-It prints one `M<k> = share` line for each pfet and `vth0_mv`. `make study`
-writes reports/stress.md, uvera_scff_1 beside uvera_scffm_1 device by
-device at both corners.
+It prints one `M<k> = share` line for each device, pfets and nfets in one
+natural order, then `vth0_mv` (the pfet's |Vth0|) and `vth0n_mv` (the
+nfet's Vth0). `make study` writes reports/stress.md, uvera_scff_1 beside
+uvera_scffm_1 device by device at both corners, pfets above nfets.
 
 uvera_scffm_1 (uvera/cells/scffm.py) is scff_1 with the reference paper's
 changes as separate edits. Each was simulated alone at schematic level
@@ -152,7 +158,9 @@ the clock stopped or running. The cell carries the bridge edit only. Drawn
 and extracted, it keeps M3 and M6 at 0.332 and 0.347 at tt_025C_1v80, but
 clock_scffm_1 gives 0.78 x dfxtp_1's held clock energy and 1.90 x its
 overhead, against rows of 0.7 and 1.5, so both rows stand in
-signoff/pending.
+signoff/pending. Its nfet M30 (QN's hold-low, gate QD) is under PBTI stress
+0.513 of the time at tt_025C_1v80 and 0.512 at ss_100C_1v60, so the stretch
+row that asks at most 0.35 of it is measured and missed.
 
 `signoff/pending` lists what is open. `doc/design_review.rst` holds the design
 review's findings and what covers each one.
@@ -168,7 +176,7 @@ review's findings and what covers each one.
     uvera/views    CDL, LEF, Verilog, datasheet
     uvera/char     characteriser: ngspice decks, one class an analysis, Liberty reader and writer
     uvera/studies  testbenches: function, write contention, retention, clock energy and timing, the clock report,
-               pfet stress and the device map
+               pfet and nfet stress and the device map
     uvera/block    the followpin check of a placed block
     block/reg16    the register block: Verilog, SDC, ORFS config and its hooks
     reports/       generated study reports
