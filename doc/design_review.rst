@@ -47,11 +47,15 @@ yet, ``open:`` names the part of the project that will.
      - serious
      - The budget is rebuilt from transient counts, and the pool is sized
        from os.sched_getaffinity and the cgroup quota. Each step's wall time
-       is printed.
+       is printed. The clock benches let ngspice step up to 10 ps where
+       nothing moves (they had been held to their 2 ps print step) and run
+       each setup search in one ngspice process, which took ``signoff
+       run`` from 1,246 s to 368 s on 2 cores.
      - step times printed by .ci/run and ``make test`` (see Runs: with
        the characteriser, reg16 and clock_scff_1, 730 s on 8 cores and
        1,689 s under ``taskset -c 0,1``; with scffm_1 added, 3,177 s under
-       ``taskset -c 0,1``, 7 minutes inside the limit); the studies' and the
+       ``taskset -c 0,1``; with the cheaper clock benches, 1,947 s, 27
+       minutes inside the limit, of which char takes 1,300 s); the studies' and the
        characteriser's pools are sized from os.sched_getaffinity and the
        cgroup quota (tests/test_ngspice.py).
        ``make char`` prints each job's transients and ngspice CPU time:
@@ -281,8 +285,14 @@ the same form.
        with an 8.2 fF CLK pin and 592 ps of setup for D rising (``signoff
        run --only spec`` after the pin reroute of R25)
      - serious
-     - None yet: smaller bridge devices and a shorter master path are the
-       next step; both rows stand in signoff/pending with these figures.
+     - None yet; both rows stand in signoff/pending with these figures.
+       The extracted netlist puts 3.4 fF of wiring on CLK against scff_1's
+       0.9 fF: CLK runs from the slave's gates across the upper half and
+       down to the bridge in the lower half. A lower-half CLK contact on
+       M1's poly, to feed the bridge from there, did not route (the router
+       did not settle with CLK and the lower nets routed again, nor with
+       the whole cell routed afresh), so the shorter CLK, smaller bridge
+       devices and a shorter master path remain the next step.
      - clock_scffm_1 in ``signoff run``
    * - R25
      - met1 of QN and DB inside uvera_scffm_1 covers the mcon landings of
@@ -326,9 +336,56 @@ the same form.
 Runs
 ----
 
-These runs were made on 2026-12-20 on an 8-core machine, after the row
-cells were redrawn on li1 and poly and the characteriser was written. Each
-run's output was read in full.
+These runs were made on 2026-12-20 on an 8-core machine, after
+uvera_scffm_1 was routed again and put into reg16. Of the CI runs, the step
+times, the test count and every signoff line were read; the other runs'
+output was read in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 62
+
+   * - run
+     - cores
+     - result
+   * - ``bash .ci/run`` on a clean clone (commit 3ea7a2e, before the nfet
+       stress), under ``taskset -c 0,1``
+     - 2
+     - Install 4 s, views 23 s, char 1,300 s, block 85 s, pytest 164 s
+       (420 passed), ``signoff run`` 368 s, 1,947 s in all, exit 0 with
+       ``SIGNOFF OPEN``. The 4-core run below shared the machine.
+   * - ``bash .ci/run`` on a clean clone (commit 361d348), under
+       ``taskset -c 2-5``
+     - 4
+     - Install 4 s, views 25 s, char 670 s, block 86 s, pytest 160 s (450
+       passed), ``signoff run`` 298 s, 1,245 s in all, exit 0 with
+       ``SIGNOFF OPEN``. rebuilt 23 of 23, faults 4 of 4, routed 7 of 12
+       (the five others are the undrawn cells).
+   * - ``make block`` with uvera_scffm_1 on bits 4 to 7
+     - 8
+     - 150 instances, 652 um2 of cells at 57% utilisation, no
+       detailed-route violation after the second iteration. The rail check
+       passes after the power grid (18 rows, 13 followpins) and after
+       placement (28 rail shapes of 2 row cells and 8 flops). ``signoff run
+       --only routed``: DRC (Magic, KLayout) and LVS pass, and reg16 uses
+       scffm_1 as now drawn.
+   * - ``make char CELL=uvera_scffm_1`` after the reroute
+     - 8
+     - 22 jobs, 1,372 transients, 234 s. CLK 7.70 fF, D 4.44 fF, setup
+       611.5 ps for D rising at tt_025C_1v80.
+   * - ``signoff run --only spec`` and ``--only faults``
+     - 8
+     - 111 s and 202 s. scffm_1: e_held_ratio 0.784 and 0.776,
+       overhead_ratio 1.897 and 1.867 (tt, ss; pending), M3 0.332 and M6
+       0.347 at tt (0.264, 0.281 at ss), retention 0.0008% worst with
+       q_ok 1. All four faults are caught.
+   * - ``make study``
+     - 8
+     - reports/clock.md in 563 s (949 s before the clock bench change);
+       reports/stress.md with both flops' nfets beside their pfets.
+
+Earlier runs of 2026-12-20, after the row cells were redrawn on li1 and
+poly and the characteriser was written. Each run's output was read in full.
 
 .. list-table::
    :header-rows: 1
