@@ -72,24 +72,17 @@ def check_share(share, expected, tolerance):
 
 # the kit inverter against its input
 
+# the pfet is stressed while the input is low, the nfet while it is high
+@pytest.mark.parametrize("kind", KINDS)
 @pytest.mark.parametrize("corner", [TT, SS])
 @pytest.mark.parametrize("low", [0.3, 0.6])
-def test_inverter_pfet_stress_is_the_input_low_share(inverter, corner, low):
+def test_inverter_stress_follows_the_input(inverter, kind, corner, low):
     share, vth, _ = inverter(corner, low)
-    print(f"inv_1 at {corner}: input low {low}, pfet stressed {share['pfet']:.4f}, "
-          f"|Vth0| {vth['pfet'] * 1000:.1f} mV")
-    assert 0.2 < vth["pfet"] < 1.2
-    check_share(share["pfet"], low, edge_tolerance(INV_RAMP, INV_PERIOD))
-
-
-@pytest.mark.parametrize("corner", [TT, SS])
-@pytest.mark.parametrize("low", [0.3, 0.6])
-def test_inverter_nfet_stress_is_the_input_high_share(inverter, corner, low):
-    share, vth, _ = inverter(corner, low)
-    print(f"inv_1 at {corner}: input high {1 - low:.1f}, nfet stressed {share['nfet']:.4f}, "
-          f"Vth0 {vth['nfet'] * 1000:.1f} mV")
-    assert 0.2 < vth["nfet"] < 1.2
-    check_share(share["nfet"], 1 - low, edge_tolerance(INV_RAMP, INV_PERIOD))
+    expected = low if kind == "pfet" else 1 - low
+    print(f"inv_1 at {corner}: input low {low}, {kind} stressed {share[kind]:.4f} (expected {expected:.1f}), "
+          f"Vth0 {vth[kind] * 1000:.1f} mV")
+    assert 0.2 < vth[kind] < 1.2
+    check_share(share[kind], expected, edge_tolerance(INV_RAMP, INV_PERIOD))
 
 
 @pytest.mark.parametrize("kind", KINDS)

@@ -76,9 +76,8 @@ def text(found, seconds):
            "count it stressed while its gate sits more than Vth0 of the nfet above the lower of its drain and "
            "source. Each threshold is the |Vgs| at which a minimum device of its type, source and bulk at ground, "
            "draws 100 nA x W/L with |Vds| at 50 mV, from a DC sweep in the same ngspice run at the corner; the "
-           "first table names both devices. The extraction gives "
-           f"{', '.join(special)} as special_nfet_01v8 (nfets under 0.42 um); they are judged by the "
-           "plain nfet's threshold all the same.", "",
+           f"first table names both devices. The nfets narrower than 0.42 um ({', '.join(special)}) are "
+           "special_nfet_01v8 devices; they are judged by the plain nfet's threshold all the same.", "",
            f"The figures come from `make study` ({seconds:.0f} s on this machine), on each flop's extracted "
            "netlist where the flop is drawn and on its schematic where it is not; the tables say which. You get "
            "one flop at one corner from `signoff sim signoff/uvera.toml stress_scffm_1`, which prints a line for "

@@ -134,9 +134,9 @@ above the lower of its drain and source. Each threshold is the |Vgs| at which
 |Id| of a minimum device (W 0.42 um, L 0.15 um, source and bulk at ground)
 reaches 100 nA x W/L with |Vds| at 50 mV, from its own DC sweep in the same
 ngspice run at the corner: an hvt pfet (sky130_fd_pr__pfet_01v8_hvt) and an
-nfet (sky130_fd_pr__nfet_01v8). The nfets under 0.42 um that the extraction
-gives as special_nfet_01v8 (M5, M14, and scffm_1's M33 and M34) take the
-plain nfet's threshold. The bench first checks that Q took every bit.
+nfet (sky130_fd_pr__nfet_01v8). The nfets narrower than 0.42 um are
+special_nfet_01v8 devices (M5, M14, and scffm_1's M33 and M34); they take
+the plain nfet's threshold. The bench first checks that Q took every bit.
 
 The extracted devices are found by schematic name with uvera/studies/devmap.py,
 which matches type, gate, the pair of diffusion nets and bulk, and adds up

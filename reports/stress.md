@@ -3,9 +3,9 @@
 
 uvera_scff_1 is the split-controlled flip-flop of scff.py. uvera_scffm_1 carries the bridge edit of scffm.py: M3 and M6 write DNR and DIL, passed to DN and DI by M31 and M32 while CLK is low and held low by M33 and M34 while CLK is high. This report gives, for every device of the two flops, the share of time it is under bias temperature stress over 200 cycles of random D (fixed seed, p = 0.5), with CLK at a 50% duty cycle and D moving 10% of a period after each rising edge.
 
-A pfet ages under NBTI while it is in inversion: you count it stressed while the higher of its drain and source sits more than |Vth0| of the pfet above its gate. An nfet ages under PBTI in the same way: you count it stressed while its gate sits more than Vth0 of the nfet above the lower of its drain and source. Each threshold is the |Vgs| at which a minimum device of its type, source and bulk at ground, draws 100 nA x W/L with |Vds| at 50 mV, from a DC sweep in the same ngspice run at the corner; the first table names both devices. The extraction gives M5, M14, M33, M34 as special_nfet_01v8 (nfets under 0.42 um); they are judged by the plain nfet's threshold all the same.
+A pfet ages under NBTI while it is in inversion: you count it stressed while the higher of its drain and source sits more than |Vth0| of the pfet above its gate. An nfet ages under PBTI in the same way: you count it stressed while its gate sits more than Vth0 of the nfet above the lower of its drain and source. Each threshold is the |Vgs| at which a minimum device of its type, source and bulk at ground, draws 100 nA x W/L with |Vds| at 50 mV, from a DC sweep in the same ngspice run at the corner; the first table names both devices. The nfets narrower than 0.42 um (M5, M14, M33, M34) are special_nfet_01v8 devices; they are judged by the plain nfet's threshold all the same.
 
-The figures come from `make study` (129 s on this machine), on each flop's extracted netlist where the flop is drawn and on its schematic where it is not; the tables say which. You get one flop at one corner from `signoff sim signoff/uvera.toml stress_scffm_1`, which prints a line for each device and both thresholds. The locked rows hold scffm_1's M3 and M6 to at most 0.35; stretch rows ask the same of M2, M7, M26 and the nfet M30 (QN's hold-low, gate QD).
+The figures come from `make study` (186 s on this machine), on each flop's extracted netlist where the flop is drawn and on its schematic where it is not; the tables say which. You get one flop at one corner from `signoff sim signoff/uvera.toml stress_scffm_1`, which prints a line for each device and both thresholds. The locked rows hold scffm_1's M3 and M6 to at most 0.35; stretch rows ask the same of M2, M7, M26 and the nfet M30 (QN's hold-low, gate QD).
 
 With its bridge, the reference paper reports M3's conduction time falling from 50% to 25% and its threshold drift from 23.3 mV to 5.0 mV (section 3.2.1, in its own process and aging model). Those figures are given for comparison only; no row judges them.
 
