@@ -147,3 +147,9 @@ def test_a_row_cell_has_no_met1_or_mcon_but_the_rails(name):
     assert got == rails, f"{name}: met1 or mcon beyond the rails: {sorted(set(got) - set(rails))[:3]}"
     print(f"{name}: {len(got)} met1 and mcon shapes, all the frame's rails")
 
+
+
+def test_route_again_without_keep_fails():
+    from uvera import cli
+    with pytest.raises(SystemExit, match="needs --keep"):
+        cli.main(["route", "--cell", "uvera_scffm_1", "--again", "QD"])

@@ -176,21 +176,15 @@ def test_a_gate_just_past_the_threshold(kind, margin, share):
     assert found["M1"] == pytest.approx(share)
 
 
+# a pfet's gate at 0.5 V sits 1.3 V below the higher diffusion, an nfet's at
+# 1.3 V sits 1.3 V above the lower one; each is stressed only through that one
+@pytest.mark.parametrize("kind, gate", [("pfet", 0.5), ("nfet", 1.3)])
 @pytest.mark.parametrize("order", [("D", "S"), ("S", "D")])
-def test_the_higher_diffusion_sets_a_pfets_stress(order):
+def test_the_right_diffusion_sets_the_stress(kind, gate, order):
     t = np.linspace(0, 1e-9, 11)
     high, low = order
-    waves = flat({high: 1.8, low: 0.0, "G": 0.5})
-    assert stress.fractions(t, waves, {"M1": ("pfet", "D", "G", "S")}, {"pfet": 0.8}, 0, 1e-9)["M1"] == 1.0
-
-
-@pytest.mark.parametrize("order", [("D", "S"), ("S", "D")])
-def test_the_lower_diffusion_sets_an_nfets_stress(order):
-    t = np.linspace(0, 1e-9, 11)
-    high, low = order
-    # 1.3 V is 1.3 V over the lower diffusion and below the higher one
-    waves = flat({high: 1.8, low: 0.0, "G": 1.3})
-    assert stress.fractions(t, waves, {"M1": ("nfet", "D", "G", "S")}, {"nfet": 0.8}, 0, 1e-9)["M1"] == 1.0
+    waves = flat({high: 1.8, low: 0.0, "G": gate})
+    assert stress.fractions(t, waves, {"M1": (kind, "D", "G", "S")}, {kind: 0.8}, 0, 1e-9)["M1"] == 1.0
 
 
 @pytest.mark.parametrize("kind", KINDS)

@@ -37,6 +37,8 @@ def route(names, keep=False, again=()):
     """Route each flop and write its route file beside the cell source; with keep,
     only the nets the committed file no longer fits, and those named again, are routed again."""
     from uvera.cells import scff, scffm
+    if again and not keep:
+        raise SystemExit("uvera route: --again names nets to route again over a kept file, so it needs --keep")
     routed = {**scff.CELLS, **scffm.CELLS}
     for name in names:
         if name not in routed:
