@@ -6,11 +6,11 @@ NAME = "uvera_ddcg_1"
 
 # gate device widths (nm)
 GATE_SIZES = {
-    "M41": 420, "M42": 420, "M43": 420, "M44": 420, "M45": 420, "M46": 360, "M47": 360,
-    "M48": 420, "M49": 840, "M50": 840, "M51": 840, "M52": 840, "M53": 840,
-    "M54": 420, "M55": 360,
-    "M56": 420, "M57": 420, "M58": 420, "M59": 420,
-    "M60": 840, "M61": 550,
+    "M41": 420, "M42": 420, "M43": 360, "M44": 360, "M45": 420, "M46": 840, "M47": 840,
+    "M48": 420, "M49": 420, "M50": 420, "M51": 420,
+    "M52": 420, "M53": 360,
+    "M54": 420, "M55": 420, "M56": 420, "M57": 420,
+    "M58": 840, "M59": 550,
 }
 
 
@@ -19,29 +19,28 @@ def gate(sizes=GATE_SIZES):
     while CLK is low and held while CLK is high."""
     n, p = "nfet", "pfet"
     rows = [
-        # enable latch: EL = !(GCKB & (XNOR(D, Q) | (CLK & ELB)))
+        # enable latch: EL = !(GCKB & (ENB | (CLK & ELB)))
         ("M41", n, "EL", "GCKB", "ES"),
-        ("M42", n, "ES", "D", "NA"),
-        ("M43", n, "NA", "Q", "VGND"),
-        ("M44", n, "ES", "DB", "NB"),
-        ("M45", n, "NB", "QN", "VGND"),
-        ("M46", n, "ES", "CLK", "NC"),
-        ("M47", n, "NC", "ELB", "VGND"),
-        ("M48", p, "EL", "GCKB", "VPWR"),
-        ("M49", p, "EP", "CLK", "VPWR"),
-        ("M50", p, "PA", "D", "EP"),
-        ("M51", p, "EL", "QN", "PA"),
-        ("M52", p, "PB", "DB", "EP"),
-        ("M53", p, "EL", "Q", "PB"),
-        ("M54", p, "ELB", "EL", "VPWR"),
-        ("M55", n, "ELB", "EL", "VGND"),
+        ("M42", n, "ES", "ENB", "VGND"),
+        ("M43", n, "ES", "CLK", "NC"),
+        ("M44", n, "NC", "ELB", "VGND"),
+        ("M45", p, "EL", "GCKB", "VPWR"),
+        ("M46", p, "EL", "CLK", "EP"),
+        ("M47", p, "EP", "ENB", "VPWR"),
+        # comparator: ENB = XNOR(D, Q), passing DB while Q is low and D while Q is high
+        ("M48", n, "ENB", "QN", "DB"),
+        ("M49", p, "ENB", "Q", "DB"),
+        ("M50", n, "ENB", "Q", "D"),
+        ("M51", p, "ENB", "QN", "D"),
+        ("M52", p, "ELB", "EL", "VPWR"),
+        ("M53", n, "ELB", "EL", "VGND"),
         # clock gate: GCKB = !(CLK & EL), GCK = !GCKB
-        ("M56", p, "GCKB", "CLK", "VPWR"),
-        ("M57", p, "GCKB", "EL", "VPWR"),
-        ("M58", n, "GCKB", "CLK", "NG"),
-        ("M59", n, "NG", "EL", "VGND"),
-        ("M60", p, "GCK", "GCKB", "VPWR"),
-        ("M61", n, "GCK", "GCKB", "VGND"),
+        ("M54", p, "GCKB", "CLK", "VPWR"),
+        ("M55", p, "GCKB", "EL", "VPWR"),
+        ("M56", n, "GCKB", "EL", "NG"),
+        ("M57", n, "NG", "CLK", "VGND"),
+        ("M58", p, "GCK", "GCKB", "VPWR"),
+        ("M59", n, "GCK", "GCKB", "VGND"),
     ]
     return [Device(name, kind, d, g, s, sizes[name]) for name, kind, d, g, s in rows]
 
