@@ -48,13 +48,12 @@ route: .venv/ok
 	$(PY) -m uvera route $(if $(CELL),--cell $(CELL),--cell uvera_scff_1) $(if $(KEEP),--keep) \
 	  $(foreach n,$(AGAIN),--again $(n))
 
-# the one writer of views/: copies the built views for a commit
-update-views: views
-	mkdir -p views
-	rsync -a --delete build/views/ views/
+# the one writer of views/, which commits the Liberty before the views rebuilt from it
+update-views: .venv/ok
+	$(PY) -m uvera update-views
 
 pytest: .venv/ok
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -v -s tests
 
 signoff:
 	signoff run signoff/uvera.toml

@@ -124,6 +124,8 @@ def main(argv=None):
     c.add_argument("--cell", action="append", default=[], help="one cell (default: every drawn cell)")
     c.add_argument("--corner", action="append", default=[], help="one corner (default: every corner)")
     c.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the usable cores)")
+    u = sub.add_parser("update-views", help="commit build/views into views/, the Liberty first")
+    u.add_argument("--root", default=".", help="the project folder (default: here)")
     b = sub.add_parser("bench", help="a testbench run by signoff [[bench]]")
     b.add_argument("kind", choices=["clock", "retention", "stress"])
     b.add_argument("cell")
@@ -149,6 +151,13 @@ def main(argv=None):
     elif a.cmd == "char":
         from uvera.char import characterise
         return characterise.main(a.cell or sorted(CELLS), a.corner or list(ngspice.CORNERS), a.workers)
+    elif a.cmd == "update-views":
+        from uvera.views import update
+        try:
+            update.update(a.root)
+        except update.UpdateError as e:
+            print(f"uvera update-views: {e}", file=sys.stderr)
+            return 1
     elif a.cmd == "bench":
         try:
             return bench(a.kind, a.cell)

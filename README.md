@@ -48,6 +48,12 @@ kit's xor2_1, scff_1 those of dfxtp_1. Delays are 50% to 50%, slews 20% to
 80% of a straight-ramp input; setup, hold and the least pulse widths push
 CLK->Q out by 10%.
 
+`make update-views` is the one writer of views/. It refuses, and leaves views/
+as it is, unless build/views holds the views of every drawn cell and a Liberty
+of every corner that contains every drawn cell. It commits the Liberty first
+and then rebuilds the other views from it, because the Verilog delays and the
+datasheets are read from views/lib.
+
 A flop's wiring comes from a negotiated router on a li1 and met1 grid. Its
 result is committed beside the cell source (uvera/cells/routes), so `make
 views` takes a second; after you change a flop's placement, `make route
