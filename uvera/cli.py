@@ -4,7 +4,7 @@ import os
 import pathlib
 import sys
 
-from uvera.cells import CELLS, STORAGE
+from uvera.cells import CELLS, DATA_GATED, STORAGE
 from uvera.char import ngspice, specify
 from uvera.geom import gds, mag
 from uvera.studies import retention
@@ -83,7 +83,7 @@ def bench(kind, cell):
         return 0
     if kind == "retention":
         print(f"uvera bench: retention of {cell} at {os.environ.get('SIGNOFF_CORNER')}", file=sys.stderr)
-        result = retention.Retention(signoff_bench(cell), STORAGE[cell]).run()
+        result = retention.Retention(signoff_bench(cell), STORAGE[cell], both_reaches=cell in DATA_GATED).run()
         print("\n".join(retention.report(result)))
         print(f"worst: {result.worst}; failed checks: {len(result.failed)}", file=sys.stderr)
         return 0

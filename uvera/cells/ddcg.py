@@ -4,6 +4,9 @@ from uvera.geom.shapes import Device
 
 NAME = "uvera_ddcg_1"
 
+# nodes the retention bench watches: the enable latch and clock gate, then the core
+STORAGE = ("EL", "ELB", "GCKB", "GCK") + scff.STORAGE
+
 # gate device widths (nm)
 GATE_SIZES = {
     "M41": 420, "M42": 420, "M43": 420, "M44": 420, "M45": 420, "M46": 360, "M47": 360,

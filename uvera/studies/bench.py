@@ -8,6 +8,14 @@ from uvera.char import ngspice
 PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
 
 
+def seconds(t):
+    """A time as SPICE text: seven digits where they hold it to 0.1 ps, else thirteen."""
+    # keep seven digits wherever they are exact, so earlier decks stay as they were;
+    # past 1 ms they round to 1 ns, which would merge a 100 ps ramp's two points
+    short = f"{t:.6e}"
+    return short if abs(float(short) - t) <= 1e-13 else f"{t:.12e}"
+
+
 def pwl(events, vdd, slew, start=0.0):
     """A PWL source text from (time, level) steps; each step ramps over slew seconds."""
     points = [(0.0, start * vdd)]
@@ -19,7 +27,7 @@ def pwl(events, vdd, slew, start=0.0):
             raise ValueError(f"PWL step at {t} s comes before {points[-1][0]} s")
         points += [(t, level * vdd), (t + slew, new * vdd)]
         level = new
-    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{seconds(t)} {v:g}" for t, v in points) + ")"
 
 
 def crossings(v, level):
