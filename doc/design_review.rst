@@ -192,9 +192,15 @@ yet, ``open:`` names the part of the project that will.
      - 0.4 x dfxtp_1's held clock energy leaves ddcg_1 18 fJ, and a
        dlclkp_1-style gate costs about 40 fJ
      - serious
-     - The gate is single-phase with no inner clock inverter and is
-       simulated alone against 18 fJ before layout.
-     - open: the clock bench clock_ddcg_1
+     - The gate is single-phase with no inner clock inverter: a
+       transmission-gate XNOR of D and Q into a static latch that CLK closes
+       (held high through GCKB, held low through CLK and ELB), a NAND and
+       one inverter. Only four gates sit on CLK.
+     - tests/cases/ddcg/gate.py (gate with an ideal core, schematic): 8.2 fJ
+       held at tt_025C_1v80 against 18 fJ and 6.3 fJ at ss_100C_1v60
+       against 14.2 fJ, CLK 2.66 and 2.60 fF; tests/test_ddcg.py runs the
+       budget, the runt and the late-D cases at both corners. The extracted
+       clock bench clock_ddcg_1: open, with the next ddcg_1 issue
    * - R18
      - with the double-height rows made first, pdn gives 6 of 13 VGND
        followpins VPWR
@@ -332,6 +338,95 @@ the same form.
      - A pin's own met1 is written in its PORT, not under OBS.
      - tests/test_views.py::test_a_pins_met1_is_port_not_obstruction;
        lef in ``signoff run``; ``make block``
+
+   * - R32
+     - ``make update-views`` ran ``rsync --delete`` from build/views, so on
+       a clone where only one cell or one corner was rebuilt it deleted
+       every other cell's committed views and the other Liberty corner
+     - serious
+     - ``uvera update-views`` refuses, naming what is missing, unless
+       build/views holds every drawn cell's five views, the site LEF and
+       every corner's Liberty with every drawn cell; views/ is then left as
+       it was.
+     - tests/test_update_views.py (each view kind, each corner and a
+       library without one cell missing, a cell built alone, garbled files,
+       no build folder: each refused with views/ byte for byte unchanged)
+   * - R38
+     - ``make update-views`` copied Verilog and datasheets that ``make
+       views`` had built from the old committed Liberty, so the next CI
+       rebuilt them from the new one and [[rebuilt]] failed
+     - serious
+     - The Liberty is copied into views/lib first, the views are rebuilt
+       from it, and only then are the rest copied; a failed rebuild puts the
+       old Liberty back.
+     - tests/test_update_views.py: one delay of xor2_1 moved at tt, then
+       ``signoff run --only rebuilt`` in a copy passes 23 of 23; the old
+       order fails it on xor2_1's Verilog and datasheet
+   * - R40
+     - uvera_ddcg_1 placed in 19 sites did not route: li1 finds no lane
+       across the middle VPWR rail where P-row contacts sit every four or
+       five lines in both halves (a lane needs three lines clear of every
+       contact on each side), so D, DB, ENB and ELB had no path between the
+       halves
+     - serious
+     - Every net that both halves need crosses the rail on a poly line, as
+       the scff core's do: the GCKB, CLK and EL lines carry devices in both
+       halves, the Q and QN lines reach up from the comparator to upper
+       contacts, and the enable latch has its own CLK nfet (M43) so the
+       NAND's inner node stays in one half. The cell takes 22 sites, 55.05
+       um2 against the 45 um2 goal, which stands in signoff/pending. The
+       row builder can now reach a contact in the half where a poly line has
+       no gate.
+     - drc, lvs (44 devices), pex, lef, original and abutment of
+       uvera_ddcg_1 in ``signoff run``; tests/test_ddcg.py (the committed
+       route file fits)
+   * - R41
+     - the met1 gap closer took two boxes of one polygon, joined by a via
+       landing between them, for a gap, added the same fill each pass and
+       stopped on "met1 gaps keep opening" (uvera_ddcg_1's DB)
+     - serious
+     - A pair whose space between is already the net's own met1 is no gap.
+       uvera_scff_1's and uvera_scffm_1's views are unchanged by the fix.
+     - tests/test_layout.py::test_boxes_joined_by_their_own_met1_leave_no_gap
+       (and a real gap beside it is still closed); rebuilt in ``signoff run``
+   * - R42
+     - the testbenches wrote PWL times with seven significant digits, which
+       past 1 ms round to 1 ns, so ddcg_1's longer retention schedule turned
+       each 100 ps ramp into a step and read a false 99.9% droop on DN and
+       DI at ss_100C_1v60
+     - serious
+     - A time keeps the short form where it is exact to 0.1 ps and gets 13
+       digits otherwise; scff_1's decks are byte for byte unchanged.
+     - tests/test_retention.py (a time 0.09 ps and 0.11 ps off the short
+       form, a ramp past 1 ms)
+   * - R43
+     - ddcg_1's enable latch can be caught between its rails by a D change
+       within a picosecond of the latest D the edge still takes: GCK then
+       peaks at 10.8% of vdd at ss_100C_1v60 (schematic, D rising 212.3 ps
+       before CLK against the 10% runt limit)
+     - minor
+     - None: every latch has such a window. The Liberty's setup (a 10%
+       CLK->Q push-out) lies well before it, so a timed design never
+       reaches it; no runt was seen with D moving at 10%, 50% and 90% of the
+       high phase or from 60 ps before to 60 ps after the edge.
+     - tests/test_ddcg.py::test_probes_within_a_picosecond_of_the_boundary,
+       a listed miss (miss:ddcg_gate:boundary_runt)
+
+   * - R44
+     - ddcg_1 stores D only on an edge where D differs from Q, and the DC
+       operating point leaves its slave between rails (Q at 1.30 V at
+       ss_100C_1v60): the first edge then does not fire, Q settles to 0 by
+       itself, and signoff's arcs saw no CLK->Q fall at a 224 ps CLK slew;
+       the characteriser, started the same way, put a setup of 749 ps in the
+       table where the cell needs about 1,290 ps (D slew 2.5 ns, ss)
+     - serious
+     - Every simulation of the cell starts it with QN at vdd (Q = 0), as a
+       register settles long before its first clock edge: signoff's
+       ``start`` for the cell, and an ``.ic`` in the characteriser's and the
+       testbenches' decks (uvera.cells.POWER_UP). The datasheet says that a
+       ddcg_1 whose Q is still between rails at its first edge may skip it.
+     - arcs of uvera_ddcg_1 in ``signoff run`` at both corners;
+       tests/test_ddcg.py::test_every_deck_of_the_cell_starts_it_defined
 
 Runs
 ----

@@ -1,4 +1,6 @@
 """Row builder and grid router"""
+from types import SimpleNamespace
+
 import pytest
 
 from uvera.cells import CELLS
@@ -153,3 +155,52 @@ def test_route_again_without_keep_fails():
     from uvera import cli
     with pytest.raises(SystemExit, match="needs --keep"):
         cli.main(["route", "--cell", "uvera_scffm_1", "--again", "QD"])
+
+
+def met1_of(cell, net):
+    return sorted((r.x0, r.y0, r.x1, r.y1) for r in cell.rects if r.layer == "met1" and r.net == net)
+
+
+def test_boxes_joined_by_their_own_met1_leave_no_gap():
+    # a track wire, a via landing under its end and a wire leaving the landing downwards
+    c = Cell("t", 9660, 5440)
+    for box in ((6640, 2140, 8770, 2280), (8480, 2095, 8770, 2140), (8555, 580, 8695, 2095)):
+        c.add("met1", *box, net="DB")
+    before = met1_of(c, "DB")
+    Builder.close_met1_gaps(SimpleNamespace(cell=c))
+    assert met1_of(c, "DB") == before
+
+
+def test_a_real_gap_beside_it_is_still_closed():
+    c = Cell("t", 9660, 5440)
+    c.add("met1", 1000, 1000, 2000, 1140, net="A")
+    c.add("met1", 2100, 1000, 3000, 1140, net="A")
+    Builder.close_met1_gaps(SimpleNamespace(cell=c))
+    assert (1000, 1000, 3000, 1140) in met1_of(c, "A")
+
+
+def test_a_bridge_keeps_off_another_pins_landing():
+    # D's landing at line 34, row 7; the whole box bridging DB's two pieces would come within m1.2 of it
+    c = Cell("t", 9660, 5440)
+    c.add("met1", 4100, 1500, 4600, 1640, net="DB")
+    c.add("met1", 4640, 600, 4780, 1460, net="DB")
+    Builder.close_met1_gaps(SimpleNamespace(cell=c, pins={"D": (34, 7)}))
+    landing = (3910 - 145, 1190 - 145, 3910 + 145, 1190 + 145)
+    for x0, y0, x1, y1 in met1_of(c, "DB"):
+        gap_x = max(landing[0] - x1, x0 - landing[2], 0)
+        gap_y = max(landing[1] - y1, y0 - landing[3], 0)
+        assert gap_x * gap_x + gap_y * gap_y >= 140 * 140, (x0, y0, x1, y1)
+    assert len(met1_of(c, "DB")) > 2
+
+
+@pytest.mark.parametrize("module", ["scffm", "ddcg"])
+def test_a_flops_drawn_devices_are_its_schematic_each_in_one_strip(module):
+    import importlib
+    family = importlib.import_module(f"uvera.cells.{module}")
+    cell = CELLS[family.NAME]()
+    drawn = sorted((d.name, d.kind, d.d, d.g, d.s, d.w) for d in cell.devices)
+    sheet = sorted((d.name, d.kind, d.d, d.g, d.s, d.w) for d in family.schematic())
+    print(f"{family.NAME}: {len(drawn)} devices")
+    assert drawn == sheet
+    placed = [item[0] for _, items in family.STRIPS for item in items[1::2]]
+    assert sorted(placed) == sorted(d.name for d in family.schematic())

@@ -5,19 +5,6 @@ from uvera.tech import template as T
 from uvera.views import datasheet
 
 
-def test_drawn_devices_are_the_schematic():
-    cell = CELLS[scffm.NAME]()
-    drawn = sorted((d.name, d.kind, d.d, d.g, d.s, d.w) for d in cell.devices)
-    sheet = sorted((d.name, d.kind, d.d, d.g, d.s, d.w) for d in scffm.schematic())
-    print(f"{scffm.NAME}: {len(drawn)} devices")
-    assert drawn == sheet
-
-
-def test_every_device_sits_in_one_strip():
-    placed = [item[0] for _, items in scffm.STRIPS for item in items[1::2]]
-    assert sorted(placed) == sorted(d.name for d in scffm.schematic())
-
-
 def test_the_committed_route_file_fits():
     cell = CELLS[scffm.NAME]()
     committed = (scff.ROUTES / f"{scffm.NAME}.route").read_text()

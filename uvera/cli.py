@@ -36,10 +36,10 @@ def views(names, out):
 def route(names, keep=False, again=()):
     """Route each flop and write its route file beside the cell source; with keep,
     only the nets the committed file no longer fits, and those named again, are routed again."""
-    from uvera.cells import scff, scffm
+    from uvera.cells import FLOPS, scff
     if again and not keep:
         raise SystemExit("uvera route: --again names nets to route again over a kept file, so it needs --keep")
-    routed = {**scff.CELLS, **scffm.CELLS}
+    routed = FLOPS
     for name in names:
         if name not in routed:
             raise SystemExit(f"uvera route: {name!r} is no routed cell (routed: {', '.join(sorted(routed))})")

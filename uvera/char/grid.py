@@ -14,6 +14,7 @@ KIN = {
     "uvera_dqcmp_1": "sky130_fd_sc_hd__xor2_1",
     "uvera_scff_1": "sky130_fd_sc_hd__dfxtp_1",
     "uvera_scffm_1": "sky130_fd_sc_hd__dfxtp_1",
+    "uvera_ddcg_1": "sky130_fd_sc_hd__dfxtp_1",
 }
 
 

@@ -4,9 +4,10 @@ import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
 
-from uvera.geom.merge import union
+from uvera.geom.merge import difference, union
 from uvera.geom.shapes import GeometryError
 from uvera.layout.grid import GY, LI1, M1_HALF, MET1, Router, x_of, y_of
+from uvera.layout.pins import LAND
 from uvera.tech import template as T
 from uvera.tech.rules import RULES as R
 
@@ -85,6 +86,7 @@ class Builder:
     reroute: tuple = ()            # nets routed again though the file still fits them
     wide_nets: tuple = ("Q",)      # nets whose wide P nodes get a second contact
     contact_dx: dict = field(default_factory=dict)   # (gate line, upper) -> nm a poly contact sits off its line
+    far: set = field(default_factory=set)          # (row, node line) whose contact sits farthest from the middle rail
     devices: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -143,7 +145,14 @@ class Builder:
             if inner and not self.reaches_out(net):
                 continue
             ys = contact_ys(strip.kind, y0, y1)
-            self.diff_contact(net, line, strip.upper, ys if net in self.wide_nets else ys[-1:])
+            if net in self.wide_nets:
+                chosen = ys
+            elif (strip.row, line) in self.far:
+                # a wide P node's contact away from the middle rail leaves a li1 lane across it
+                chosen = ys[:1]
+            else:
+                chosen = ys[-1:]
+            self.diff_contact(net, line, strip.upper, chosen)
 
     @staticmethod
     def check_jogs(strip, spans):
@@ -210,15 +219,19 @@ class Builder:
                 else:
                     groups.append((dev.g, [(ya, yb, upper)]))
             for net, spans in groups:
+                halves = {s[2] for s in spans}
+                # a line's only gate net may reach its contact in the half where the line has no gate
+                if len(groups) == 1:
+                    halves |= {False, True}
                 y0 = min(s[0] for s in spans)
                 y1 = max(s[1] for s in spans)
-                for upper in sorted({s[2] for s in spans}):
+                for upper in sorted(halves):
                     if (g, upper) in self.poly_contacts:
                         yc = mirror_y(POLY_CONTACT_Y, upper)
                         y0, y1 = min(y0, yc - PAD_Y), max(y1, yc + PAD_Y)
                 x = x_of(g)
                 self.cell.add("poly", x - GATE_HALF, y0, x + GATE_HALF, y1, net=net)
-                for upper in sorted({s[2] for s in spans}):
+                for upper in sorted(halves):
                     if (g, upper) in self.poly_contacts:
                         self.poly_contact(net, g, mirror_y(POLY_CONTACT_Y, upper), self.contact_dx.get((g, upper), 0))
         for a, b, y, upper in self.bars:
@@ -404,12 +417,16 @@ class Builder:
             if r.layer == "met1" and r.purpose == "drawing" and r.net:
                 nets[r.net].append((r.x0, r.y0, r.x1, r.y1))
         merged = {net: union(boxes) for net, boxes in nets.items()}
+        # no bridge of another net may come near a pin's landing
+        landings = [(pin, (x_of(i) - LAND, y_of(j) - LAND, x_of(i) + LAND, y_of(j) + LAND))
+                    for pin, (i, j) in getattr(self, "pins", {}).items()]
 
         def near(p, q, d):
             return p[0] < q[2] + d and q[0] < p[2] + d and p[1] < q[3] + d and q[1] < p[3] + d
 
         def clear(box, net):
-            return not any(near(box, o, gap) for other, boxes in merged.items() if other != net for o in boxes)
+            return not any(near(box, o, gap) for other, boxes in merged.items() if other != net for o in boxes) \
+                and not any(near(box, o, gap) for pin, o in landings if pin != net)
 
         for net in sorted(merged):
             for _ in range(8):
@@ -421,6 +438,12 @@ class Builder:
                         dx = max(b[0] - a[2], a[0] - b[2], 0)
                         dy = max(b[1] - a[3], a[1] - b[3], 0)
                         if touching or dx * dx + dy * dy >= gap * gap:
+                            continue
+                        # two boxes of one polygon whose space between is the net's own met1 leave no gap
+                        between = (min(a[2], b[2]), min(a[3], b[3]), max(a[0], b[0]), max(a[1], b[1]))
+                        between = (min(between[0], between[2]), min(between[1], between[3]),
+                                   max(between[0], between[2]), max(between[1], between[3]))
+                        if between[0] < between[2] and between[1] < between[3] and not difference([between], boxes):
                             continue
                         whole = (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
                         # the whole box, or an L: one piece stretched along x, the other along y

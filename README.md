@@ -71,7 +71,8 @@ figures its datasheet prints.
 | uvera_dqcmp_1 | CHG = D ^ Q, least load on Q | 3.22 x 2.72 | 0.234 | drawn, characterised at tt and ss |
 | uvera_scff_1 | Q takes D on the rising edge of CLK | 5.52 x 5.44 (12 sites, double height) | | drawn, characterised at tt and ss |
 | uvera_scffm_1 | Q takes D on the rising edge of CLK, M3 and M6 out of inversion while CLK is high | 6.90 x 5.44 (15 sites, double height) | | drawn, characterised at tt and ss, routed in reg16; clock rows not met |
-| uvera_ddcg_1, uvera_scff_2 | flops, double height | | | not drawn |
+| uvera_ddcg_1 | Q takes D on the rising edge of CLK; the inner clock moves only while D differs from Q | 10.12 x 5.44 (22 sites, double height) | | drawn, characterised at tt and ss; clock bench and reg16 with the next issue; 55.05 um2 against a 45 um2 goal |
+| uvera_scff_2 | flop, double height | | | not drawn |
 | uvera_xnor2_1, uvera_xor4_1, uvera_chg4_1 | comparators | | | not drawn |
 
 The two row cells are a NOR2 into an AOI21 (ten devices); dqcmp_1 uses the
@@ -89,12 +90,44 @@ reading chosen, the sizes and its Liberty figures beside dfxtp_1's. Clock
 energy against the kit's flops on extracted netlists comes with the clock
 bench.
 
+## The data-driven clock-gated flop
+
+uvera_ddcg_1 compares D with its own Q and lets its inner clock GCK move
+only when they differ. A transmission-gate XNOR gives ENB = XNOR(D, Q), a
+static latch that CLK closes holds EL = D ^ Q while CLK is high, and a NAND
+and an inverter give GCK = CLK AND EL to uvera_scff_1's core. CLK drives four
+gates and nothing else, so a register whose data holds pays for little more
+than its CLK pin. Its datasheet, views/doc/uvera_ddcg_1.md, gives the phase
+table, why no runt reaches the core, and both cores simulated behind the gate.
+
+The gate alone was simulated at schematic level with an ideal core behind it
+(tests/cases/ddcg/gate.py, figures in gate.txt): 8.2 fJ of clock energy a
+cycle with D held at tt_025C_1v80 against the 18 fJ that 0.4 x dfxtp_1's
+held energy leaves, and no runt on GCK with D moving at 10%, 50% and 90% of
+the high phase or from 60 ps before to 60 ps after the rising edge. Within a
+picosecond of the latest D the edge takes, the latch can be caught between
+its rails: at ss_100C_1v60 GCK then peaks at 10.8% of vdd, a listed miss in
+signoff/pending. The two cores of tests/cases/ddcg/cores.py both meet the
+held-energy and overhead rows at schematic level; uvera_scff_1's core is
+drawn for its wider overhead margin.
+
+retention_ddcg_1 holds every stopped state for 100 us as the other flops'
+benches do, and each CLK-high state twice: once after an edge that fired
+(EL = 1, GCK high) and once after one that did not (EL = 0, GCK low).
+
+The cell has no reset and stores D only where D differs from Q, so a Q still
+between rails at the first edge can make it skip that edge. The DC operating
+point leaves its slave there (Q at 1.30 V at ss_100C_1v60), so every
+simulation starts the cell with QN at VPWR (Q = 0): signoff's `start` for the
+cell in signoff/uvera.toml, and an `.ic` in the characteriser's and the
+testbenches' decks (`POWER_UP` in uvera/cells).
+
 ## The reg16 block
 
 block/reg16 is a 16-bit register that a real flow places and routes with
 the library's views: bits 0 to 3 on uvera_scff_1, a uvera_dqcmp_1 that
 compares d[0] with q[0], and a uvera_xor2_1 on q[0] and q[1]. Bits 4 to 7
-are uvera_scffm_1. Bits 8 to 15 stand on the kit's dfxtp_1 until ddcg_1 and
+are uvera_scffm_1. Bits 8 to 15 stand on the kit's dfxtp_1 until ddcg_1 (next issue) and
 scff_2 are drawn.
 `make block` runs ORFS on sky130hd in build/block/work with the cells' LEF
 and GDS, the committed tt Liberty and the extra site uvera_dbl, and copies
