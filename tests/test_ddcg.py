@@ -124,17 +124,6 @@ def test_the_gate_meets_its_energy_budget(corner, tmp_path):
     assert 0 < out["e_held_fj"] <= gate.BUDGET_FJ[corner]
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_no_runt_with_d_moving_while_clk_is_high_or_near_the_edge(corner, tmp_path):
-    vdd = ngspice.corner(corner)[2]
-    bench = FlopBench(ddcg.NAME, gate.netlist(vdd), corner, tmp_path)
-    near = [(o, r) for r in (True, False) for o in gate.NEAR_EDGE]
-    rows, faults = gate.Runt(bench, near=near).run()
-    for what, peak, fired, ok in rows:
-        print(f"{corner}: {what}: GCK {peak}% fired={int(fired)} q_ok={int(ok)}")
-    assert faults == []
-
-
 @pytest.fixture(scope="module", params=CORNERS)
 def boundaries(request, tmp_path_factory):
     """The gate bench and the latest D each rising edge takes, for D rising and falling, at one corner."""
@@ -156,15 +145,19 @@ def test_the_late_d_boundary_holds_5ps_either_side(boundaries):
         assert taken == [True, False] and faults == []
 
 
-def test_probes_within_a_picosecond_of_the_boundary(boundaries):
+def test_no_runt_but_the_listed_boundary_probes(boundaries):
+    # the schedule of tests/cases/ddcg/gate.txt: D at 10%, 50%, 90% of the high phase, from 60 ps
+    # before to 60 ps after the edge, then within 20 ps of the latest D each edge takes
     corner, bench, found = boundaries
-    near = [(edge + o, rising) for rising, edge in found.items() for o in gate.NEAR_BOUNDARY]
-    rows, faults = gate.Runt(bench, near=near, shares=()).run("probes")
-    print("\n".join(f"{corner}: {f}" for f in faults) or f"{corner}: no fault")
+    rows, faults = gate.Runt(bench, near=gate.schedule_near(found)).run("schedule")
+    for what, peak, fired, ok in rows:
+        print(f"{corner}: {what}: GCK {peak}% fired={int(fired)} q_ok={int(ok)}")
+    assert [f for f in faults if gate.PROBE not in f] == []
+    probes = [f for f in faults if gate.PROBE in f]
     expected = BOUNDARY_MISSES.get(corner, [])
     # A listed miss stays a case: it fails as soon as its faults change kind or vanish.
-    assert [f for f in faults if not any(e in f for e in expected)] == []
-    assert bool(faults) == bool(expected)
+    assert [f for f in probes if not any(e in f for e in expected)] == []
+    assert bool(probes) == bool(expected)
     if expected:
         assert "miss:ddcg_gate:boundary_runt " in PENDING.read_text()
 
@@ -172,7 +165,7 @@ def test_probes_within_a_picosecond_of_the_boundary(boundaries):
 def test_every_deck_of_the_cell_starts_it_defined(tmp_path):
     from uvera.char.deck import Bench
     net = tmp_path / "cell.spice"
-    net.write_text(f".subckt {ddcg.NAME} CLK D VGND VNB VPB VPWR Q\n.ends\n")
+    net.write_text(f".subckt {ddcg.NAME} CLK D VGND VNB VPB VPWR Q\nXM1 Q D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
     deck = Bench(ddcg.NAME, net, "ss_100C_1v60").deck("t", ["xdut clk d vgnd vnb vpb vpwr q uvera_ddcg_1"], [])
     assert ".ic v(xdut.qn)=1.6" in deck
     # the copies of the leakage job are driven into their states instead

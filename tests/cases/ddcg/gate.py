@@ -34,6 +34,7 @@ NEAR_EDGE = (-60e-12, -30e-12, -15e-12, -5e-12, 5e-12, 15e-12, 30e-12, 60e-12)
 # and this far (s) from the latest D that the edge still takes
 NEAR_BOUNDARY = (-20e-12, -5e-12, -2e-12, -1e-12, -0.5e-12, 0.5e-12, 1e-12, 2e-12, 5e-12, 20e-12)
 HALVINGS = 14
+PROBE = "boundary probe"
 
 
 def ideal_core(vdd):
@@ -93,19 +94,20 @@ class Runt:
             t += T
             edges.append(Edge(t, True, f"the edge after D moved at {share:.0%} of the high phase"))
             t += T
-        for offset, rising in self.near:
+        for offset, rising, *label in self.near:
             sense = "rising" if rising else "falling"
+            tag = f" ({label[0]})" if label else ""
             if level == int(rising):
                 # store the other value first, with D moved in the middle of the low phase
                 level = 1 - level
                 d.append((t - T / 4, level))
                 edges.append(Edge(t, True, "store the value the next case starts from"))
                 t += T
-            edges.append(Edge(t, None, f"D {sense} {offset * 1e12:+.1f} ps from the edge"))
+            edges.append(Edge(t, None, f"D {sense} {offset * 1e12:+.1f} ps from the edge{tag}"))
             level = 1 - level
             d.append((t + offset, level))
             t += T
-            edges.append(Edge(t, None, f"the edge after D {sense} {offset * 1e12:+.1f} ps from the edge"))
+            edges.append(Edge(t, None, f"the edge after D {sense} {offset * 1e12:+.1f} ps from the edge{tag}"))
             t += T
             edges.append(Edge(t, False, "quiet after the late D"))
             t += T
@@ -164,7 +166,7 @@ def judge(t, d, q, gck, edges, vdd, period):
             faults.append(f"{e.what}: Q is wrong after the edge")
     # a late D is taken on its edge or the next
     for k, e in enumerate(edges):
-        if e.what.startswith("the edge after D") and "ps" in e.what:
+        if e.what.startswith("the edge after D") and " ps " in e.what:
             taken = rows[k - 1][2] or rows[k][2]
             if not taken or (rows[k - 1][2] and rows[k][2]):
                 faults.append(f"{e.what}: fired {int(rows[k - 1][2]) + int(rows[k][2])} times, not once")
@@ -183,13 +185,19 @@ def run(corner, folder):
     vdd = ngspice.corner(corner)[2]
     out = energy(corner, folder / "energy")
     bench = FlopBench(ddcg.NAME, netlist(vdd), corner, folder / "runt")
-    near = [(o, r) for r in (True, False) for o in NEAR_EDGE]
-    for rising in (True, False):
-        edge = boundary(bench, rising)
+    found = {rising: boundary(bench, rising) for rising in (True, False)}
+    for rising, edge in found.items():
         out[f"late_d_{'rise' if rising else 'fall'}_ps"] = edge * 1e12
-        near += [(edge + o, rising) for o in NEAR_BOUNDARY]
-    rows, faults = Runt(bench, near=near).run()
+    rows, faults = Runt(bench, near=schedule_near(found)).run()
     return out, rows, faults
+
+
+def schedule_near(found):
+    """D changes near the edge, then near the latest D each edge takes (found, by D rising)."""
+    near = [(o, r) for r in (True, False) for o in NEAR_EDGE]
+    for rising, edge in found.items():
+        near += [(edge + o, rising, PROBE) for o in NEAR_BOUNDARY]
+    return near
 
 
 def main(folder="build/study/ddcg_gate"):
