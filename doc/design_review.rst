@@ -431,10 +431,49 @@ the same form.
 Runs
 ----
 
-These runs were made on 2026-12-20 on an 8-core machine, after
-uvera_scffm_1 was routed again and put into reg16. Of the CI runs, the step
-times, the test count and every signoff line were read; the other runs'
-output was read in full.
+These runs were made on 2026-12-20 on an 8-core machine, with uvera_ddcg_1
+drawn. Of the CI run, the step times, the test count and every signoff line
+were read; the other runs' output was read in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 62
+
+   * - run
+     - cores
+     - result
+   * - ``bash .ci/run`` on a clean clone (commit fc4df6a)
+     - 8
+     - Install 4 s, views 19 s, char 598 s, block 61 s, pytest 321 s (520
+       passed), ``signoff run`` 212 s, 1,218 s in all, exit 0 with
+       ``SIGNOFF OPEN``. faults 5 of 5 (ddcg_d_clk_swapped caught by logic
+       at tt_025C_1v80). No 2-core run was made with ddcg_1.
+   * - ``signoff run signoff/uvera.toml`` in the work tree
+     - 8
+     - uvera_ddcg_1: drc, lvs (44 devices, 7 ports), pex (26.98 fF of
+       wiring), lef, original and abutment (81 junctions in 13 rows of 5.44
+       um) pass; logic passes at both corners; liberty 11 of 11 and arcs 38
+       of 38 items pass; retention_ddcg_1 gives 0.0017% (tt) and 0.0008%
+       (ss) with q_ok 1; rebuilt 28 of 28; the cell is 55.05 um2.
+   * - ``make char`` (five cells, both corners) and ``make char
+       CELL=uvera_ddcg_1``
+     - 8
+     - 90 jobs, 4,948 transients, 565 s; uvera_ddcg_1 686 transients a
+       corner, 593 s of ngspice CPU at tt and 1,227 s at ss (scff_1: 309 s
+       and 772 s).
+   * - ``uvera route`` of uvera_ddcg_1 from uvera_scff_1's route file, with
+       QD, SPN and SPD routed again
+     - 8
+     - 66 s; four variants (QD, SPN and SPD, each with DI, MR or DN added)
+       all settled. A 19-site placement, routed the same way, failed (R40).
+   * - tests/cases/ddcg/gate.py and cores.py
+     - 8
+     - The figures in gate.txt and cores.txt (schematic netlists), 2 min and
+       1.5 min.
+
+Earlier runs of 2026-12-20, after uvera_scffm_1 was routed again and put
+into reg16. Of the CI runs, the step times, the test count and every signoff
+line were read; the other runs' output was read in full.
 
 .. list-table::
    :header-rows: 1

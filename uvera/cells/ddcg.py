@@ -79,9 +79,9 @@ def schematic(core=CHOSEN_CORE):
     return gate() + CORES[core]()
 
 
-# gate columns on x lines of 0.115 um, right of the scff_1 core. Every net that both
-# halves need crosses the middle rail as a poly line, as in the core: GCKB, CLK and EL
-# lines carry devices in both halves, and the Q and QN lines reach up from the comparator.
+# gate columns on x lines of 0.115 um, right of the scff_1 core. The nets that both halves
+# need cross the middle rail on poly lines, as the core's do: the GCKB, CLK and EL lines
+# carry devices in both halves, and the Q and QN lines reach up from the comparator.
 GCKB_X, ENB_X, CLK_X, ELB_X, EL_X, Q_X, QN_X = 47, 56, 60, 64, 68, 77, 82
 
 STRIPS = [

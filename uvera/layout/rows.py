@@ -86,7 +86,6 @@ class Builder:
     reroute: tuple = ()            # nets routed again though the file still fits them
     wide_nets: tuple = ("Q",)      # nets whose wide P nodes get a second contact
     contact_dx: dict = field(default_factory=dict)   # (gate line, upper) -> nm a poly contact sits off its line
-    far: set = field(default_factory=set)          # (row, node line) whose contact sits farthest from the middle rail
     devices: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -145,14 +144,7 @@ class Builder:
             if inner and not self.reaches_out(net):
                 continue
             ys = contact_ys(strip.kind, y0, y1)
-            if net in self.wide_nets:
-                chosen = ys
-            elif (strip.row, line) in self.far:
-                # a wide P node's contact away from the middle rail leaves a li1 lane across it
-                chosen = ys[:1]
-            else:
-                chosen = ys[-1:]
-            self.diff_contact(net, line, strip.upper, chosen)
+            self.diff_contact(net, line, strip.upper, ys if net in self.wide_nets else ys[-1:])
 
     @staticmethod
     def check_jogs(strip, spans):

@@ -580,7 +580,7 @@ def gated_text(cell, libs):
     gate = [d for d in cell.devices if int(d.name[1:]) > 40]
     out = [GATED_HEADER, f"# {cell.name}", "",
            f"{cell.name} is a positive-edge D flip-flop whose clock moves only when its data does. The "
-           "comparator M47 to M50 gives ENB = XNOR(D, Q), a latch made of M41 to M47 holds EL = D ^ Q while CLK "
+           "comparator M48 to M51 gives ENB = XNOR(D, Q), a latch made of M41 to M47 holds EL = D ^ Q while CLK "
            "is high, and the NAND M54 to M57 with the inverter M58, M59 gives the inner clock GCK = CLK AND EL. "
            "The core is uvera_scff_1's split-controlled flip-flop on GCK. There is no inner clock inverter: "
            "with D equal to Q, CLK moves only the gates of M43, M47, M54 and M57 and nothing else.", "",

@@ -107,13 +107,18 @@ held energy leaves, and no runt on GCK with D moving at 10%, 50% and 90% of
 the high phase or from 60 ps before to 60 ps after the rising edge. Within a
 picosecond of the latest D the edge takes, the latch can be caught between
 its rails: at ss_100C_1v60 GCK then peaks at 10.8% of vdd, a listed miss in
-signoff/pending. The two cores of tests/cases/ddcg/cores.py both meet the
-held-energy and overhead rows at schematic level; uvera_scff_1's core is
-drawn for its wider overhead margin.
+signoff/pending. Behind the gate, the two cores of tests/cases/ddcg/cores.py
+give 1.58 to 1.63 x dfxtp_1's CLK->Q + setup (uvera_scff_1's core) and 1.71 x
+(a two-phase core) at schematic level, against the 2.0 row; their held clock
+energy reads 0.39 to 0.40 x the schematic dfxtp_1, whose own figure is less
+than half its extracted one. uvera_scff_1's core is drawn for its wider
+overhead margin.
 
 retention_ddcg_1 holds every stopped state for 100 us as the other flops'
 benches do, and each CLK-high state twice: once after an edge that fired
-(EL = 1, GCK high) and once after one that did not (EL = 0, GCK low).
+(EL = 1, GCK high) and once after one that did not (EL = 0, GCK low). On the
+extracted netlist the worst droop is 0.0017% of vdd at tt_025C_1v80 and
+0.0008% at ss_100C_1v60, with q_ok = 1 (`signoff run`).
 
 The cell has no reset and stores D only where D differs from Q, so a Q still
 between rails at the first edge can make it skip that edge. The DC operating
