@@ -167,7 +167,7 @@ def test_boxes_joined_by_their_own_met1_leave_no_gap():
     for box in ((6640, 2140, 8770, 2280), (8480, 2095, 8770, 2140), (8555, 580, 8695, 2095)):
         c.add("met1", *box, net="DB")
     before = met1_of(c, "DB")
-    Builder.close_met1_gaps(SimpleNamespace(cell=c))
+    Builder.close_met1_gaps(SimpleNamespace(cell=c, pins={}))
     assert met1_of(c, "DB") == before
 
 
@@ -175,7 +175,7 @@ def test_a_real_gap_beside_it_is_still_closed():
     c = Cell("t", 9660, 5440)
     c.add("met1", 1000, 1000, 2000, 1140, net="A")
     c.add("met1", 2100, 1000, 3000, 1140, net="A")
-    Builder.close_met1_gaps(SimpleNamespace(cell=c))
+    Builder.close_met1_gaps(SimpleNamespace(cell=c, pins={}))
     assert (1000, 1000, 3000, 1140) in met1_of(c, "A")
 
 

@@ -18,6 +18,11 @@ DATA_GATED = {"uvera_ddcg_1"}
 # where D differs from Q, so it must not start from the DC point that leaves its slave between rails
 POWER_UP = {"uvera_ddcg_1": {"QN": 1}}
 
+
+def power_up(cell, vdd, instance="xdut"):
+    """The .ic lines that start an instance of the cell in its power-up state."""
+    return [f".ic v({instance}.{net.lower()})={share * vdd:g}" for net, share in POWER_UP.get(cell, {}).items()]
+
 # cells of the specification not drawn yet
 PLANNED = ["uvera_scff_2",
            "uvera_xnor2_1", "uvera_xor4_1", "uvera_chg4_1"]

@@ -2,6 +2,7 @@
 import pathlib
 import re
 
+from uvera.cells import power_up
 from uvera.char import ngspice
 
 # signoff's own transient options
@@ -96,11 +97,8 @@ class Bench:
         return [f"v{p.lower()}{suffix} {p.lower()}{suffix} 0 {self.vdd * on:g}" for p, on in SUPPLIES.items()]
 
     def deck(self, title, body, control, options=OPTIONS):
-        from uvera.cells import POWER_UP
-        # set the power-up nets of the instance xdut, where the body has it
-        start = []
-        if any(line.startswith("xdut ") for line in body):
-            start = [f".ic v(xdut.{net.lower()})={share * self.vdd:g}" for net, share in POWER_UP.get(self.cell, {}).items()]
+        # start the instance xdut, where the body has it, in its power-up state
+        start = power_up(self.cell, self.vdd) if any(line.startswith("xdut ") for line in body) else []
         lines = [f"* {title}", *self.header, f".include {self.netlist}", *body, *start, options,
                  ".control", *control, "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"

@@ -411,7 +411,7 @@ class Builder:
         merged = {net: union(boxes) for net, boxes in nets.items()}
         # no bridge of another net may come near a pin's landing
         landings = [(pin, (x_of(i) - LAND, y_of(j) - LAND, x_of(i) + LAND, y_of(j) + LAND))
-                    for pin, (i, j) in getattr(self, "pins", {}).items()]
+                    for pin, (i, j) in self.pins.items()]
 
         def near(p, q, d):
             return p[0] < q[2] + d and q[0] < p[2] + d and p[1] < q[3] + d and q[1] < p[3] + d

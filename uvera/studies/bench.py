@@ -3,6 +3,7 @@ import pathlib
 
 import numpy as np
 
+from uvera.cells import power_up
 from uvera.char import ngspice
 
 PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
@@ -54,13 +55,11 @@ class FlopBench:
         self.ports = ports
 
     def deck(self, title, sources, control, extra=()):
-        from uvera.cells import POWER_UP
-        start = [f".ic v(xdut.{net.lower()})={share * self.vdd:g}" for net, share in POWER_UP.get(self.cell, {}).items()]
         lines = [f"* {title}", *self.header, self.netlist.strip(),
                  f"xdut {' '.join(p.lower() for p in self.ports)} {self.cell}",
                  "vvgnd vgnd 0 0", "vvnb vnb 0 0",
                  f"vvpb vpb 0 {self.vdd}", f"vvpwr vpwr 0 {self.vdd}",
-                 f"cload q 0 {self.load_ff}f", *sources, *extra, *start,
+                 f"cload q 0 {self.load_ff}f", *sources, *extra, *power_up(self.cell, self.vdd),
                  ".option method=gear", ".control", *control, "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
