@@ -351,6 +351,25 @@ the same form.
      - tests/test_update_views.py (each view kind, each corner and a
        library without one cell missing, a cell built alone, garbled files,
        no build folder: each refused with views/ byte for byte unchanged)
+   * - R33
+     - the clock bench took each flop's leakage from its initial operating
+       point: at 0.9 V that point has dfxtp_1's slave at its balance point
+       (2.96 nW, against 0.007 to 0.085 nW once an edge has settled it), so
+       every ratio over dfxtp_1 would read about 5% low. Moved to 2 periods
+       after the last edge, the window still saw 1.4 uA at 0.9 V, and at
+       1.8 V the kit's flops show tails of a few tenths of a nA that last
+       hundreds of ns
+     - serious
+     - Leakage is taken with the clock stopped low, 4 periods after the last
+       edge of the warm-up (D = Q = 0) and of the held-1 segment (D = Q = 1),
+       each for the segments in its state. A window is refused unless it
+       opens a whole period after the first edge and its two halves agree
+       within 10% or within what moves a cycle's energy by 1 aJ. The
+       initial state is printed as leak_start_nw and not used.
+     - tests/test_clock.py: dfxtp_1 at 0.9 V (16 ns period) before and after
+       the first edge; a window opening 1 ps before a whole cycle, and at
+       it; halves 10% apart either way; a 0.26 nW tail at 4 ns; the
+       locked corners in clock_scff_1, clock_scffm_1 and clock_ddcg_1
    * - R38
      - ``make update-views`` copied Verilog and datasheets that ``make
        views`` had built from the old committed Liberty, so the next CI
@@ -427,6 +446,23 @@ the same form.
        ddcg_1 whose Q is still between rails at its first edge may skip it.
      - arcs of uvera_ddcg_1 in ``signoff run`` at both corners;
        tests/test_ddcg.py::test_every_deck_of_the_cell_starts_it_defined
+
+   * - R45
+     - the break-even activity taken as the crossing of two straight lines
+       from the held and toggling figures said 50.5% for ddcg_1 at
+       tt_025C_1v80, but a run with random D at 50% (64 cycles, extracted)
+       crossed at 37.8%: with D changing every cycle the enable latch's EL
+       stays high, while each run of changes in random data raises and
+       lowers it again
+     - serious
+     - The clock bench adds a segment with D changing every other cycle, so
+       each change is a run of its own, and costs a cycle as the held mean,
+       plus the toggling excess a change, plus that run cost times a(1 - a)
+       runs a cycle. The gated reference gets an enable that is high
+       exactly in the cycles that take a new D.
+     - tests/test_clock.py::test_break_even_against_a_run_at_that_activity
+       (model 40.1%, a random run at 40.6% crosses at 38.5%); the model's
+       caps, a run cost on either side, and bad figures
 
 Runs
 ----

@@ -1,4 +1,5 @@
 """Clock bench"""
+import concurrent.futures as futures
 import pathlib
 import subprocess
 
@@ -18,7 +19,7 @@ def extracted(tmp_path_factory):
     """The flop and the bench's kit cells as `signoff extract` writes them."""
     out = tmp_path_factory.mktemp("extracted")
     subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True, capture_output=True)
-    done = subprocess.run(["signoff", "extract", "signoff/uvera.toml", "uvera_scff_1", *KIT, "--out",
+    done = subprocess.run(["signoff", "extract", "signoff/uvera.toml", "uvera_scff_1", "uvera_ddcg_1", *KIT, "--out",
                            str(out / "logs"), "--to", str(out)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return out
@@ -46,15 +47,17 @@ def test_report_prints_name_equals_number():
 
 
 def flat_waves():
-    """A fake transient: every supply flat but the DUT's, which hands charge back late."""
+    """A fake transient: every supply flat but the DUT's, which hands charge back while D is held at 0."""
+    starts, *_ = clock.Energy(None, clock.BENCH_PERIOD).schedule()
+    segment = (starts["held0"], starts["held1"])
+
     def transient(self, name, sources, stop, vectors, **kw):
-        t = np.linspace(0, stop, 2001)
+        t = np.linspace(0, stop, 20001)
         out = {"time": t}
         for v in vectors:
             out[v] = np.zeros_like(t)
         out["i(vbuf)"] -= 1e-6
-        # the DUT hands charge back to VPWR once the leakage window is over
-        out["i(vvpwr)"] += np.where(t > 5 * clock.BENCH_PERIOD, 2e-6, 0.0)
+        out["i(vvpwr)"] += np.where((t > segment[0]) & (t < segment[1]), 2e-6, 0.0)
         return out
     return transient
 
@@ -64,6 +67,147 @@ def test_negative_clock_energy_fails(monkeypatch, tmp_path):
     bench = FlopBench("uvera_scff_1", "", "tt_025C_1v80", tmp_path, header=[])
     with pytest.raises(ngspice.SimError, match="not positive"):
         clock.Energy(bench, clock.BENCH_PERIOD).run()
+
+
+def test_leakage_is_taken_after_the_clock_has_run():
+    starts, edges, d, windows, stop = clock.Energy(None, clock.BENCH_PERIOD).schedule()
+    first = min(edges)
+    print(f"first edge {first * 1e9:.2f} ns; windows " +
+          ", ".join(f"{k} {a * 1e9:.2f}-{b * 1e9:.2f} ns" for k, (a, b) in windows.items()))
+    for name in ("held0", "held1"):
+        a, b = windows[name]
+        assert a >= first + clock.BENCH_PERIOD and b <= stop
+        # no edge inside the window
+        assert not any(a - clock.BENCH_PERIOD / 2 < e < b for e in edges)
+
+
+@pytest.mark.parametrize("offset,fails", [(-1e-12, True), (0.0, False)])
+def test_a_leakage_window_just_before_a_whole_cycle_fails(offset, fails):
+    T = clock.BENCH_PERIOD
+    edges = [2 * T, 3 * T]
+    window = {"held0": (3 * T + offset, 4 * T)}
+    print(f"window opens {offset * 1e12:+.0f} ps from a period after the first edge")
+    if fails:
+        with pytest.raises(ngspice.SimError, match="before the flop"):
+            clock.settled(edges, window, T)
+    else:
+        clock.settled(edges, window, T)
+
+
+@pytest.mark.parametrize("edges,windows,match", [
+    ([], {"held0": (1e-9, 2e-9)}, "no clock edge"),
+    ([1e-9], {"held0": (9e-9, 8e-9)}, "empty"),
+])
+def test_a_bad_leakage_schedule_fails(edges, windows, match):
+    with pytest.raises(ngspice.SimError, match=match):
+        clock.settled(edges, windows, clock.BENCH_PERIOD)
+
+
+@pytest.mark.parametrize("drift,fails", [(0.105, False), (0.115, True), (-0.105, True), (-0.095, False)])
+def test_leakage_that_has_not_settled_fails(drift, fails):
+    # 1 nW, then 1 nW x (1 + drift); the limit is 10% of the larger half
+    t = np.linspace(0, 2e-9, 2001)
+    power = np.where(t < 1e-9, 1e-9, 1e-9 * (1 + drift))
+    print(f"second half {drift:+.1%} off the first")
+    if fails:
+        with pytest.raises(ngspice.SimError, match="not settled"):
+            clock.mean_power(t, power, (0, 2e-9), settle=(0.10, 0.0))
+    else:
+        clock.mean_power(t, power, (0, 2e-9), settle=(0.10, 0.0))
+
+
+@pytest.mark.parametrize("drift,fails", [(0.24e-9, False), (0.26e-9, True)])
+def test_a_tail_is_judged_by_the_energy_it_moves(drift, fails):
+    # 0.1 nW, then 0.1 nW + drift: at 4 ns, 0.25 nW moves a cycle by 1 aJ
+    t = np.linspace(0, 2e-9, 2001)
+    power = np.where(t < 1e-9, 1e-10, 1e-10 + drift)
+    limit = clock.settle_limit(clock.BENCH_PERIOD)
+    print(f"tail {drift * 1e9:.2f} nW against {limit[1] * 1e9:.2f} nW")
+    if fails:
+        with pytest.raises(ngspice.SimError, match="not settled"):
+            clock.mean_power(t, power, (0, 2e-9), limit)
+    else:
+        clock.mean_power(t, power, (0, 2e-9), limit)
+
+
+def test_a_window_without_samples_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ngspice.SimError, match="no samples"):
+        clock.mean_power(t, np.ones_like(t), (2e-9, 3e-9), clock.settle_limit(clock.BENCH_PERIOD))
+
+
+def energies(held0, held1, toggle, alternate=None):
+    """Figures of a flop; by default the alternating figure adds no run cost."""
+    if alternate is None:
+        alternate = ((held0 + held1) / 2 + toggle) / 2
+    return {"e_held0_fj": held0, "e_held1_fj": held1, "e_toggle_fj": toggle, "e_alternate_fj": alternate}
+
+
+@pytest.mark.parametrize("held", [(10.0, 12.0), (12.0, 10.0)])
+def test_break_even_from_held_and_toggling_figures(held):
+    # 11 + 109 a against 49 + 42 a
+    a = clock.break_even(energies(*held, 120.0), energies(49.0, 49.0, 91.0))
+    print(f"held {held}: break-even {a:.4f}")
+    assert a == pytest.approx(38 / 67)
+
+
+@pytest.mark.parametrize("dut,expected", [
+    (energies(11.0, 11.0, 90.9), 1.0),      # cheaper at every activity
+    (energies(11.0, 11.0, 91.1), 38 / 38.1),  # just past: loses only when D changes every cycle
+    (energies(49.1, 49.1, 60.0), 0.0),      # dearer with D held
+])
+def test_break_even_caps_and_just_past(dut, expected):
+    a = clock.break_even(dut, energies(49.0, 49.0, 91.0))
+    print(f"{dut}: break-even {a:.4f}")
+    assert a == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("side", ["dut", "reference"])
+def test_a_run_cost_moves_the_break_even(side):
+    # a run cost of 40 fJ: alternating at 65.5 + 20 = 85.5 fJ instead of 65.5
+    dut, ref = energies(11.0, 11.0, 120.0), energies(49.0, 49.0, 91.0)
+    if side == "dut":
+        dut["e_alternate_fj"] += 20.0
+    else:
+        ref["e_alternate_fj"] += 20.0
+    a = clock.break_even(dut, ref)
+    # 38 - 67 a -/+ 40 a (1 - a) = 0
+    k = 40.0 if side == "dut" else -40.0
+    roots = np.roots([k, -(67 + k), 38])
+    expected = min(r.real for r in roots if abs(r.imag) < 1e-12 and 0 < r.real <= 1)
+    print(f"run cost on the {side}: break-even {a:.4f}, root {expected:.4f}")
+    assert a == pytest.approx(expected, abs=1e-6)
+    assert (a < 38 / 67) == (side == "dut")
+
+
+def test_the_activity_model_meets_its_figures():
+    f = energies(10.0, 12.0, 120.0, 80.0)
+    assert clock.energy_at(f, 0.0) == pytest.approx(11.0)
+    assert clock.energy_at(f, 1.0) == pytest.approx(120.0)
+    # alternating: a = 1/2 with a run each change, i.e. twice a random stream's runs
+    assert clock.energy_at(f, 0.5) + 0.25 * (2 * 80.0 - 11.0 - 120.0) == pytest.approx(80.0)
+
+
+@pytest.mark.parametrize("bad", [energies(0.0, 11.0, 90.0), energies(11.0, float("nan"), 90.0),
+                                 {"e_held0_fj": 11.0, "e_toggle_fj": 90.0},
+                                 energies(11.0, 11.0, 90.0, -1.0)])
+def test_break_even_refuses_bad_figures(bad):
+    with pytest.raises((ValueError, KeyError)):
+        clock.break_even(bad, energies(49.0, 49.0, 91.0))
+
+
+@pytest.mark.parametrize("activity,count", [(0.0, 0), (0.25, 16), (0.567, 36), (1.0, 64)])
+def test_activity_changes_d_in_an_exact_fixed_share(activity, count):
+    first = clock.Activity(None, activity, clock.BENCH_PERIOD).changes()
+    again = clock.Activity(None, activity, clock.BENCH_PERIOD).changes()
+    assert first == again and len(first) == count and len(set(first)) == count
+    assert all(0 <= k < clock.ACTIVITY_CYCLES for k in first)
+
+
+@pytest.mark.parametrize("activity", [-0.01, 1.01])
+def test_activity_outside_a_share_fails(activity):
+    with pytest.raises(ValueError):
+        clock.Activity(None, activity, clock.BENCH_PERIOD)
 
 
 # model-free stand-ins, so that ngspice runs the whole search in a fraction of a second
@@ -156,3 +300,58 @@ def test_buffer_share_is_the_pin_charge_on_extracted_netlists(extracted, tmp_pat
     hand = e["clk_cap_ff"] * bench.vdd ** 2
     print(f"buffer share {e['buffer_fj']:.2f} fJ, clk_cap * vdd^2 {hand:.2f} fJ")
     assert e["buffer_fj"] == pytest.approx(hand, rel=0.10)
+
+
+def test_dfxtp_leakage_at_half_supply_before_and_after_the_first_edge(extracted, tmp_path):
+    """Design review R33: at 0.9 V dfxtp_1's initial operating point draws
+    far more than its leakage once a clock edge has settled its slave."""
+    kit = clock.extracted_kit(extracted)
+    bench = FlopBench(clock.REFERENCE, kit(clock.REFERENCE), "tt_025C_1v80", tmp_path)
+    bench.vdd = 0.9
+    # a 16 ns period: at 0.9 V the flop's currents take over 16 ns to settle after an edge
+    e = clock.Energy(bench, 4 * clock.BENCH_PERIOD, kit).run()
+    print(f"dfxtp_1 at 0.9 V: {e['leak_start_nw']:.3f} nW before the first edge, "
+          f"{e['leak_held0_nw']:.4f} and {e['leak_held1_nw']:.4f} nW after it; "
+          f"held {e['e_held_fj']:.2f} fJ")
+    assert e["leak_start_nw"] > 5 * max(e["leak_held0_nw"], e["leak_held1_nw"])
+    assert e["leak_nw"] == pytest.approx((e["leak_held0_nw"] + e["leak_held1_nw"]) / 2)
+
+
+def test_break_even_against_a_run_at_that_activity(extracted, tmp_path):
+    """Hand check: at the break-even activity ddcg_1 and dfxtp_1 take the same
+    clock energy, read as the activity where a random-D run's saving crosses zero."""
+    kit = clock.extracted_kit(extracted)
+    corner = "tt_025C_1v80"
+    dut = FlopBench("uvera_ddcg_1", (extracted / "uvera_ddcg_1.spice").read_text(), corner, tmp_path / "dut")
+    ref = FlopBench(clock.REFERENCE, kit(clock.REFERENCE), corner, tmp_path / "dfxtp")
+    with futures.ThreadPoolExecutor(2) as pool:
+        held = [pool.submit(clock.Energy(b, clock.BENCH_PERIOD, kit).run) for b in (dut, ref)]
+        e_dut, e_ref = (h.result() for h in held)
+    a = clock.break_even(e_dut, e_ref)
+    assert 0 < a < 1
+    with futures.ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(clock.Activity(b, a, clock.BENCH_PERIOD, kit).run) for b in (dut, ref)]
+        r_dut, r_ref = (r.result() for r in runs)
+
+    # follow the model's slope from the run's activity to where its saving reaches zero
+    realised = r_dut["activity"]
+    step = 1e-4
+    slope = ((clock.energy_at(e_ref, realised + step) - clock.energy_at(e_dut, realised + step))
+             - (clock.energy_at(e_ref, realised - step) - clock.energy_at(e_dut, realised - step))) / (2 * step)
+    saving = r_ref["energy_fj"] - r_dut["energy_fj"]
+    crossing = realised - saving / slope
+    print(f"break-even {a:.4f}; run at {realised:.4f}: ddcg_1 {r_dut['energy_fj']:.2f} fJ "
+          f"(model {clock.energy_at(e_dut, realised):.2f}), dfxtp_1 {r_ref['energy_fj']:.2f} fJ "
+          f"(model {clock.energy_at(e_ref, realised):.2f}), so the run crosses at {crossing:.4f}")
+    assert crossing == pytest.approx(a, rel=0.10)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_cheapest_way_at_each_activity(order):
+    from uvera.studies import clockreport
+    # 10 + 100 a meets 30 at a = 0.2
+    options = [("flat", energies(30.0, 30.0, 30.0)), ("steep", energies(10.0, 10.0, 110.0))][::order]
+    spans = clockreport.cheapest(options)
+    print(spans)
+    assert [s[0] for s in spans] == ["steep", "flat"]
+    assert spans[0][2] == pytest.approx(0.2, abs=2e-3) and spans[1][2] == 1.0

@@ -1,9 +1,9 @@
 // reg16: a 16-bit register on the library's cells
 //
-// Bits 0 to 3 are uvera_scff_1, bits 4 to 7 uvera_scffm_1. Bits 8 to 15
-// stand on the kit's dfxtp_1 until ddcg_1 and scff_2 are drawn. chg0 says whether d[0]
-// differs from the stored q[0] (uvera_dqcmp_1), par01 is q[0] ^ q[1]
-// (uvera_xor2_1).
+// Bits 0 to 3 are uvera_scff_1, bits 4 to 7 uvera_scffm_1 and bits 8 to 11
+// uvera_ddcg_1. Bits 12 to 15 stand on the kit's dfxtp_1 until scff_2 is
+// drawn. chg0 says whether d[0] differs from the stored q[0]
+// (uvera_dqcmp_1), par01 is q[0] ^ q[1] (uvera_xor2_1).
 module reg16 (
     input         clk,
     input  [15:0] d,
@@ -27,9 +27,16 @@ module reg16 (
         end
     endgenerate
 
-    // nibbles 2 and 3 on the kit's flop until their cells are drawn
+    // nibble 2 on the data-driven clock-gated flop
     generate
-        for (i = 8; i < 16; i = i + 1) begin : kit
+        for (i = 8; i < 12; i = i + 1) begin : ddcg
+            uvera_ddcg_1 bit_reg (.CLK(clk), .D(d[i]), .Q(q[i]));
+        end
+    endgenerate
+
+    // nibble 3 on the kit's flop until scff_2 is drawn
+    generate
+        for (i = 12; i < 16; i = i + 1) begin : kit
             sky130_fd_sc_hd__dfxtp_1 bit_reg (.CLK(clk), .D(d[i]), .Q(q[i]));
         end
     endgenerate

@@ -28,6 +28,11 @@ BENCH_PERIOD = 4e-9       # the clock bench's period at every corner
 # ngspice caps its step at the print step unless told: 2 ps printed, steps
 # up to 10 ps where nothing moves (scff_1's CLK->Q at ss moved 0.7 ps against a 2 ps cap)
 STEP, TMAX = 2e-12, 10e-12
+ACTIVITY_CYCLES = 64
+# a leakage window's halves may differ by 10%, or by what moves a cycle's
+# energy by 1 aJ: slow tails of a few tenths of a nA last hundreds of ns
+SETTLED_SHARE, SETTLED_AJ = 0.10, 1e-18
+SEED = 20261220
 
 
 class Timing:
@@ -144,25 +149,52 @@ class Energy:
         self.kit = kit
         self.step, self.tmax = step, tmax
 
-    def run(self):
-        b, T = self.bench, self.period
-        quiet = 4 * T
-        # segments: warm-up, held 0, held 1, toggling; each judged from its third cycle on
+    def schedule(self):
+        """Segment starts, clock edges, D steps and leakage windows of the run.
+
+        Leakage is taken with the clock stopped low after the flop has seen
+        edges: at 0.9 V dfxtp_1's initial operating point leaves its slave at
+        its balance point, drawing several times its true leakage. The window
+        opens 4 periods into the gap, because at 0.9 V the CLK net and the
+        flop still draw microamps 2 periods after the last edge."""
+        T = self.period
         span = (CYCLES + 2) * T
-        starts = [quiet + k * span for k in range(4)]
-        edges = [quiet + k * T + T / 2 for k in range(4 * (CYCLES + 2))]
-        clk = []
-        for e in edges:
-            clk += [(e, 1), (e + T / 2, 0)]
-        d = [(starts[2] - T / 4, 1)]
+        quiet = 6 * T
+        # warm-up, a quiet gap, held 0, held 1, a quiet gap, toggling, alternating
+        warm = T
+        held0 = warm + span + quiet
+        held1 = held0 + span
+        toggle = held1 + span + quiet
+        alternate = toggle + span
+        stop = alternate + span
+        starts = {"warm": warm, "held0": held0, "held1": held1, "toggle": toggle, "alternate": alternate}
+        edges = [s + k * T + T / 2 for s in (warm, held0, held1, toggle, alternate) for k in range(CYCLES + 2)]
+        d = [(held1 - T / 4, 1)]
         level = 1
         for k in range(CYCLES + 2):
             level = 1 - level
-            d.append((starts[3] + k * T + T / 2 + 0.1 * T, level))
-        stop = starts[3] + span
-        # an enabled gate only while D toggles, as a data-driven enable would have it
-        gate = [f"vgate gate 0 {pwl([(starts[1], 0), (starts[3], 1)], b.vdd, RAMP, start=1)}"] \
-            if "GATE" in b.ports else []
+            d.append((toggle + k * T + T / 2 + 0.1 * T, level))
+        for k in range(0, CYCLES + 2, 2):
+            level = 1 - level
+            d.append((alternate + k * T + T / 2 + 0.1 * T, level))
+        leak = {"start": (T / 4, 3 * T / 4),
+                "held0": (warm + span + 4 * T, held0 - T / 4),
+                "held1": (held1 + span + 4 * T, toggle - T / 4)}
+        return starts, edges, d, leak, stop
+
+    def run(self):
+        b, T = self.bench, self.period
+        starts, edges, d, windows, stop = self.schedule()
+        settled(edges, {k: w for k, w in windows.items() if k != "start"}, T)
+        span = (CYCLES + 2) * T
+        clk = []
+        for e in edges:
+            clk += [(e, 1), (e + T / 2, 0)]
+        # an enable high exactly in the cycles whose edge takes a new D, as a data-driven one would be
+        enable = [(starts["held0"], 0), (starts["toggle"], 1)]
+        for k in range(0, CYCLES, 2):
+            enable += [(starts["alternate"] + (k + 1.6) * T, 0), (starts["alternate"] + (k + 2.6) * T, 1)]
+        gate = [f"vgate gate 0 {pwl(enable, b.vdd, RAMP, start=1)}"] if "GATE" in b.ports else []
         sources = [*gate, f"vramp ramp 0 {pwl(clk, b.vdd, RAMP)}",
                    f"vd d 0 {pwl(d, b.vdd, RAMP)}",
                    f"vbuf vbuf 0 {b.vdd}", f"vidle vidle 0 {b.vdd}",
@@ -174,28 +206,156 @@ class Energy:
         t = w["time"]
         # supplies deliver -i through their own source
         power = -b.vdd * (w["i(vvpwr)"] + w["i(vbuf)"] - w["i(vidle)"])
-        leak_window = (t >= quiet / 2) & (t <= quiet - T / 4)
-        # time-weighted: ngspice's steps are not even
-        lt = t[leak_window]
-        leak = float(np.trapezoid(power[leak_window], lt) / (lt[-1] - lt[0]))
-        per_cycle = []
-        for s in starts[1:]:
+        # the initial state is printed, never used, and may start off its rails (POWER_UP)
+        leak = {k: mean_power(t, power, window, None if k == "start" else settle_limit(T))
+                for k, window in windows.items()}
+        leak["toggle"] = leak["alternate"] = (leak["held0"] + leak["held1"]) / 2
+        per_cycle = {}
+        for name in ("held0", "held1", "toggle", "alternate"):
+            s = starts[name]
             keep = (t >= s + 2 * T) & (t <= s + span)
-            per_cycle.append((np.trapezoid(power[keep], t[keep]) - leak * CYCLES * T) / CYCLES)
-        held0, held1, toggle = per_cycle
+            per_cycle[name] = (np.trapezoid(power[keep], t[keep]) - leak[name] * CYCLES * T) / CYCLES
+        held0, held1, toggle, alternate = (per_cycle[k] for k in ("held0", "held1", "toggle", "alternate"))
         # the buffer's share alone: what charging the CLK pin takes from its supply
-        keep = (t >= starts[1] + 2 * T) & (t <= starts[1] + span)
+        keep = (t >= starts["held0"] + 2 * T) & (t <= starts["held0"] + span)
         buffer = -b.vdd * np.trapezoid((w["i(vbuf)"] - w["i(vidle)"])[keep], t[keep]) / CYCLES
         # CLK pin charge on the rising edges of the held-0 segment
-        keep = (t >= starts[1] + 2 * T) & (t <= starts[1] + span)
         pin = -w["i(vpin)"][keep]
         charge = np.trapezoid(np.clip(pin, 0, None), t[keep]) / CYCLES
-        if min(held0, held1, toggle, buffer) <= 0:
+        if min(held0, held1, toggle, alternate, buffer) <= 0:
             raise ngspice.SimError(f"{b.cell}: a clock energy is not positive (held {held0 * 1e15:.3f}, "
-                                   f"{held1 * 1e15:.3f}, toggling {toggle * 1e15:.3f}, buffer {buffer * 1e15:.3f} fJ)")
+                                   f"{held1 * 1e15:.3f}, toggling {toggle * 1e15:.3f}, alternating "
+                                   f"{alternate * 1e15:.3f}, buffer {buffer * 1e15:.3f} fJ)")
         return {"e_held0_fj": held0 * 1e15, "e_held1_fj": held1 * 1e15,
                 "e_held_fj": max(held0, held1) * 1e15, "e_toggle_fj": toggle * 1e15,
-                "clk_cap_ff": charge / b.vdd * 1e15, "leak_nw": leak * 1e9, "buffer_fj": buffer * 1e15}
+                "e_alternate_fj": alternate * 1e15,
+                "clk_cap_ff": charge / b.vdd * 1e15, "leak_nw": leak["toggle"] * 1e9,
+                "leak_held0_nw": leak["held0"] * 1e9, "leak_held1_nw": leak["held1"] * 1e9,
+                "leak_start_nw": leak["start"] * 1e9, "buffer_fj": buffer * 1e15}
+
+
+def settled(edges, windows, period):
+    """Refuse a leakage window that opens less than a period after the first clock edge."""
+    if not edges:
+        raise ngspice.SimError("the clock bench has no clock edge")
+    for name, (start, end) in windows.items():
+        if end <= start:
+            raise ngspice.SimError(f"leakage window {name} is empty ({start:.3e} to {end:.3e} s)")
+        if start < min(edges) + period:
+            raise ngspice.SimError(f"leakage window {name} opens at {start * 1e9:.3f} ns, before the flop "
+                                   f"has seen a whole clock cycle (first edge {min(edges) * 1e9:.3f} ns)")
+
+
+def settle_limit(period):
+    """(share, watts) by which a leakage window's two halves may differ."""
+    return SETTLED_SHARE, SETTLED_AJ / period
+
+
+def mean_power(t, power, window, settle):
+    """Time-weighted mean power over a window, refused unless its two halves agree."""
+    def mean(a, b):
+        keep = (t >= a) & (t <= b)
+        lt = t[keep]
+        if len(lt) < 2:
+            raise ngspice.SimError(f"no samples in the leakage window {a:.3e} to {b:.3e} s")
+        # time-weighted: ngspice's steps are not even
+        return float(np.trapezoid(power[keep], lt) / (lt[-1] - lt[0]))
+    if settle is None:
+        return mean(*window)
+    middle = (window[0] + window[1]) / 2
+    first, second = mean(window[0], middle), mean(middle, window[1])
+    share, floor = settle
+    if abs(first - second) > max(share * max(abs(first), abs(second)), floor):
+        raise ngspice.SimError(f"leakage has not settled: {first * 1e9:.4f} nW in the first half of the window, "
+                               f"{second * 1e9:.4f} nW in the second")
+    return mean(*window)
+
+
+class Activity(Energy):
+    """Clock energy a cycle when D changes in a fixed share of the cycles, at
+    cycles drawn with a fixed seed."""
+
+    def __init__(self, bench, activity, period=None, kit=ngspice.kit_subckt, cycles=ACTIVITY_CYCLES,
+                 step=STEP, tmax=TMAX):
+        if not 0 <= activity <= 1:
+            raise ValueError(f"activity {activity} is not a share of cycles")
+        super().__init__(bench, period, kit, step, tmax)
+        self.activity, self.cycles = activity, cycles
+
+    def changes(self):
+        """The cycles whose D differs from the last: exactly round(activity x cycles) of them."""
+        count = round(self.activity * self.cycles)
+        order = np.random.default_rng(SEED).permutation(self.cycles)
+        return sorted(int(k) for k in order[:count])
+
+    def run(self):
+        b, T = self.bench, self.period
+        quiet = 6 * T
+        warm, span = T, 4 * T
+        first = warm + span + quiet
+        stop = first + (self.cycles + 1) * T
+        edges = [warm + k * T + T / 2 for k in range(4)] + [first + k * T + T / 2 for k in range(self.cycles + 1)]
+        window = (warm + span + 4 * T, first - T)
+        settled(edges, {"activity": window}, T)
+        clk = []
+        for e in edges:
+            clk += [(e, 1), (e + T / 2, 0)]
+        # D moves after the edge before each changing cycle's own edge
+        d, level = [], 0
+        for k in self.changes():
+            level = 1 - level
+            d.append((first + k * T - T / 2 + 0.1 * T, level))
+        sources = [f"vramp ramp 0 {pwl(clk, b.vdd, RAMP)}", f"vd d 0 {pwl(d, b.vdd, RAMP)}",
+                   f"vbuf vbuf 0 {b.vdd}", f"vidle vidle 0 {b.vdd}",
+                   f"xbuf ramp vgnd vnb vbuf vbuf clk {BUFFER}",
+                   f"xidle ramp vgnd vnb vidle vidle idle {BUFFER}"]
+        vectors = ["i(vvpwr)", "i(vbuf)", "i(vidle)"]
+        w = b.transient("activity", sources, stop, vectors, step=self.step, tmax=self.tmax, extra=[self.kit(BUFFER)])
+        t = w["time"]
+        power = -b.vdd * (w["i(vvpwr)"] + w["i(vbuf)"] - w["i(vidle)"])
+        leak = mean_power(t, power, window, settle_limit(T))
+        # each cycle runs from half a period before its edge
+        keep = (t >= first - T / 2) & (t <= first - T / 2 + self.cycles * T)
+        energy = (np.trapezoid(power[keep], t[keep]) - leak * self.cycles * T) / self.cycles
+        if energy <= 0:
+            raise ngspice.SimError(f"{b.cell}: clock energy at activity {self.activity:.3f} is not positive")
+        return {"energy_fj": energy * 1e15, "activity": len(self.changes()) / self.cycles}
+
+
+def energy_at(f, activity):
+    """Clock energy a cycle of one flop when D changes in a share of the
+    cycles, at random, from its held, toggling and alternating figures.
+
+    A cycle costs the mean of the two held figures, plus the toggling excess
+    when D changes, plus a cost for each run of changing cycles (a gate's
+    enable that rises and falls again), which the alternating figure gives:
+    there every change is a run of one. Random D has activity x (1 -
+    activity) runs a cycle."""
+    values = [f[k] for k in ("e_held0_fj", "e_held1_fj", "e_toggle_fj", "e_alternate_fj")]
+    if not all(np.isfinite(v) and v > 0 for v in values):
+        raise ValueError(f"the activity model needs positive energies, not {values}")
+    held = (f["e_held0_fj"] + f["e_held1_fj"]) / 2
+    run = 2 * f["e_alternate_fj"] - held - f["e_toggle_fj"]
+    return held + activity * (f["e_toggle_fj"] - held) + activity * (1 - activity) * run
+
+
+def break_even(dut, reference, steps=1000):
+    """Share of cycles with a D change below which the DUT takes less clock
+    energy than the reference: 1 where it wins at every activity, 0 where it
+    loses with D held."""
+    def saving(a):
+        return energy_at(reference, a) - energy_at(dut, a)
+    if saving(0.0) <= 0:
+        return 0.0
+    grid = np.linspace(0.0, 1.0, steps + 1)
+    for lo, hi in zip(grid[:-1], grid[1:]):
+        if saving(hi) <= 0:
+            # bisect the first step that loses
+            for _ in range(60):
+                mid = (lo + hi) / 2
+                lo, hi = (mid, hi) if saving(mid) > 0 else (lo, mid)
+            return float(hi)
+    return 1.0
 
 
 def extracted_kit(folder):
@@ -220,20 +380,14 @@ def overhead(sums):
     return max(sums)
 
 
-def figures(cell, netlist, corner, folder, header=None, kit=ngspice.kit_subckt, period=None, gated=False):
-    """Every clock figure of the DUT, of dfxtp_1 and (if asked) of dfxtp_1
-    behind dlclkp_1, and the DUT's ratios over dfxtp_1."""
-    benches = {"": FlopBench(cell, netlist, corner, f"{folder}/dut", header),
-               "dfxtp_": FlopBench(REFERENCE, kit(REFERENCE), corner, f"{folder}/dfxtp", header)}
-    if gated:
-        text = "\n".join([kit(GATE), kit(REFERENCE), GATED_NETLIST])
-        benches["gated_"] = FlopBench(GATED, text, corner, f"{folder}/gated", header, ports=PORTS + ("GATE",))
+def measure(benches, period=None, kit=ngspice.kit_subckt):
+    """Energy, CLK->Q and setup of each bench, keyed by its prefix, in one pool."""
     jobs = {}
     with futures.ThreadPoolExecutor(ngspice.cores()) as pool:
         for prefix, b in benches.items():
             jobs[(prefix, "energy")] = pool.submit(Energy(b, period, kit).run)
             for value in (1, 0):
-                vb = FlopBench(b.cell, b.netlist, corner, f"{b.folder}_d{value}", header, ports=b.ports)
+                vb = FlopBench(b.cell, b.netlist, b.corner, f"{b.folder}_d{value}", b.header, ports=b.ports)
                 jobs[(prefix, value)] = pool.submit(Timing(vb, value, period, kit).run)
     out = {}
     for prefix in benches:
@@ -246,8 +400,37 @@ def figures(cell, netlist, corner, folder, header=None, kit=ngspice.kit_subckt, 
             out[f"{prefix}setup_{edge}_ps"] = setup * 1e12
             sums.append((tcq + setup) * 1e12)
         out[f"{prefix}overhead_ps"] = overhead(sums)
-    out["e_held_ratio"] = out["e_held_fj"] / out["dfxtp_e_held_fj"]
-    out["e_toggle_ratio"] = out["e_toggle_fj"] / out["dfxtp_e_toggle_fj"]
-    out["clk_cap_ratio"] = out["clk_cap_ff"] / out["dfxtp_clk_cap_ff"]
-    out["overhead_ratio"] = out["overhead_ps"] / out["dfxtp_overhead_ps"]
+    return out
+
+
+def unprefixed(out, prefix):
+    return {k[len(prefix):]: v for k, v in out.items() if k.startswith(prefix)}
+
+
+def ratios(dut, reference):
+    """The DUT's ratios over dfxtp_1 and its break-even activity."""
+    return {"e_held_ratio": dut["e_held_fj"] / reference["e_held_fj"],
+            "e_toggle_ratio": dut["e_toggle_fj"] / reference["e_toggle_fj"],
+            "clk_cap_ratio": dut["clk_cap_ff"] / reference["clk_cap_ff"],
+            "overhead_ratio": dut["overhead_ps"] / reference["overhead_ps"],
+            "break_even_activity": break_even(dut, reference)}
+
+
+def reference_benches(corner, folder, header=None, kit=ngspice.kit_subckt, gated=True):
+    """dfxtp_1 and, if asked, dfxtp_1 behind dlclkp_1, keyed by their figures' prefixes."""
+    benches = {"dfxtp_": FlopBench(REFERENCE, kit(REFERENCE), corner, f"{folder}/dfxtp", header)}
+    if gated:
+        text = "\n".join([kit(GATE), kit(REFERENCE), GATED_NETLIST])
+        benches["gated_"] = FlopBench(GATED, text, corner, f"{folder}/gated", header, ports=PORTS + ("GATE",))
+    return benches
+
+
+def figures(cell, netlist, corner, folder, header=None, kit=ngspice.kit_subckt, period=None, gated=False):
+    """Every clock figure of the DUT, of dfxtp_1 and (if asked) of dfxtp_1
+    behind dlclkp_1, and the DUT's ratios over dfxtp_1."""
+    benches = {"": FlopBench(cell, netlist, corner, f"{folder}/dut", header),
+               **reference_benches(corner, folder, header, kit, gated)}
+    out = measure(benches, period, kit)
+    out.update(ratios(unprefixed({k: v for k, v in out.items() if not k.startswith(("dfxtp_", "gated_"))}, ""),
+                      unprefixed(out, "dfxtp_")))
     return out

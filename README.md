@@ -71,7 +71,7 @@ figures its datasheet prints.
 | uvera_dqcmp_1 | CHG = D ^ Q, least load on Q | 3.22 x 2.72 | 0.234 | drawn, characterised at tt and ss |
 | uvera_scff_1 | Q takes D on the rising edge of CLK | 5.52 x 5.44 (12 sites, double height) | | drawn, characterised at tt and ss |
 | uvera_scffm_1 | Q takes D on the rising edge of CLK, M3 and M6 out of inversion while CLK is high | 6.90 x 5.44 (15 sites, double height) | | drawn, characterised at tt and ss, routed in reg16; clock rows not met |
-| uvera_ddcg_1 | Q takes D on the rising edge of CLK; the inner clock moves only while D differs from Q | 10.12 x 5.44 (22 sites, double height) | | drawn, characterised at tt and ss; clock bench and reg16 with the next issue; 55.05 um2 against a 45 um2 goal |
+| uvera_ddcg_1 | Q takes D on the rising edge of CLK; the inner clock moves only while D differs from Q | 10.12 x 5.44 (22 sites, double height) | | drawn, characterised at tt and ss, routed in reg16; both clock rows met; 55.05 um2 against a 45 um2 goal |
 | uvera_scff_2 | flop, double height | | | not drawn |
 | uvera_xnor2_1, uvera_xor4_1, uvera_chg4_1 | comparators | | | not drawn |
 
@@ -86,9 +86,8 @@ share a short poly bridge and have the least li1. Its Liberty gives Q
 `make char` on the extracted netlist. uvera_scff_1 is
 the reference paper's split-controlled flip-flop, reconstructed from its text:
 its datasheet, views/doc/uvera_scff_1.md, gives the devices, the phases, the
-reading chosen, the sizes and its Liberty figures beside dfxtp_1's. Clock
-energy against the kit's flops on extracted netlists comes with the clock
-bench.
+reading chosen, the sizes and its Liberty figures beside dfxtp_1's. Its clock
+energy against the kit's flops on extracted netlists is in reports/clock.md.
 
 ## The data-driven clock-gated flop
 
@@ -114,6 +113,17 @@ energy reads 0.39 to 0.40 x the schematic dfxtp_1, whose own figure is less
 than half its extracted one. uvera_scff_1's core is drawn for its wider
 overhead margin.
 
+On the extracted netlists (clock_ddcg_1, `make study`), the cell takes
+11.9 fJ of clock energy a cycle with D held at tt_025C_1v80, 0.242 x
+dfxtp_1's 49.2 fJ against the 0.4 row, and 9.3 fJ (0.239 x) at
+ss_100C_1v60. With D changing every cycle it takes 128.2 fJ (1.41 x), so it
+saves clock energy over dfxtp_1 while D changes in fewer than 40.1% of the
+cycles at tt (39.0% at ss). Its CLK->Q + setup is 794 ps at tt, 1.84 x
+dfxtp_1's, against the 2.0 row. uvera_scff_1 takes about the same clock
+energy with D held (11.8 fJ) and less when it changes, so ddcg_1 pays off
+only where a stored bit must not see the clock: reports/clock.md says where
+each way of clocking wins.
+
 retention_ddcg_1 holds every stopped state for 100 us as the other flops'
 benches do, and each CLK-high state twice: once after an edge that fired
 (EL = 1, GCK high) and once after one that did not (EL = 0, GCK low). On the
@@ -132,8 +142,8 @@ testbenches' decks (`POWER_UP` in uvera/cells).
 block/reg16 is a 16-bit register that a real flow places and routes with
 the library's views: bits 0 to 3 on uvera_scff_1, a uvera_dqcmp_1 that
 compares d[0] with q[0], and a uvera_xor2_1 on q[0] and q[1]. Bits 4 to 7
-are uvera_scffm_1. Bits 8 to 15 stand on the kit's dfxtp_1 until ddcg_1 (next issue) and
-scff_2 are drawn.
+are uvera_scffm_1 and bits 8 to 11 uvera_ddcg_1. Bits 12 to 15 stand on the
+kit's dfxtp_1 until scff_2 is drawn.
 `make block` runs ORFS on sky130hd in build/block/work with the cells' LEF
 and GDS, the committed tt Liberty and the extra site uvera_dbl, and copies
 6_final.odb and 6_final.gds to build/block/reg16, where `signoff run`
@@ -151,12 +161,20 @@ rail shapes with the followpins under them.
 
 ## The clock bench
 
-clock_scff_1 runs uvera_scff_1, dfxtp_1, and dfxtp_1 behind a dlclkp_1 on
-their extracted netlists, each CLK driven through a kit clkbuf_1, and
-prints their clock energy with D held and toggling, CLK capacitance, and
-CLK->Q and setup for each data value. `make study` writes the same figures
-at both corners to reports/clock.md, with one dlclkp_1 shared by 4 and by
-16 dfxtp_1 beside them. Its transients print every 2 ps and let ngspice
+clock_scff_1, clock_scffm_1 and clock_ddcg_1 each run their flop, dfxtp_1,
+and dfxtp_1 behind a dlclkp_1 on their extracted netlists, each CLK driven
+through a kit clkbuf_1, and print their clock energy with D held at 0 and
+at 1, toggling every cycle and changing every other cycle, CLK capacitance,
+CLK->Q and setup for each data value, and the break-even activity over
+dfxtp_1. Leakage is subtracted as measured with the clock stopped 4 periods
+after the flop has run, in each held state, and a window whose two halves
+disagree fails the run. The break-even activity costs a cycle with random
+D as the held mean, plus the toggling excess a change, plus a cost for each
+run of changes (the enable of a gate rises and falls once a run), which the
+every-other-cycle segment gives. `make study` writes the same figures for
+every flop at both corners to reports/clock.md, with one dlclkp_1 shared by
+4 and by 16 dfxtp_1 beside them, and to uvera/cells/figures/clock.toml for
+the datasheets. Its transients print every 2 ps and let ngspice
 step up to 10 ps where nothing moves; CLK->Q moves by 0.7 ps against a
 2 ps cap on the step. Setup is searched in one ngspice process for each
 flop and data value, with the control-language bisection of `make char`
@@ -191,7 +209,8 @@ the widths of parallel fingers. Run the bench with
 It prints one `M<k> = share` line for each device, pfets and nfets in one
 natural order, then `vth0_mv` (the pfet's |Vth0|) and `vth0n_mv` (the
 nfet's Vth0). `make study` writes reports/stress.md, uvera_scff_1 beside
-uvera_scffm_1 device by device at both corners, pfets above nfets.
+uvera_scffm_1 and uvera_ddcg_1 device by device at both corners, pfets
+above nfets. stress_ddcg_1 prints its figures under no row.
 
 uvera_scffm_1 (uvera/cells/scffm.py) is scff_1 with the reference paper's
 changes as separate edits. Each was simulated alone at schematic level
