@@ -253,3 +253,19 @@ def test_flop_devices_follow_their_clock_and_data(tmp_path, scff_extracted):
     assert agrees(share["M11"], d_low, tolerance) and agrees(share["M12"], 1 - d_low, tolerance)
     assert agrees(share["M1"], 0.5, tolerance) and agrees(share["M14"], 0.5, tolerance)
     assert all(0 < v < 1 for v in share.values())
+
+
+@pytest.mark.parametrize("spread,fails", [(0.9e-4, False), (1.1e-4, True)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_report_takes_one_threshold_from_every_flops_run(spread, fails, order):
+    from uvera.studies import stressreport
+    base = {"pfet": 0.8697, "nfet": 0.7012}
+    runs = [({}, dict(base), "extracted"), ({}, {**base, "pfet": base["pfet"] + spread}, "extracted"),
+            ({}, dict(base), "extracted")][::order]
+    found = {corner: runs for corner in stressreport.CORNERS}
+    print(f"pfet Vth0 {spread * 1e3:.2f} mV apart, order {order}")
+    if fails:
+        with pytest.raises(ngspice.SimError, match="spans"):
+            stressreport.thresholds(found)
+    else:
+        assert stressreport.thresholds(found)["tt_025C_1v80"]["nfet"] == base["nfet"]
