@@ -3,6 +3,7 @@ import pathlib
 import re
 import shutil
 import subprocess
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -113,6 +114,300 @@ def test_search_record_with_a_wrong_midpoint_fails():
 def test_search_record_missing_fails():
     with pytest.raises(search.SearchError, match="incomplete"):
         search.parse("ref x 1\n", "x", 4)
+
+
+# the halving search record
+
+def halving(tag="x", lo=-100.0, hi=100.0, steps=4, edge=30.0, top=None):
+    """The record halve() writes for runs that pass from `edge` up; top is the
+    s of a passed reference run standing for the window's top."""
+    lines = [f"ref {tag} 1 {hi if top is None else top:g}", f"window {tag} {lo:g} {hi:g}"]
+    tried = {"top": top is not None, "bottom": False}
+    for n in range(steps):
+        mid = (lo + hi) / 2
+        ok = int(mid >= edge)
+        lines.append(f"step {tag} {n} {mid:g} {ok} 123.4")
+        lo, hi = (lo, mid) if ok else (mid, hi)
+        tried["top" if ok else "bottom"] = True
+    for side, value in (("top", hi), ("bottom", lo)):
+        if not tried[side]:
+            lines.append(f"end {tag} {side} {value:g} {int(value >= edge)} 123.4")
+    lines.append(f"result {tag} {hi:g}")
+    return "\n".join(lines) + "\n"
+
+
+def read_halving(text, steps=4, **kwargs):
+    at, top = search.read_reference(text, "x")
+    return search.read(text, "x", steps, after=at, **kwargs)
+
+
+def test_halving_gives_the_last_passing_value_with_no_end_run():
+    assert read_halving(halving()) == (37.5, 12.5, 4)
+
+
+@pytest.mark.parametrize("edge,value", [(-99.5, -87.5), (99.5, 100.0)])
+def test_halving_runs_the_end_no_halving_reached(edge, value):
+    found, width, ran = read_halving(halving(edge=edge))
+    print(f"edge {edge} ps: {found} ps after {ran} runs")
+    assert found == value and width == 12.5 and ran == 5
+
+
+@pytest.mark.parametrize("edge,side", [(-100.5, "bottom passes"), (100.5, "top fails")])
+def test_halving_window_just_short_of_the_edge_fails(edge, side):
+    with pytest.raises(search.SearchError, match=f"does not bracket \\(the {side}"):
+        read_halving(halving(edge=edge))
+
+
+def test_halving_with_the_reference_as_its_top_runs_no_top():
+    text = halving(edge=100.5, top=100.0)
+    assert "end x" not in text
+    assert read_halving(text, top=100.0) == (100.0, 12.5, 4)
+
+
+def test_halving_reference_away_from_the_top_fails():
+    with pytest.raises(search.SearchError, match="not at the window top"):
+        read_halving(halving(edge=100.5, top=100.0), top=99.9)
+
+
+@pytest.mark.parametrize("edge,old,new,match", [
+    (-99.5, "end x bottom -100 0 123.4\n", "", "ends run"),
+    (30.0, "result", "end x top 37.5 1 123.4\nresult", "ends run"),
+    (99.5, "end x top 100 1 123.4\n", "end x top 100 1 123.4\nend x top 100 1 123.4\n", "ends run"),
+    (30.0, "step x 1 50 1", "step x 1 40 1", "midpoint"),
+    (30.0, "step x 2 25 0", "step x 3 25 0", "numbered"),
+    (30.0, "result x 37.5", "result x 50", "not the last passing"),
+    (30.0, "window x -100 100", "window x -100 100.1", "not 200 ps wide")])
+def test_halving_record_that_does_not_hold_fails(edge, old, new, match):
+    text = halving(edge=edge)
+    assert old in text
+    with pytest.raises(search.SearchError, match=match):
+        read_halving(text.replace(old, new), width=200.0)
+
+
+def test_halving_window_width_within_print_rounding_holds():
+    text = halving().replace("window x -100 100", "window x -100 100.002")
+    assert read_halving(text, width=200.0)[0] == pytest.approx(37.5, abs=0.01)
+
+
+@pytest.mark.parametrize("steps", [3, 5])
+def test_halving_count_off_by_one_fails(steps):
+    with pytest.raises(search.SearchError, match="unconverged"):
+        read_halving(halving(steps=steps))
+
+
+@pytest.mark.parametrize("line", ["step x 1 abc 0 123.4", "step x 1 -50 0.5 123.4", "end x middle 100 1 123.4",
+                                  "result x", "window x -100", "ref x yes 100", "step x 1 -50 0 123.4 9"])
+def test_halving_garbled_line_fails(line):
+    text = halving().replace("step x 1 50 1 123.4", line).replace("ref x 1 100", line if "ref" in line else "ref x 1 100")
+    assert line in text
+    with pytest.raises(search.SearchError, match="garbled"):
+        read_halving(text)
+
+
+@pytest.mark.parametrize("drop", ["ref", "window", "result"])
+def test_halving_missing_line_fails(drop):
+    text = "".join(line + "\n" for line in halving().splitlines() if not line.startswith(drop))
+    with pytest.raises(search.SearchError, match="reference runs|incomplete"):
+        read_halving(text)
+
+
+def test_halving_reference_that_failed_fails():
+    with pytest.raises(search.SearchError, match="did not pass"):
+        read_halving(halving().replace("ref x 1", "ref x 0"))
+
+
+def test_halving_record_out_of_order_fails():
+    lines = halving().splitlines()
+    with pytest.raises(search.SearchError, match="out of order"):
+        read_halving("\n".join(lines[:1] + lines[2:3] + lines[1:2] + lines[3:]) + "\n")
+    # a search before its own reference
+    with pytest.raises(search.SearchError, match="out of order"):
+        read_halving("\n".join(lines[1:2] + lines[:1] + lines[2:]) + "\n")
+
+
+@pytest.mark.parametrize("steps,top,bound", [(4, False, 5), (0, False, 2), (0, True, 1), (1, True, 2)])
+def test_halving_bound(steps, top, bound):
+    assert search.most(steps, top_passed=top) == bound
+
+
+def test_halving_never_runs_past_its_bound():
+    for edge in np.linspace(-99.9, 100.0, 400):
+        for top in (None, 100.0):
+            ran = read_halving(halving(edge=edge, top=top), top=top)[2]
+            assert ran <= search.most(4, top_passed=top is not None)
+
+
+@pytest.mark.parametrize("edge,top,match", [(3.3e-12, False, None), (-9.5e-12, False, None), (9.5e-12, False, None),
+                                            (-10.5e-12, False, "bottom passes"), (10.5e-12, False, "top fails"),
+                                            (9.7e-12, True, None)])
+def test_halving_control_lines_in_ngspice(tmp_path, edge, top, match):
+    """halve() run by ngspice on a pass rule with no transient, then read back."""
+    step = [f"let ok = s ge {edge:.9e}", "let tcq = 1e-10"]
+    control = [*search.declare(search.KEPT + search.HALVING_KEPT),
+               *search.reference("x", "10e-12", ["let ok = 1", "let tcq = 1e-10"]),
+               *search.halve("x", ("-10e-12", "10e-12"), 5, step, top_passed=top)]
+    deck = "* halving\nr1 1 0 1\nv1 1 0 1\n.control\n" + "\n".join(control) + "\nquit\n.endc\n.end\n"
+    log = ngspice.run(deck, tmp_path, "halve")
+    print("".join(line + "\n" for line in log.splitlines() if line.split(" ")[0] in search.RECORD), end="")
+    if match:
+        with pytest.raises(search.SearchError, match=match):
+            read_halving(log, steps=5, width=20.0, top=10.0 if top else None)
+        return
+    value, width, ran = read_halving(log, steps=5, width=20.0, top=10.0 if top else None)
+    assert width == pytest.approx(0.625, abs=0.01) and value - width < edge * 1e12 <= value + 0.01
+    assert ran == 5 + ("end x" in log)
+
+
+# constraint searches
+
+def constraint(corner, check="setup", edge="rise", indices=None):
+    """A constraint job on a stand-in bench, for its plan only."""
+    process, _temp, vdd = ngspice.corner(corner)
+    bench = SimpleNamespace(cell="uvera_scff_1", corner=corner, process=process, vdd=vdd, devices=30)
+    return jobs.Constraint(bench, indices or grid.grid("uvera_scff_1", corner), "/tmp/unused", check, edge)
+
+
+@pytest.mark.parametrize("corner", [TT, SS])
+def test_constraint_searches_end_finer_than_half_a_ps(corner):
+    job = constraint(corner)
+    for i, j, kind, steps, windows in job.searches():
+        widths = [2 * half / 2 ** count / 1e-12 for (_name, count), (_centre, half) in zip(steps, windows)]
+        print(f"{corner} {i},{j} {kind}: halvings {[c for _n, c in steps]}, final widths {widths} ps")
+        if kind == "full":
+            # the first point keeps the width of the full search it replaces
+            assert widths[-1] < 0.32
+        else:
+            assert widths[-1] <= jobs.RESOLUTION / 1e-12
+        if kind == "seeded":
+            assert widths[0] <= jobs.SEED_WIDTH / 1e-12
+            # the fine window reaches twice the largest seed offset seen
+            assert jobs.FINE_WINDOW / 2 / 1e-12 >= 2 * 4.0
+
+
+@pytest.mark.parametrize("corner,bound", [(TT, 143), (SS, 156)])
+def test_constraint_bound_is_a_reference_halvings_and_one_end_per_search(corner, bound):
+    job = constraint(corner)
+    count = sum(1 + sum(n + 1 for _name, n in steps) for *_ij, steps, _w in job.searches())
+    print(f"{corner}: at most {job.planned} transients")
+    assert job.planned == count == bound
+
+
+def test_pulse_width_runs_its_reference_as_the_top():
+    process, _temp, vdd = ngspice.corner(TT)
+    bench = SimpleNamespace(cell="uvera_scff_1", corner=TT, process=process, vdd=vdd, devices=30)
+    job = jobs.PulseWidth(bench, grid.grid("uvera_scff_1", TT), "/tmp/unused", "high")
+    assert job.planned == 3 * (1 + search.STEPS_FULL + 1)
+
+
+def test_bilinear_window_holds_its_allowance_of_the_ramp_change():
+    for corner in (TT, SS):
+        g = grid.grid("uvera_scff_1", corner)
+        for i, j, kind, _steps, windows in constraint(corner).searches():
+            if kind != "bilinear":
+                continue
+            change = (jobs.ramp(g.clock_slews[i]) - jobs.ramp(g.clock_slews[i - 1])
+                      + jobs.ramp(g.data_slews[j]) - jobs.ramp(g.data_slews[j - 1]))
+            half = windows[0][1]
+            assert 2.6 * 0.038 * change <= jobs.BEND * change <= half < 2 * jobs.BEND * change
+
+
+def test_seed_windows_alike_whichever_way_the_grid_runs():
+    g = grid.grid("uvera_scff_1", SS)
+    turned = grid.Grid(g.slews, g.loads, g.clock_slews[::-1], g.data_slews[::-1])
+    ahead = {(i, j): w for i, j, _k, _s, w in constraint(SS).searches()}
+    back = {(i, j): w for i, j, _k, _s, w in constraint(SS, indices=turned).searches()}
+    # the edges of a turned grid step the same ramps the other way
+    assert back[0, 1][0][1] == pytest.approx(ahead[0, 2][0][1]) and back[1, 0][0][1] == pytest.approx(ahead[2, 0][0][1])
+    assert back[1, 1][0][1] == pytest.approx(ahead[2, 2][0][1])
+
+
+@pytest.mark.parametrize("slews,steps", [((0.01, 0.0101, 0.0102), 1), ((0.01, 0.5, 1.5), 10)])
+def test_bilinear_search_halves_at_least_once(slews, steps):
+    job = constraint(TT, indices=grid.Grid(grid.grid("uvera_scff_1", TT).slews, (0.0005,) * 7, slews, slews))
+    found = {(i, j): s for i, j, _k, s, _w in job.searches()}
+    assert found[1, 1] == [("fine", steps)]
+
+
+@pytest.mark.parametrize("ramp_s,least,step", [(16.7e-12, 50e-12, "5.000e-11"), (16.7e-12, 1e-12, "4.175e-12"),
+                                               (1e-9, 50e-12, "5.000e-11"), (1e-9, 60e-12, "6.000e-11")])
+def test_time_step_takes_the_larger_of_the_rule_and_the_least(ramp_s, least, step):
+    assert constraint(TT).tran(1e-9, ramp_s, least).split()[1] == step
+
+
+@pytest.mark.parametrize("bounded,planned,ran,fails", [(True, 10, 10, False), (True, 10, 9, False), (True, 10, 11, True),
+                                                       (False, 10, 9, True), (False, 10, 11, True),
+                                                       (False, 10, 10, False)])
+def test_execute_holds_a_job_to_its_plan_or_bound(bounded, planned, ran, fails):
+    class Fake:
+        name = "fake"
+        bench = SimpleNamespace(cell="c", corner=TT)
+
+        def __init__(self):
+            self.bounded, self.planned, self.transients = bounded, planned, 0
+
+        def run(self):
+            self.transients = ran
+            return "done"
+
+        def fail(self, message):
+            return CharError("c", TT, "fake", message)
+    if fails:
+        with pytest.raises(CharError, match=f"ran {ran} transients, planned {'at most ' * bounded}{planned}"):
+            characterise.execute(Fake())
+    else:
+        assert characterise.execute(Fake())[:2] == ("done", ran)
+
+
+@pytest.mark.parametrize("rows,fails", [(5, False), (4, True), (6, True)])
+def test_a_transient_missing_from_the_records_fails(rows, fails):
+    job = constraint(TT)
+    job.transients = 5
+    log = "No. of Data Rows : 1309\n" * rows
+    if fails:
+        with pytest.raises(CharError, match=f"ngspice ran {rows} transients, the search records hold 5"):
+            job.check_runs(log)
+    else:
+        job.check_runs(log)
+
+
+def committed(corner, cell, pin, kind, table):
+    """One constraint table of the committed library, in ns."""
+    lib = parse((ROOT / f"views/lib/uvera__{corner}.lib").read_text().split("\n", 1)[1])
+    timing = [t for t in lib.one("cell", cell).one("pin", pin).find("timing") if t.attrs["timing_type"] == kind]
+    return timing[0].one(table).numbers("values")
+
+
+def test_constraint_search_agrees_with_the_committed_library(tmp_path, extracted):
+    """setup_rise of uvera_scff_1 at tt: point (0,0) runs the full search's
+    transients again, and every other point lies within the committed width
+    (11 halvings of its seeded window) below and 0.5 ps above it."""
+    bench = Bench("uvera_scff_1", extracted / "uvera_scff_1.spice", TT)
+    g = grid.grid("uvera_scff_1", TT)
+    job = jobs.Constraint(bench, g, tmp_path, "setup", "rise")
+    found = np.array(characterise.execute(job)[0]["values"]).ravel()
+    before = np.array(committed(TT, "uvera_scff_1", "D", "setup_rising", "rise_constraint"))
+    print(f"{job.transients} transients of at most {job.planned}")
+    for k, (new, old) in enumerate(zip(found, before)):
+        i, j = divmod(k, 3)
+        pi, pj = (i, j - 1) if j else (i - 1, j)
+        half = abs(jobs.ramp(g.clock_slews[i]) - jobs.ramp(g.clock_slews[pi])) \
+            + abs(jobs.ramp(g.data_slews[j]) - jobs.ramp(g.data_slews[pj])) + jobs.PACE["tt"][2] / 2
+        width = 2 * half / 2 ** 11 / 1e-9
+        print(f"{i},{j}: {new:.5f} ns, committed {old:.5f} ns, {(new - old) * 1e3:+.2f} ps")
+        if k == 0:
+            assert new == pytest.approx(old, abs=1e-5)
+        else:
+            assert -width - 1e-5 < new - old < 0.5e-3 + 1e-5
+    assert job.transients <= job.planned
+
+
+def test_pulse_width_search_repeats_the_committed_values(tmp_path, extracted):
+    bench = Bench("uvera_scff_1", extracted / "uvera_scff_1.spice", TT)
+    job = jobs.PulseWidth(bench, grid.grid("uvera_scff_1", TT), tmp_path, "high")
+    found = characterise.execute(job)[0]["values"]
+    before = committed(TT, "uvera_scff_1", "CLK", "min_pulse_width", "rise_constraint")
+    print(f"{job.transients} transients of at most {job.planned}: {found} ns, committed {before} ns")
+    assert found == pytest.approx(before, abs=1e-5) and job.transients <= job.planned
 
 
 # Liberty reading and grids

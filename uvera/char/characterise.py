@@ -42,8 +42,8 @@ def execute(job):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = job.run()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if job.transients != job.planned:
-        raise job.fail(f"ran {job.transients} transients, planned {job.planned}")
+    if job.transients > job.planned or (not job.bounded and job.transients != job.planned):
+        raise job.fail(f"ran {job.transients} transients, planned {'at most ' * job.bounded}{job.planned}")
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return result, job.transients, cpu
 
@@ -142,7 +142,7 @@ def characterise(names, corners, root="build/char", extracted="build/extracted",
             except (ngspice.SimError, LibertyError) as e:
                 raise CharError(name, corner, "plan", str(e)) from None
     workers = workers or ngspice.cores()
-    log(f"uvera char: {len(todo)} jobs, {sum(j.planned for j in todo)} transients, {workers} workers")
+    log(f"uvera char: {len(todo)} jobs, at most {sum(j.planned for j in todo)} transients, {workers} workers")
     start = time.time()
     results = run_jobs(todo, workers, log)
     for corner in corners:

@@ -1,5 +1,6 @@
 """Characterisation analyses, one class each"""
 import itertools
+import math
 import pathlib
 import re
 
@@ -15,6 +16,17 @@ PUSHOUT = 0.10                                # violation_delay_degrade_pct
 SETTLED = 0.02                                # share of vdd an output may miss its rail by
 STEP = (0.25, 4e-12, 50e-12)                  # largest time step: share of the ramp, floor, cap
 SLOW_SHARE = 0.05                             # the cap's share of a slow ramp
+
+# Constraint searches: the seeding pass's time step and final width, the
+# window and final width of a seeded point, and the bilinear guess's window
+# per second of ramp change. A seed fell up to 4.0 ps from its point's final
+# value and a bilinear guess up to 0.038 s per s of ramp change, so the
+# windows reach twice and 2.6 times as far.
+SEED_STEP = 50e-12
+SEED_WIDTH = 2e-12
+FINE_WINDOW = 16e-12
+RESOLUTION = 0.5e-12
+BEND = 0.1
 
 # settling time: (fixed s, s per pF of load) and the search margin in s
 PACE = {"tt": (0.6 * NS, 150 * NS, 1.0 * NS), "ss": (1.2 * NS, 300 * NS, 2.5 * NS)}
@@ -64,6 +76,8 @@ class Job:
     """One ngspice process in its own folder."""
 
     kind = "job"
+    # planned is the exact count, or for a search the most it may run
+    bounded = False
 
     def __init__(self, bench, grid, folder):
         self.bench = bench
@@ -106,10 +120,10 @@ class Job:
         if abs(value - target * self.vdd) > SETTLED * self.vdd:
             raise self.fail(f"{what}: {value:.3f} V, not settled at {target * self.vdd:.2f} V")
 
-    def tran(self, stop, ramp_s):
+    def tran(self, stop, ramp_s, least=0.0):
         share, floor, cap = STEP
         # let slow ramps take longer steps
-        step = min(max(ramp_s * share, floor), max(cap, ramp_s * SLOW_SHARE))
+        step = max(min(max(ramp_s * share, floor), max(cap, ramp_s * SLOW_SHARE)), least)
         # run a little past the last measure, which ngspice refuses at the very end
         return f"tran {step:.3e} {stop + 20e-12:.6e} 0 {step:.3e}"
 
@@ -252,6 +266,12 @@ class FlopJob(Job):
     def pwl(self, source, events, r, start=0):
         return f"alter @v{source}[pwl] = {vector(np.ravel(ramp_points(events, self.vdd, r, start)))}"
 
+    def check_runs(self, log):
+        """Refuse a log with a transient that no search record holds."""
+        ran = len(re.findall(r"^No\. of Data Rows", log, re.M))
+        if ran != self.transients:
+            raise self.fail(f"ngspice ran {ran} transients, the search records hold {self.transients}")
+
 
 class ClockToQ(FlopJob):
     """CLK->Q delay, Q slew and the energy of each Q edge over the grid."""
@@ -307,7 +327,14 @@ class ClockToQ(FlopJob):
 
 class Constraint(FlopJob):
     """Setup or hold for D rising or falling: the D edge time, from CLK's 50%,
-    at which CLK->Q has grown by 10%, by bisection on the 3x3 grid."""
+    at which CLK->Q has grown by 10%, by bisection on the 3x3 grid.
+
+    Point (0,0) halves the whole reach. A point on the first row or column
+    first narrows its neighbour's window with a cheap coarse-step pass, then
+    halves a few ps around that seed. An inner point halves around the
+    bilinear guess from its three searched neighbours."""
+
+    bounded = True
 
     def __init__(self, bench, grid, folder, check, edge):
         if check not in ("setup", "hold") or edge not in ("rise", "fall"):
@@ -321,7 +348,11 @@ class Constraint(FlopJob):
 
     @property
     def planned(self):
-        return (3 + search.STEPS_FULL) + 8 * (3 + search.STEPS_SEEDED)
+        """The most transients the searches may run."""
+        count = 0
+        for _i, _j, _kind, steps, _windows in self.searches():
+            count += 1 + sum(search.most(n, top_passed=(k == "full")) for k, n in steps)
+        return count
 
     def captured(self):
         """The value stored at the measured edge: setup keeps D's new value,
@@ -329,70 +360,121 @@ class Constraint(FlopJob):
         new = 1 if self.edge == "rise" else 0
         return new if self.check == "setup" else 1 - new
 
-    def run(self):
+    def point(self, i, j, least=0.0):
+        """(CLK and load lines, transient lines for the current s, reach) of one
+        grid point; least is the smallest time step."""
         g = self.grid
         load = g.loads[0]
         margin = self.pace[2]
         v = self.captured()
         vh = DELAY * self.vdd
-        control, tags = [], []
-        order = [(i, j) for i in range(len(g.clock_slews)) for j in range(len(g.data_slews))]
-        for i, j in order:
-            r, rd = ramp(g.clock_slews[i]), ramp(g.data_slews[j])
-            reach = r + rd + margin
-            settle = self.settle(r, load)
-            low = 1.5 * r + 2.5 * rd + margin + 0.1 * NS
-            high = 1.5 * (r + rd) + margin + settle
-            ta, fa = 0.1 * NS, 0.1 * NS + high
-            tb, fb = fa + low, fa + low + high
-            clk50 = tb + r / 2
-            tag = f"{self.name}_{i}_{j}"
+        r, rd = ramp(g.clock_slews[i]), ramp(g.data_slews[j])
+        reach = r + rd + margin
+        settle = self.settle(r, load)
+        low = 1.5 * r + 2.5 * rd + margin + 0.1 * NS
+        high = 1.5 * (r + rd) + margin + settle
+        ta, fa = 0.1 * NS, 0.1 * NS + high
+        tb, fb = fa + low, fa + low + high
+        clk50 = tb + r / 2
 
-            # vd's times are set from s inside the loop
-            if self.check == "setup":
-                base = [0, (1 - v) * self.vdd, 1, (1 - v) * self.vdd, 2, v * self.vdd]
-                times = [f"let pw[2] = {clk50 - rd / 2:.9e} - s", "let pw[4] = pw[2] + " + f"{rd:.9e}"]
-            else:
-                early = fa + r
-                base = [0, (1 - v) * self.vdd, early, (1 - v) * self.vdd, early + rd, v * self.vdd,
-                        3, v * self.vdd, 4, (1 - v) * self.vdd]
-                times = [f"let pw[6] = {clk50 - rd / 2:.9e} + s", "let pw[8] = pw[6] + " + f"{rd:.9e}"]
-            sense = "rise" if v else "fall"
-            step = [f"compose pw values {' '.join(f'{x:.9e}' for x in base)}", *times,
-                    "alter @vd[pwl] = pw", self.tran(fb, min(r, rd)),
-                    "let mtq = 1", f"meas tran mtq when v(q)={vh:g} {sense}=1 td={tb:.6e}",
-                    "let mqe = -1", f"meas tran mqe find v(q) at={fb:.6e}",
-                    f"let tcq = mtq - {clk50:.9e}",
-                    f"let ok = (tcq le {1 + PUSHOUT:g}*tref) and (abs(mqe - {v * self.vdd:g}) lt {0.1 * self.vdd:g})",
-                    "destroy all"]
-            k = order.index((i, j))
-            if k == 0:
-                window, steps = (f"{-reach:.9e}", f"{reach:.9e}"), search.STEPS_FULL
-            else:
-                pi, pj = (i, j - 1) if j else (i - 1, j)
-                seed = f"res_{pi}_{pj}"
-                pr, prd = ramp(g.clock_slews[pi]), ramp(g.data_slews[pj])
-                w = abs(r - pr) + abs(rd - prd) + margin / 2
-                window, steps = (f"{seed} - {w:.9e}", f"{seed} + {w:.9e}"), search.STEPS_SEEDED
-            control += [self.pwl("clk", [(ta, 1), (fa, 0), (tb, 1)], r), f"alter cl_q = {load * PF:.6e}",
-                        *search.block(tag, window, steps, step, f"{reach:.9e}"), f"let res_{i}_{j} = hi"]
-            tags.append((i, j, tag, steps))
-        control = search.declare(search.KEPT + tuple(f"res_{i}_{j}" for i, j in order)) + control
-        log = self.simulate(self.body(load), control, may_fail=("mtq",))
-        self.transients = sum(3 + steps for *_, steps in tags)
+        # vd's times are set from s inside the loop
+        if self.check == "setup":
+            base = [0, (1 - v) * self.vdd, 1, (1 - v) * self.vdd, 2, v * self.vdd]
+            times = [f"let pw[2] = {clk50 - rd / 2:.9e} - s", "let pw[4] = pw[2] + " + f"{rd:.9e}"]
+        else:
+            early = fa + r
+            base = [0, (1 - v) * self.vdd, early, (1 - v) * self.vdd, early + rd, v * self.vdd,
+                    3, v * self.vdd, 4, (1 - v) * self.vdd]
+            times = [f"let pw[6] = {clk50 - rd / 2:.9e} + s", "let pw[8] = pw[6] + " + f"{rd:.9e}"]
+        sense = "rise" if v else "fall"
+        step = [f"compose pw values {' '.join(f'{x:.9e}' for x in base)}", *times,
+                "alter @vd[pwl] = pw", self.tran(fb, min(r, rd), least),
+                "let mtq = 1", f"meas tran mtq when v(q)={vh:g} {sense}=1 td={tb:.6e}",
+                "let mqe = -1", f"meas tran mqe find v(q) at={fb:.6e}",
+                f"let tcq = mtq - {clk50:.9e}",
+                f"let ok = (tcq le {1 + PUSHOUT:g}*tref) and (abs(mqe - {v * self.vdd:g}) lt {0.1 * self.vdd:g})",
+                "destroy all"]
+        setup = [self.pwl("clk", [(ta, 1), (fa, 0), (tb, 1)], r), f"alter cl_q = {load * PF:.6e}"]
+        return setup, step, reach
+
+    def searches(self):
+        """Per grid point in search order: (i, j, kind, [(pass, halvings)], windows).
+
+        kind is full, seeded or bilinear; each window is a (centre, half
+        width) pair of a control expression and seconds."""
+        g = self.grid
+        margin = self.pace[2]
+        ramps = [ramp(x) for x in g.clock_slews], [ramp(x) for x in g.data_slews]
+        found = []
+        for i in range(len(g.clock_slews)):
+            for j in range(len(g.data_slews)):
+                r, rd = ramps[0][i], ramps[1][j]
+                if i == j == 0:
+                    reach = r + rd + margin
+                    found.append((i, j, "full", [("full", search.STEPS_FULL)], [("0", reach)]))
+                elif i == 0 or j == 0:
+                    pi, pj = (i, j - 1) if j else (i - 1, j)
+                    half = abs(r - ramps[0][pi]) + abs(rd - ramps[1][pj]) + margin / 2
+                    coarse = math.ceil(math.log2(2 * half / SEED_WIDTH))
+                    fine = round(math.log2(FINE_WINDOW / RESOLUTION))
+                    found.append((i, j, "seeded", [("coarse", coarse), ("fine", fine)],
+                                  [(f"res_{pi}_{pj}", half), ("seed", FINE_WINDOW / 2)]))
+                else:
+                    change = abs(r - ramps[0][i - 1]) + abs(rd - ramps[1][j - 1])
+                    steps = max(1, math.ceil(math.log2(2 * BEND * change / RESOLUTION)))
+                    guess = f"res_{i}_{j - 1} + res_{i - 1}_{j} - res_{i - 1}_{j - 1}"
+                    found.append((i, j, "bilinear", [("fine", steps)], [(guess, RESOLUTION * 2 ** (steps - 1))]))
+        return found
+
+    def run(self):
+        g = self.grid
+        control, plan = [], self.searches()
+        for i, j, _kind, steps, windows in plan:
+            setup, step, reach = self.point(i, j)
+            tag = f"{self.name}_{i}_{j}"
+            control += [*setup, *search.reference(tag, f"{reach:.9e}", step,
+                                                  judge=(f"let ok = ok and (tcq le {1 + PUSHOUT:g}*tref)",))]
+
+            # search each pass, keeping the coarse bracket's middle as the seed
+            for (name, count), (centre, half) in zip(steps, windows):
+                window = (f"{centre} - {half:.9e}", f"{centre} + {half:.9e}")
+                if name == "full":
+                    control += search.halve(tag, window, count, step, top_passed=True)
+                elif name == "coarse":
+                    # a coarse time step is cheap where a fast ramp sets a fine one
+                    coarse = self.point(i, j, least=SEED_STEP)[1]
+                    control += [*search.halve(f"{tag}_coarse", window, count, coarse), "let seed = (lo + hi) / 2"]
+                else:
+                    control += search.halve(tag, window, count, step)
+            control.append(f"let res_{i}_{j} = hi")
+
+        # run, then check every record and count its transients
+        kept = search.KEPT + search.HALVING_KEPT + ("seed",) + tuple(f"res_{i}_{j}" for i, j, *_ in plan)
+        log = self.simulate(self.body(g.loads[0]), search.declare(kept) + control, may_fail=("mtq",))
         table = np.zeros((len(g.clock_slews), len(g.data_slews)))
-        for i, j, tag, steps in tags:
-            try:
-                value, _ = search.parse(log, tag, steps)
-            except search.SearchError as e:
-                raise self.fail(str(e)) from None
-            table[i, j] = value * PF / NS
+        self.transients = 0
+        try:
+            for i, j, _kind, steps, windows in plan:
+                tag = f"{self.name}_{i}_{j}"
+                at, top = search.read_reference(log, tag)
+                self.transients += 1
+                for (name, count), (_centre, half) in zip(steps, windows):
+                    which = f"{tag}_coarse" if name == "coarse" else tag
+                    value, _width, ran = search.read(log, which, count, width=2 * half / PF,
+                                                     top=top if name == "full" else None, after=at)
+                    self.transients += ran
+                table[i, j] = value * PF / NS
+        except search.SearchError as e:
+            raise self.fail(str(e)) from None
+        self.check_runs(log)
         return {"check": self.check, "edge": self.edge, "values": table.tolist()}
 
 
 class PulseWidth(FlopJob):
     """Least CLK high or low pulse, 50% to 50%, that still stores both values
     with CLK->Q grown by no more than 10%."""
+
+    bounded = True
 
     def __init__(self, bench, grid, folder, level):
         if level not in ("high", "low"):
@@ -406,7 +488,8 @@ class PulseWidth(FlopJob):
 
     @property
     def planned(self):
-        return 3 * (3 + search.STEPS_FULL)
+        """The most transients the searches may run."""
+        return 3 * (1 + search.most(search.STEPS_FULL, top_passed=True))
 
     def run(self):
         g = self.grid
@@ -446,21 +529,27 @@ class PulseWidth(FlopJob):
                     f"let ok = (d1 le {1 + PUSHOUT:g}*tref1) and (d2 le {1 + PUSHOUT:g}*tref2)"
                     f" and (mq1 gt {0.9 * self.vdd:g}) and (mq2 lt {0.1 * self.vdd:g})",
                     "destroy all"]
+            # the reference run is the window's top
             control += [f"alter cl_q = {load * PF:.6e}",
-                        *search.block(tag, ("1e-12", f"{top:.9e}"), search.STEPS_FULL, step, f"{top:.9e}",
-                                      init=("let tref1 = 1", "let tref2 = 1"),
-                                      keep=("let tref1 = d1", "let tref2 = d2"))]
-            tags.append(tag)
-        control = search.declare(search.KEPT) + control
+                        *search.reference(tag, f"{top:.9e}", step, init=("let tref1 = 1", "let tref2 = 1"),
+                                          keep=("let tref1 = d1", "let tref2 = d2"),
+                                          judge=(f"let ok = ok and (d1 le {1 + PUSHOUT:g}*tref1)"
+                                                 f" and (d2 le {1 + PUSHOUT:g}*tref2)",)),
+                        *search.halve(tag, ("1e-12", f"{top:.9e}"), search.STEPS_FULL, step, top_passed=True)]
+            tags.append((tag, top))
+        control = search.declare(search.KEPT + search.HALVING_KEPT) + control
         log = self.simulate(self.body(load), control, may_fail=("mt1", "mt2"))
-        self.transients = len(tags) * (3 + search.STEPS_FULL)
+        self.transients = 0
         values = []
-        for tag in tags:
-            try:
-                value, _ = search.parse(log, tag, search.STEPS_FULL)
-            except search.SearchError as e:
-                raise self.fail(str(e)) from None
-            values.append(value * PF / NS)
+        try:
+            for tag, top in tags:
+                at, ref = search.read_reference(log, tag)
+                value, _width, ran = search.read(log, tag, search.STEPS_FULL, width=(top - 1e-12) / PF, top=ref, after=at)
+                self.transients += 1 + ran
+                values.append(value * PF / NS)
+        except search.SearchError as e:
+            raise self.fail(str(e)) from None
+        self.check_runs(log)
         return {"level": self.level, "values": values}
 
     def pulse_lines(self, head, starts, r):
