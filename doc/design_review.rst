@@ -38,8 +38,9 @@ yet, ``open:`` names the part of the project that will.
        is not drawn
      - serious
      - One bench per cell, each running its own references.
-     - retention_scff_1 and clock_scff_1 run in ``signoff run`` with
-       scffm_1, ddcg_1 and scff_2 not drawn, each running its own
+     - retention_scff_1 and clock_scff_1 ran in ``signoff run`` with
+       scffm_1, ddcg_1 and scff_2 not drawn; clock_ddcg_1 and
+       retention_ddcg_1 run now with scff_2 not drawn, each running its own
        references
    * - R4
      - the plan's CI budget summed to 79 min on 2 cores against 60, and
@@ -150,7 +151,8 @@ yet, ``open:`` names the part of the project that will.
        larger sum of the DUT over the larger sum of dfxtp_1.
      - clock_scff_1 prints tcq and setup for D rising and for D falling;
        tests/test_clock.py picks the larger sum with unequal sums in both
-       orders
+       orders. In clock_ddcg_1 D falling sets the overhead at tt_025C_1v80
+       (534 + 261 = 795 ps against 423 + 348 = 771 ps for D rising)
    * - R14
      - the plan forbade M3 below the CLK pfet, the one static reading of the
        master
@@ -199,8 +201,9 @@ yet, ``open:`` names the part of the project that will.
      - tests/cases/ddcg/gate.py (gate with an ideal core, schematic): 8.2 fJ
        held at tt_025C_1v80 against 18 fJ and 6.3 fJ at ss_100C_1v60
        against 14.2 fJ, CLK 2.66 and 2.60 fF; tests/test_ddcg.py runs the
-       budget, the runt and the late-D cases at both corners. The extracted
-       clock bench clock_ddcg_1: open, with the next ddcg_1 issue
+       budget, the runt and the late-D cases at both corners. clock_ddcg_1
+       on extracted netlists: 11.9 fJ held, 0.242 x dfxtp_1, at
+       tt_025C_1v80 and 0.239 x at ss_100C_1v60 (``signoff run``)
    * - R18
      - with the double-height rows made first, pdn gives 6 of 13 VGND
        followpins VPWR
@@ -381,6 +384,30 @@ the same form.
      - tests/test_update_views.py: one delay of xor2_1 moved at tt, then
        ``signoff run --only rebuilt`` in a copy passes 23 of 23; the old
        order fails it on xor2_1's Verilog and datasheet
+   * - R39
+     - a flop took about 420 CPU-s at tt_025C_1v80 and 980 at ss_100C_1v60,
+       three quarters of it in the four constraint searches (129 transients
+       each): four flops, a third corner and the row cells would need about
+       7,500 CPU-s, 62 min on 2 cores for characterisation alone. The
+       seeded points of those searches also ended 1.3 to 5.4 ps wide, so
+       a value could read that much above the truth
+     - serious
+     - The first row and column take their seed from a coarse pass on a
+       50 ps time step and are halved 5 times in a 16 ps window; the inner
+       points are halved around the sum of their two neighbours less the
+       diagonal one; every point ends 0.5 ps wide or less, and a window end
+       is run only where no halving landed beside it. A window that does not
+       hold the answer fails the job. The constraint jobs take 25% to 43%
+       less CPU side by side with the old search, and every value lies
+       within 0.54 ps of a 20-halving reference; against the old values, 101
+       of 216 points moved by more than 1 ps, each by less than the old
+       search's own final step. CI is measured on 8 cores and on 2 cores
+       (Runs).
+     - tests/cases/char/compare.txt (before, after and reference at every
+       point of the three flops at both corners, with transients and CPU);
+       tests/test_char.py (windows just short at either end, ends run only
+       when needed, each garbled or missing record line, halvings one short
+       and one over, the transient bound)
    * - R40
      - uvera_ddcg_1 placed in 19 sites did not route: li1 finds no lane
        across the middle VPWR rail where P-row contacts sit every four or

@@ -48,6 +48,19 @@ kit's xor2_1, scff_1 those of dfxtp_1. Delays are 50% to 50%, slews 20% to
 80% of a straight-ramp input; setup, hold and the least pulse widths push
 CLK->Q out by 10%.
 
+A flop's setup or hold for one data edge is searched over the 3 x 3 grid of
+CLK and D slews in one ngspice process. The first point is halved 14 times
+over the whole reach of the two ramps. The other points of the first row
+and column take a seed from a coarse pass (50 ps time steps, ended 2 ps
+wide), then are halved 5 times in a 16 ps window with the real time step;
+the inner points are halved around the sum of their two neighbours less
+their diagonal one. Every point ends 0.5 ps wide or less. An end of a window
+is run only where no halving landed beside it, and a window that does not
+hold the answer fails the job. Against the earlier search (11 halvings of a
+window several ns wide, 2 to 5 ps final steps), every value moved by no more
+than that step, and lies within 0.54 ps of a 20-halving reference; the four
+constraint jobs of a flop take 25% to 43% less CPU (tests/cases/char/compare.txt).
+
 `make update-views` is the one writer of views/. It refuses, and leaves views/
 as it is, unless build/views holds the views of every drawn cell and a Liberty
 of every corner that contains every drawn cell. It commits the Liberty first
