@@ -495,8 +495,64 @@ Runs
 ----
 
 These runs were made on 2026-12-20 on an 8-core machine, with uvera_ddcg_1
-drawn. Of the CI run, the step times, the test count and every signoff line
-were read; the other runs' output was read in full.
+on bits 8 to 11 of reg16, its clock and stress benches, and the cheaper
+constraint searches. Of the CI runs, the step times, the test count and
+every signoff line were read; the other runs' output was read in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 62
+
+   * - run
+     - cores
+     - result
+   * - ``bash .ci/run`` on a clean clone (commit 84cbe85)
+     - 8
+     - Install 3 s, views 17 s, char 468 s, block 101 s, pytest 513 s (622
+       passed), ``signoff run`` 267 s, 1,371 s in all, exit 0 with
+       ``SIGNOFF OPEN``. rebuilt 28 of 28, faults 5 of 5, routed 8 of 12
+       (the four others are the undrawn cells).
+   * - ``taskset -c 0,1 bash .ci/run`` on a clean clone (commit 84cbe85)
+     - 2
+     - Install 3 s, views 18 s, char 1,740 s, block 123 s, pytest 688 s
+       (622 passed), ``signoff run`` 706 s, 3,281 s (54.7 min) in all,
+       exit 0 with ``SIGNOFF OPEN`` and the same items as on 8 cores: within
+       the 60 minutes, with 5 to spare. A fourth flop or a third corner at
+       today's rates would take it over.
+   * - ``signoff run signoff/uvera.toml`` in the work tree (commit badcff3)
+     - 8
+     - ``SIGNOFF OPEN``, every failing item under a pending row. spec 12 of
+       18: ddcg_1_e_held 0.242 x dfxtp_1 (tt) and 0.239 (ss) against 0.4,
+       ddcg_1_overhead 1.839 and 1.803 against 2.0; the stretch rows print
+       0.242 against 0.15, 1.839 against 1.3 and a CLK capacitance of 1.51 x
+       against 1.0. routed passes uses/uvera_ddcg_1.
+   * - ``make study`` (clock, then stress)
+     - 8
+     - reports/clock.md in 732 s (three flops, dfxtp_1, dlclkp_1 +
+       dfxtp_1 and one dlclkp_1 shared by 4 and 16 at both corners),
+       reports/stress.md in 100 s. The scff_1 and scffm_1 stress columns
+       are the same to the last digit as before.
+   * - ``make block`` with uvera_ddcg_1 on bits 8 to 11
+     - 8
+     - 46 cells (16 flops, 2 row cells, 3 clock buffers, a clock inverter,
+       8 repair buffers) and 16 taps, 719 um2 of cells at 47% utilisation;
+       detailed routing left 5, 2, 2 and then 0 violations; no setup or
+       hold violation at tt. The rail check passes after the power grid
+       (21 rows, 15 followpins) and after placement (40 rail shapes).
+       ``signoff run --only routed``: 8 of 12, the others the undrawn cells.
+   * - ``make char``, five cells at both corners, new searches
+     - 8
+     - 90 jobs, at most 5,404 transients planned, 444 s; 3,374 s of ngspice
+       CPU (scff_1 261 and 572 s, scffm_1 335 and 641 s, ddcg_1 511 and
+       975 s at tt and ss).
+   * - tests/cases/char/compare.py, with the old and new searches run side
+       by side on four cores and the old one again with 20 halvings
+     - 4
+     - The figures of tests/cases/char/compare.txt (R39).
+
+Runs of 2026-12-20 with uvera_ddcg_1 first drawn. Of the CI run, the step
+times, the test count and every signoff line were read; the other runs'
+output was read in full.
 
 .. list-table::
    :header-rows: 1

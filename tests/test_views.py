@@ -516,3 +516,19 @@ def test_missing_liberty_gives_no_tables(tmp_path):
         text = datasheet.text(CELLS[name](), libs)
         assert "The Liberty is not committed yet for tt_025C_1v80 and ss_100C_1v60" in text, name
         assert "cell_rise" not in text and "CLK->Q, Q rising" not in text and "capacitance at" not in text
+
+
+@pytest.mark.parametrize("corner", datasheet.CORNERS)
+def test_the_gate_delay_added_to_the_pairs_hold_meets_the_clock_study(corner):
+    """Hand check of the datasheet's dlclkp_1 + dfxtp_1 hold: the kit's
+    CLK->GCLK delay it adds against the gate's lag in the clock study, where
+    the pair's CLK->Q less dfxtp_1's is the gate's delay at a clkbuf_1 slew."""
+    gate, kit = datasheet.kit_cell(corner, datasheet.GATE), datasheet.kit_cell(corner, datasheet.REFERENCE)
+    lag = datasheet.delay(datasheet.arc(gate, "GCLK", "CLK").one("cell_rise"),
+                          datasheet.capacitance(kit, "CLK"))[0] * 1000
+    study = datasheet.clock_study()[corner]
+    for edge in ("rise", "fall"):
+        measured = study["gated"][f"tcq_{edge}_ps"] - study["dfxtp_1"][f"tcq_{edge}_ps"]
+        print(f"{corner} Q {edge}: the kit's CLK->GCLK {lag:.1f} ps, the study's lag {measured:.1f} ps")
+        # the Liberty's entry is at a 10 ps CLK slew, the study's through clkbuf_1
+        assert 0.65 * measured < lag < 1.0 * measured

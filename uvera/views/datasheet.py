@@ -618,7 +618,11 @@ def kit_comparison(cell, libs):
             f"The clock energy leaves out what D's driver spends. The cell's D pin is {fmt(extra)} fF larger than "
             f"dfxtp_1's, which costs the driver about {fmt(change, 1)} fJ more for each change of D at {TT} "
             "(half of C x vdd^2 a change). Counted in, the break-even activity falls to "
-            f"{activity(clock.break_even(driven, tt['dfxtp_1']))}.", ""]
+            f"{activity(clock.break_even(driven, tt['dfxtp_1']))}.", "",
+            f"uvera_scff_1, the core of this cell on its own, takes {fmt(tt['uvera_scff_1']['e_held_fj'], 1)} fJ "
+            f"with D held and {fmt(tt['uvera_scff_1']['e_toggle_fj'], 1)} fJ with D changing every cycle at {TT}, "
+            "so this cell takes less clock energy than uvera_scff_1 only while D changes in fewer than "
+            f"{activity(clock.break_even(tt[cell.name], tt['uvera_scff_1']))} of the cycles.", ""]
     return out
 
 GATE_PHASES = [

@@ -28,6 +28,11 @@ installed sign-off command `signoff`. Only a last line `SIGNOFF PASS` of
 failing item stands in `signoff/pending`, and no release is made while that
 list holds a row.
 
+CI runs `.ci/run`: it installs what it uses, then runs `make test` with an
+empty HOME and prints each step's wall time. On the 8-core machine it took
+23 min, and 55 min under `taskset -c 0,1`, of which characterisation took
+8 and 29 min (doc/design_review.rst, Runs).
+
 While working on one cell:
 
     make views CELL=uvera_dqcmp_1
@@ -36,6 +41,10 @@ While working on one cell:
     signoff run signoff/uvera.toml --only liberty,arcs
     signoff sim signoff/uvera.toml retention_scff_1 --corner ss_100C_1v60
     make update-views        # the one writer of views/, for a commit
+
+The library a corner gets is whole, so `make char CELL=...` needs the other
+drawn cells' figures from an earlier whole `make char` of that corner; on a
+fresh clone it stops and says so.
 
 `make char` extracts the cells with `signoff extract`, runs one ngspice
 process for each input and sense of a combinational cell and for each
@@ -133,9 +142,9 @@ ss_100C_1v60. With D changing every cycle it takes 128.2 fJ (1.41 x), so it
 saves clock energy over dfxtp_1 while D changes in fewer than 40.1% of the
 cycles at tt (39.0% at ss). Its CLK->Q + setup is 794 ps at tt, 1.84 x
 dfxtp_1's, against the 2.0 row. uvera_scff_1 takes about the same clock
-energy with D held (11.8 fJ) and less when it changes, so ddcg_1 pays off
-only where a stored bit must not see the clock: reports/clock.md says where
-each way of clocking wins.
+energy with D held (11.8 fJ) and less when D changes (71.6 fJ), so ddcg_1
+takes less than uvera_scff_1 only while D changes in fewer than 0.6% of the
+cycles: reports/clock.md says where each way of clocking wins.
 
 retention_ddcg_1 holds every stopped state for 100 us as the other flops'
 benches do, and each CLK-high state twice: once after an edge that fired

@@ -27,6 +27,8 @@ The clock figures come from the clock study (`make study`, reports/clock.md) on 
 
 The clock energy leaves out what D's driver spends. The cell's D pin is 4.72 fF larger than dfxtp_1's, which costs the driver about 7.6 fJ more for each change of D at tt_025C_1v80 (half of C x vdd^2 a change). Counted in, the break-even activity falls to 36.7%.
 
+uvera_scff_1, the core of this cell on its own, takes 11.8 fJ with D held and 71.6 fJ with D changing every cycle at tt_025C_1v80, so this cell takes less clock energy than uvera_scff_1 only while D changes in fewer than 0.6% of the cycles.
+
 The cell is 10.12 x 5.44 um (22 sites, double height on site uvera_dbl), with VGND on both outer rails and VPWR on the middle one. Place it as uvera_scff_1.
 
 ## Pins
