@@ -31,7 +31,7 @@ list holds a row.
 CI runs `.ci/run`: it installs what it uses, then runs `make test` with an
 empty HOME and prints each step's wall time. On the 8-core machine it took
 23 min, and 55 min under `taskset -c 0,1`, of which characterisation took
-8 and 29 min (doc/design_review.rst, Runs).
+8 and 29 min (design review, section Runs).
 
 While working on one cell:
 
