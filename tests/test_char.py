@@ -75,47 +75,6 @@ def test_short_pulse_turns_into_a_triangle_on_the_same_slopes():
     assert rising == pytest.approx(1.25e-9) and falling == pytest.approx(1.35e-9)
 
 
-# the search record
-
-def record(tag="x", steps=4, lo=-100.0, hi=100.0, passes=(1, 0, 1, 1), result=None, bracket=(1, 0), ref=1):
-    lines = [f"ref {tag} {ref}", f"window {tag} {lo:g} {hi:g}", f"bracket {tag} {bracket[0]} {bracket[1]}"]
-    for n, ok in enumerate(passes[:steps]):
-        mid = (lo + hi) / 2
-        lines.append(f"step {tag} {n} {mid:g} {ok} 123.4")
-        lo, hi = (lo, mid) if ok else (mid, hi)
-    lines.append(f"result {tag} {hi if result is None else result:g}")
-    return "\n".join(lines) + "\n"
-
-
-def test_search_record_gives_the_last_passing_value():
-    value, width = search.parse(record(), "x", 4)
-    assert value == pytest.approx(-37.5) and width == pytest.approx(12.5)
-
-
-def test_search_one_step_short_fails():
-    with pytest.raises(search.SearchError, match="unconverged"):
-        search.parse(record(passes=(1, 0, 1)), "x", 4)
-
-
-@pytest.mark.parametrize("kwargs,match", [
-    ({"bracket": (0, 0)}, "bracket"), ({"bracket": (1, 1)}, "bracket"),
-    ({"result": 40.0}, "not the last passing"), ({"ref": 0}, "reference")])
-def test_search_record_that_does_not_hold_fails(kwargs, match):
-    with pytest.raises(search.SearchError, match=match):
-        search.parse(record(**kwargs), "x", 4)
-
-
-def test_search_record_with_a_wrong_midpoint_fails():
-    text = record().replace("step x 1 -50 0", "step x 1 -40 0")
-    with pytest.raises(search.SearchError, match="midpoint"):
-        search.parse(text, "x", 4)
-
-
-def test_search_record_missing_fails():
-    with pytest.raises(search.SearchError, match="incomplete"):
-        search.parse("ref x 1\n", "x", 4)
-
-
 # the halving search record
 
 def halving(tag="x", lo=-100.0, hi=100.0, steps=4, edge=30.0, top=None):
@@ -243,7 +202,7 @@ def test_halving_never_runs_past_its_bound():
 def test_halving_control_lines_in_ngspice(tmp_path, edge, top, match):
     """halve() run by ngspice on a pass rule with no transient, then read back."""
     step = [f"let ok = s ge {edge:.9e}", "let tcq = 1e-10"]
-    control = [*search.declare(search.KEPT + search.HALVING_KEPT),
+    control = [*search.declare(search.KEPT),
                *search.reference("x", "10e-12", ["let ok = 1", "let tcq = 1e-10"]),
                *search.halve("x", ("-10e-12", "10e-12"), 5, step, top_passed=top)]
     deck = "* halving\nr1 1 0 1\nv1 1 0 1\n.control\n" + "\n".join(control) + "\nquit\n.endc\n.end\n"

@@ -449,7 +449,7 @@ class Constraint(FlopJob):
             control.append(f"let res_{i}_{j} = hi")
 
         # run, then check every record and count its transients
-        kept = search.KEPT + search.HALVING_KEPT + ("seed",) + tuple(f"res_{i}_{j}" for i, j, *_ in plan)
+        kept = search.KEPT + ("seed",) + tuple(f"res_{i}_{j}" for i, j, *_ in plan)
         log = self.simulate(self.body(g.loads[0]), search.declare(kept) + control, may_fail=("mtq",))
         table = np.zeros((len(g.clock_slews), len(g.data_slews)))
         self.transients = 0
@@ -537,7 +537,7 @@ class PulseWidth(FlopJob):
                                                  f" and (d2 le {1 + PUSHOUT:g}*tref2)",)),
                         *search.halve(tag, ("1e-12", f"{top:.9e}"), search.STEPS_FULL, step, top_passed=True)]
             tags.append((tag, top))
-        control = search.declare(search.KEPT + search.HALVING_KEPT) + control
+        control = search.declare(search.KEPT) + control
         log = self.simulate(self.body(load), control, may_fail=("mt1", "mt2"))
         self.transients = 0
         values = []

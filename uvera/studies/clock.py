@@ -40,7 +40,7 @@ class Timing:
     out by 10%, for one data value, with CLK driven through clkbuf_1.
 
     The whole search runs in one ngspice process: a reference with a whole
-    period of setup, the window's two ends, then STEPS halvings."""
+    period of setup, which is the window's top, then STEPS halvings."""
 
     tag = "setup"
 
@@ -98,9 +98,11 @@ class Timing:
         """The search's control lines around one transient command."""
         T = self.period
         step = self.step(tran, edges)
-        return [*search.declare(search.KEPT + ("clock_pass", "reset_worst", "clock_ps", "reference_ps")),
-                "save v(clk) v(q)",
-                *search.block(self.tag, (f"{-T / 4:.9e}", f"{T:.9e}"), STEPS, step, f"{T:.9e}"),
+        kept = search.KEPT + ("clock_pass", "reset_worst", "clock_ps", "reference_ps")
+        # the reference run, a whole period of setup, stands for the window's top
+        return [*search.declare(kept), "save v(clk) v(q)",
+                *search.reference(self.tag, f"{T:.9e}", step, judge=(f"let ok = ok and (tcq le {1 + PUSHOUT:g}*tref)",)),
+                *search.halve(self.tag, (f"{-T / 4:.9e}", f"{T:.9e}"), STEPS, step, top_passed=True),
                 "let clock_ps = clock_pass * 1e12", "let reference_ps = tref * 1e12",
                 f"echo \"figures {self.tag} $&reference_ps $&clock_ps $&reset_worst\""]
 
@@ -130,7 +132,8 @@ class Timing:
         if reset > 0.1 * b.vdd:
             raise ngspice.SimError(f"{b.cell}: the reset cycle left Q {reset:.3f} V off {(1 - self.value) * b.vdd:g} V")
         try:
-            last, width = search.parse(log, self.tag, STEPS)
+            at, top = search.read_reference(log, self.tag)
+            last, width, _ = search.read(log, self.tag, STEPS, width=1.25 * T * 1e12, top=top, after=at)
         except search.SearchError as e:
             raise ngspice.SimError(f"{b.cell}: {e}") from None
         # refuse a search that never passed
@@ -182,30 +185,36 @@ class Energy:
                 "held1": (held1 + span + 4 * T, toggle - T / 4)}
         return starts, edges, d, leak, stop
 
-    def run(self):
+    def drive(self, name, edges, d, stop, extra=()):
+        """One transient with CLK through the DUT's own clkbuf_1 beside an
+        unloaded one: (waveforms, power from the DUT's and its buffer's supplies)."""
         b, T = self.bench, self.period
-        starts, edges, d, windows, stop = self.schedule()
-        settled(edges, {k: w for k, w in windows.items() if k != "start"}, T)
-        span = (CYCLES + 2) * T
         clk = []
         for e in edges:
             clk += [(e, 1), (e + T / 2, 0)]
-        # an enable high exactly in the cycles whose edge takes a new D, as a data-driven one would be
-        enable = [(starts["held0"], 0), (starts["toggle"], 1)]
-        for k in range(0, CYCLES, 2):
-            enable += [(starts["alternate"] + (k + 1.6) * T, 0), (starts["alternate"] + (k + 2.6) * T, 1)]
-        gate = [f"vgate gate 0 {pwl(enable, b.vdd, RAMP, start=1)}"] if "GATE" in b.ports else []
-        sources = [*gate, f"vramp ramp 0 {pwl(clk, b.vdd, RAMP)}",
+        sources = [*extra, f"vramp ramp 0 {pwl(clk, b.vdd, RAMP)}",
                    f"vd d 0 {pwl(d, b.vdd, RAMP)}",
                    f"vbuf vbuf 0 {b.vdd}", f"vidle vidle 0 {b.vdd}",
                    f"xbuf ramp vgnd vnb vbuf vbuf clkb {BUFFER}",
                    "vpin clkb clk 0",
                    f"xidle ramp vgnd vnb vidle vidle idle {BUFFER}"]
         vectors = ["i(vvpwr)", "i(vbuf)", "i(vidle)", "i(vpin)"]
-        w = b.transient("energy", sources, stop, vectors, step=self.step, tmax=self.tmax, extra=[self.kit(BUFFER)])
-        t = w["time"]
+        w = b.transient(name, sources, stop, vectors, step=self.step, tmax=self.tmax, extra=[self.kit(BUFFER)])
         # supplies deliver -i through their own source
-        power = -b.vdd * (w["i(vvpwr)"] + w["i(vbuf)"] - w["i(vidle)"])
+        return w, -b.vdd * (w["i(vvpwr)"] + w["i(vbuf)"] - w["i(vidle)"])
+
+    def run(self):
+        b, T = self.bench, self.period
+        starts, edges, d, windows, stop = self.schedule()
+        settled(edges, {k: w for k, w in windows.items() if k != "start"}, T)
+        span = (CYCLES + 2) * T
+        # an enable high exactly in the cycles whose edge takes a new D, as a data-driven one would be
+        enable = [(starts["held0"], 0), (starts["toggle"], 1)]
+        for k in range(0, CYCLES, 2):
+            enable += [(starts["alternate"] + (k + 1.6) * T, 0), (starts["alternate"] + (k + 2.6) * T, 1)]
+        gate = [f"vgate gate 0 {pwl(enable, b.vdd, RAMP, start=1)}"] if "GATE" in b.ports else []
+        w, power = self.drive("energy", edges, d, stop, gate)
+        t = w["time"]
         # the initial state is printed, never used, and may start off its rails (POWER_UP)
         leak = {k: mean_power(t, power, window, None if k == "start" else settle_limit(T))
                 for k, window in windows.items()}
@@ -297,22 +306,13 @@ class Activity(Energy):
         edges = [warm + k * T + T / 2 for k in range(4)] + [first + k * T + T / 2 for k in range(self.cycles + 1)]
         window = (warm + span + 4 * T, first - T)
         settled(edges, {"activity": window}, T)
-        clk = []
-        for e in edges:
-            clk += [(e, 1), (e + T / 2, 0)]
         # D moves after the edge before each changing cycle's own edge
         d, level = [], 0
         for k in self.changes():
             level = 1 - level
             d.append((first + k * T - T / 2 + 0.1 * T, level))
-        sources = [f"vramp ramp 0 {pwl(clk, b.vdd, RAMP)}", f"vd d 0 {pwl(d, b.vdd, RAMP)}",
-                   f"vbuf vbuf 0 {b.vdd}", f"vidle vidle 0 {b.vdd}",
-                   f"xbuf ramp vgnd vnb vbuf vbuf clk {BUFFER}",
-                   f"xidle ramp vgnd vnb vidle vidle idle {BUFFER}"]
-        vectors = ["i(vvpwr)", "i(vbuf)", "i(vidle)"]
-        w = b.transient("activity", sources, stop, vectors, step=self.step, tmax=self.tmax, extra=[self.kit(BUFFER)])
+        w, power = self.drive("activity", edges, d, stop)
         t = w["time"]
-        power = -b.vdd * (w["i(vvpwr)"] + w["i(vbuf)"] - w["i(vidle)"])
         leak = mean_power(t, power, window, settle_limit(T))
         # each cycle runs from half a period before its edge
         keep = (t >= first - T / 2) & (t <= first - T / 2 + self.cycles * T)
@@ -381,30 +381,25 @@ def overhead(sums):
 
 
 def measure(benches, period=None, kit=ngspice.kit_subckt):
-    """Energy, CLK->Q and setup of each bench, keyed by its prefix, in one pool."""
+    """Energy, CLK->Q and setup of each bench, by its key, in one pool."""
     jobs = {}
     with futures.ThreadPoolExecutor(ngspice.cores()) as pool:
-        for prefix, b in benches.items():
-            jobs[(prefix, "energy")] = pool.submit(Energy(b, period, kit).run)
+        for key, b in benches.items():
+            jobs[(key, "energy")] = pool.submit(Energy(b, period, kit).run)
             for value in (1, 0):
                 vb = FlopBench(b.cell, b.netlist, b.corner, f"{b.folder}_d{value}", b.header, ports=b.ports)
-                jobs[(prefix, value)] = pool.submit(Timing(vb, value, period, kit).run)
-    out = {}
-    for prefix in benches:
-        for k, v in jobs[(prefix, "energy")].result().items():
-            out[prefix + k] = v
+                jobs[(key, value)] = pool.submit(Timing(vb, value, period, kit).run)
+    found = {}
+    for key in benches:
+        f = dict(jobs[(key, "energy")].result())
         sums = []
         for value, edge in ((1, "rise"), (0, "fall")):
-            tcq, setup = jobs[(prefix, value)].result()
-            out[f"{prefix}tcq_{edge}_ps"] = tcq * 1e12
-            out[f"{prefix}setup_{edge}_ps"] = setup * 1e12
+            tcq, setup = jobs[(key, value)].result()
+            f[f"tcq_{edge}_ps"], f[f"setup_{edge}_ps"] = tcq * 1e12, setup * 1e12
             sums.append((tcq + setup) * 1e12)
-        out[f"{prefix}overhead_ps"] = overhead(sums)
-    return out
-
-
-def unprefixed(out, prefix):
-    return {k[len(prefix):]: v for k, v in out.items() if k.startswith(prefix)}
+        f["overhead_ps"] = overhead(sums)
+        found[key] = f
+    return found
 
 
 def ratios(dut, reference):
@@ -430,7 +425,7 @@ def figures(cell, netlist, corner, folder, header=None, kit=ngspice.kit_subckt, 
     behind dlclkp_1, and the DUT's ratios over dfxtp_1."""
     benches = {"": FlopBench(cell, netlist, corner, f"{folder}/dut", header),
                **reference_benches(corner, folder, header, kit, gated)}
-    out = measure(benches, period, kit)
-    out.update(ratios(unprefixed({k: v for k, v in out.items() if not k.startswith(("dfxtp_", "gated_"))}, ""),
-                      unprefixed(out, "dfxtp_")))
+    found = measure(benches, period, kit)
+    out = {prefix + k: v for prefix, f in found.items() for k, v in f.items()}
+    out.update(ratios(found[""], found["dfxtp_"]))
     return out

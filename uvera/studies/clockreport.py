@@ -155,14 +155,13 @@ def corner_figures(corner, kit, pool):
     """Every flop's and reference's clock figures at one corner."""
     folder = ROOT / "build" / "study" / "clock" / corner
     shared = {count: pool.submit(shared_energy, count, corner, kit, folder / f"shared{count}") for count in SHARED}
-    benches = {f"{name}.": FlopBench(name, (EXTRACTED / f"{name}.spice").read_text(), corner, folder / name)
+    benches = {name: FlopBench(name, (EXTRACTED / f"{name}.spice").read_text(), corner, folder / name)
                for name in FLOPS}
     benches.update(clock.reference_benches(corner, folder, kit=kit))
     out = clock.measure(benches, clock.BENCH_PERIOD, kit)
-    found = {"dfxtp_1": clock.unprefixed(out, "dfxtp_"), "gated": clock.unprefixed(out, "gated_")}
+    found = {"dfxtp_1": out["dfxtp_"], "gated": out["gated_"]}
     for name in FLOPS:
-        found[name] = clock.unprefixed(out, f"{name}.")
-        found[name]["ratios"] = clock.ratios(found[name], found["dfxtp_1"])
+        found[name] = {**out[name], "ratios": clock.ratios(out[name], out["dfxtp_"])}
     for count, job in shared.items():
         found[f"shared{count}"] = job.result()
     return found

@@ -1,5 +1,6 @@
 """One-page datasheet"""
 import functools
+import math
 import os
 import pathlib
 import re
@@ -567,7 +568,7 @@ def kit_comparison(cell, libs):
     study = clock_study()
     ways = (cell.name, "dfxtp_1", "gated")
     w, h = cell.width / 1000, cell.height / 1000
-    kit_area = {name: (lambda s: s[0] * s[1])(kit_size(name)) for name in (REFERENCE, GATE)}
+    kit_area = {name: math.prod(kit_size(name)) for name in (REFERENCE, GATE)}
     rows = [["area (um2)", "", fmt(w * h), fmt(kit_area[REFERENCE]), fmt(kit_area[REFERENCE] + kit_area[GATE]),
              "cell outline; the kit's LEF"]]
     for corner in CORNERS:
@@ -580,15 +581,15 @@ def kit_comparison(cell, libs):
         # add the gate's CLK->GCLK delay to dfxtp_1's hold: the pair's D is the flop's
         gclk = arc(gate, "GCLK", "CLK", "combinational")
         lag = delay(gclk.one("cell_rise"), capacitance(kit, "CLK"))[0]
-        hold = {"": [entry(arc(ours, "D", "CLK", "hold_rising").one(f"{e}_constraint"), 0, 0)[0] for e in ("rise", "fall")],
-                "kit": [entry(arc(kit, "D", "CLK", "hold_rising").one(f"{e}_constraint"), 0, 0)[0] for e in ("rise", "fall")]}
+        hold = {lib: [entry(arc(c, "D", "CLK", "hold_rising").one(f"{e}_constraint"), 0, 0)[0] for e in ("rise", "fall")]
+                for lib, c in (("", ours), ("kit", kit))}
         rows += [
             ["CLK capacitance (fF)", corner, *(fmt(f[way]["clk_cap_ff"]) for way in ways), run],
             ["D capacitance (fF)", corner, ff(capacitance(ours, "D")), ff(capacitance(kit, "D")),
              ff(capacitance(kit, "D")), "`make char`; the kit's Liberty"],
             ["held clock energy (fJ)", corner, *(fmt(f[way]["e_held_fj"], 1) for way in ways), run],
             ["toggling clock energy (fJ)", corner, *(fmt(f[way]["e_toggle_fj"], 1) for way in ways), run],
-            ["break-even activity", corner, activity(f[cell.name]["break_even_activity"]), "",
+            ["break-even activity", corner, activity(clock.break_even(f[cell.name], f["dfxtp_1"])), "",
              activity(clock.break_even(f["gated"], f["dfxtp_1"])), run],
             ["CLK->Q, D rising / falling (ps)", corner,
              *(pair(f[way]["tcq_rise_ps"], f[way]["tcq_fall_ps"]) for way in ways), run],

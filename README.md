@@ -200,8 +200,9 @@ the datasheets. Its transients print every 2 ps and let ngspice
 step up to 10 ps where nothing moves; CLK->Q moves by 0.7 ps against a
 2 ps cap on the step. Setup is searched in one ngspice process for each
 flop and data value, with the control-language bisection of `make char`
-(uvera/char/search.py): a reference with a whole period of setup, the
-window's ends at -T/4 and T, then 14 halvings. You find each search's
+(uvera/char/search.py): a reference with a whole period of setup, which
+stands for the top of a window from -T/4 to T, then 14 halvings, and the
+window's bottom only if no halving failed. You find each search's
 record in its `setup.log` under the bench's folder (dut_d1, dfxtp_d0, ...).
 
 ## The stress bench
