@@ -6,44 +6,69 @@ NAME = "uvera_scffm_1"
 
 
 def bridge(devices, pass_w=420, clamp_w=360):
-    """Edit 1: M3 and M6 write DNR and DIL, which CLK-gated pfets M31, M32
-    pass to DN and DI while CLK is low and the bridge M33, M34 holds low
-    while CLK is high, so neither sees inversion in the high phase."""
+    """Edit 1: M3 and M6 write DNR and DIL, which the CLK pfets M31, M32 pass to
+    DN and DI while CLK is low; M33 clamps MR to VGND while CLK is high, so MR
+    is the complement of CLK and neither terminal of M3 or M6 stays high."""
     moved = {"M3": "DNR", "M6": "DIL"}
     out = [Device(d.name, d.kind, moved.get(d.name, d.d), d.g, d.s, d.w) for d in devices]
     return out + [Device("M31", "pfet", "DN", "CLK", "DNR", pass_w),
                   Device("M32", "pfet", "DI", "CLK", "DIL", pass_w),
-                  Device("M33", "nfet", "DNR", "CLK", "VGND", clamp_w),
-                  Device("M34", "nfet", "DIL", "CLK", "VGND", clamp_w)]
+                  Device("M33", "nfet", "MR", "CLK", "VGND", clamp_w)]
 
 
 def recovery(devices):
-    """Edit 2: M2 and M7 gated by D and DB, fed from the CLK pfet's MR."""
-    moved = {"M2": ("D", "MR"), "M7": ("DB", "MR")}
+    """Edit 2: M2 and M7 gated by MR and fed from the slave's split rails, so
+    they keep DN and DI high only while CLK is high, from SPN and SPD, which
+    M24 and M19 power exactly then. Needs the bridge's MR."""
+    moved = {"M2": ("MR", "SPN"), "M7": ("MR", "SPD")}
     return [Device(d.name, d.kind, d.d, *moved.get(d.name, (d.g, d.s)), d.w) for d in devices]
 
 
-def slave_cut(devices):
-    """Edit 3: the slave's feedback pull-ups M26, M27 cut by CLK pfets M36,
-    M37 while CLK is high."""
-    moved = {"M26": "SPNF", "M27": "SPDF"}
-    out = [Device(d.name, d.kind, d.d, d.g, moved.get(d.name, d.s), d.w) for d in devices]
-    return out + [Device("M36", "pfet", "SPNF", "CLK", "SPN", 840),
-                  Device("M37", "pfet", "SPDF", "CLK", "SPD", 420)]
+def slave(devices, w=420, clock_w=360):
+    """Edit 3: M30's gate is G30 = MR AND QD, a transmission gate from MR
+    switched by QD and QN with pull-downs on CLK and QN, so M30 is off for the
+    whole high phase while M13 holds QN low. Needs the bridge's MR."""
+    moved = {"M30": "G30"}
+    out = [Device(d.name, d.kind, d.d, moved.get(d.name, d.g), d.s, d.w) for d in devices]
+    return out + [Device("M50", "nfet", "G30", "QD", "MR", w),
+                  Device("M51", "nfet", "G30", "CLK", "VGND", clock_w),
+                  Device("M52", "nfet", "G30", "QN", "VGND", w),
+                  Device("M53", "pfet", "G30", "QN", "MR", w)]
 
 
-# the paper's three changes, each applicable alone
-EDITS = {"bridge": bridge, "recovery": recovery, "slave_cut": slave_cut}
+def one_foot(devices, w=420):
+    """The slave's pull-downs M13 and M15 share one CLK foot M14; M16 goes."""
+    moved = {"M13": "SW", "M15": "SW"}
+    out = []
+    for d in devices:
+        if d.name == "M16":
+            continue
+        if d.name == "M14":
+            d = Device("M14", "nfet", "SW", "CLK", "VGND", w)
+        out.append(Device(d.name, d.kind, d.d, d.g, moved.get(d.name, d.s), d.w))
+    return out
 
-# the edits the cell is to carry; recovery and slave_cut fail the static
-# storage rule at schematic level (see tests/cases/scffm/edits.txt)
-CHOSEN = ("bridge",)
+
+def resize(sizes):
+    """Set the widths of named devices (nm)."""
+    def edit(devices):
+        return [Device(d.name, d.kind, d.d, d.g, d.s, sizes.get(d.name, d.w)) for d in devices]
+    return edit
 
 
-def schematic(edits=CHOSEN):
+# the paper's three changes; recovery and slave take MR from the bridge
+EDITS = {"bridge": bridge, "recovery": recovery, "slave": slave}
+
+# the cell's steps, in order: the three edits, one slave foot, the least write widths
+SMALL = {"M1": 420, "M3": 420, "M6": 420}
+CHOSEN = ("bridge", "recovery", "slave", "one_foot", "small")
+STEPS = {**EDITS, "one_foot": one_foot, "small": resize(SMALL)}
+
+
+def schematic(steps=CHOSEN):
     devices = scff.schematic()
-    for name in edits:
-        devices = EDITS[name](devices)
+    for name in steps:
+        devices = STEPS[name](devices)
     return devices
 
 
