@@ -8,7 +8,7 @@ CELLS = {**xor.CELLS, **scff.CELLS, **scffm.CELLS, **ddcg.CELLS}
 FLOPS = {**scff.CELLS, **scffm.CELLS, **ddcg.CELLS}
 
 # storage nodes of each flop, for the retention bench
-STORAGE = {**{name: scff.STORAGE for name in {**scff.CELLS, **scffm.CELLS}}, ddcg.NAME: ddcg.STORAGE}
+STORAGE = {**{name: scff.STORAGE for name in scff.CELLS}, scffm.NAME: scffm.STORAGE, ddcg.NAME: ddcg.STORAGE}
 
 # flops whose clock edge is gated off while D equals Q; the retention bench
 # holds each of their CLK-high states after an edge that fired and one that did not

@@ -4,6 +4,10 @@ from uvera.geom.shapes import Device
 
 NAME = "uvera_scffm_1"
 
+# nodes the retention bench watches: scff_1's storage nodes and M30's gate, which
+# must sit at a rail in every stopped state
+STORAGE = scff.STORAGE + ("G30",)
+
 
 def bridge(devices, pass_w=420, clamp_w=360):
     """Edit 1: M3 and M6 write DNR and DIL, which the CLK pfets M31, M32 pass to
@@ -56,13 +60,30 @@ def resize(sizes):
     return edit
 
 
+def drop(name):
+    """Leave a device out."""
+    def edit(devices):
+        return [d for d in devices if d.name != name]
+    return edit
+
+
 # the paper's three changes; recovery and slave take MR from the bridge
 EDITS = {"bridge": bridge, "recovery": recovery, "slave": slave}
 
-# the cell's steps, in order: the three edits, one slave foot, the least write widths
-SMALL = {"M1": 420, "M3": 420, "M6": 420}
-CHOSEN = ("bridge", "recovery", "slave", "one_foot", "small")
-STEPS = {**EDITS, "one_foot": one_foot, "small": resize(SMALL)}
+# the schematic study's steps (tests/cases/scffm/edits.py), each a change of the form before it
+STEPS = {
+    **EDITS, "one_foot": one_foot, "small": resize({"M1": 420, "M3": 420, "M6": 420}),
+    "no_m50": drop("M50"), "g30_360": resize({"M50": 360, "M52": 360}), "m24_420": resize({"M24": 420}),
+    "m26_420": resize({"M26": 420}), "m16_360": resize({"M16": 360}), "m30_360": resize({"M30": 360}),
+    "m1_520": resize({"M1": 520}),
+}
+
+# the drawn form: all three edits at the least widths that keep every node on its rail.
+# M50 goes, since M51 and M53 already hold G30; M1 stays at 0.52 um, because at 0.42 MR
+# sags during a write and G30 follows it 10% off its rail; the slave keeps two clocked
+# feet, since one shared foot joins QN and QD while the master flips.
+CHOSEN = ("bridge", "recovery", "slave", "small", "no_m50", "g30_360", "m24_420", "m26_420", "m16_360",
+          "m30_360", "m1_520")
 
 
 def schematic(steps=CHOSEN):
@@ -72,43 +93,52 @@ def schematic(steps=CHOSEN):
     return devices
 
 
-# gate columns on x lines of 0.115 um; DI, CLK and DN run through both halves as in scff_1
-DI_X, CLK_X, CK2_X, DN_X = scff.DI_X, scff.CLK_X, scff.CK2_X, scff.DN_X
-CKL_X, DB_X, D_X, CKB_X, CKC_X = 24, 29, 33, 42, 46
-INV_X = 55
-QNA_X, QD_X, QNB_X = scff.QNA_X, scff.QD_X, scff.QNB_X
+# gate columns on x lines of 0.115 um. DI, CLK and DN run through both halves as in
+# scff_1; the MR line carries M2 in the upper half down to the MR inverter, and the QN
+# and G30 lines join the slave to the G30 gate beside that inverter.
+DI_X, CLK_X, CK2_X, DN_X = 5, 10, 14, 19
+CKB_X, DB_X, D_X, CKC_X, MRA_X, CKD_X, CKE_X, QNC_X, G30_X, INV_X = 24, 28, 32, 36, 41, 46, 50, 55, 60, 67
+MRB_X, QD_X, QNA_X, QNB_X = 23, 37, 50, 66
 
 STRIPS = [
-    # master, lower half: M31, M32 beside M3, M6; the bridge M33, M34 in a strip of its own
-    ("mP", [("DN", 3), ("M2", DI_X), ("VPWR", 7), ("M1", CLK_X), ("MR", 12)]),
-    ("mP", [("VPWR", 17), ("M7", DN_X), ("DI", 22), ("M32", CKL_X), ("DIL", 26), ("M6", DB_X), ("MR", 31),
-            ("M3", D_X), ("DNR", 37), ("M31", CKB_X), ("DN", 44)]),
+    # master, lower half: core, bridge chain, MR inverter, G30 gate, input inverter
     ("mN", [("DN", 3), ("M4", DI_X), ("XN", 8), ("M5", CLK_X), ("XI", 12)]),
-    ("mN", [("DI", 17), ("M9", DN_X), ("XI", 21), ("M10", DB_X), ("VGND", 31), ("M8", D_X), ("XN", 35)]),
-    ("mN", [("DIL", 40), ("M34", CKB_X), ("VGND", 44), ("M33", CKC_X), ("DNR", 48)]),
-    # input inverter
-    ("mP", [("DB", 53), ("M11", INV_X), ("VPWR", 57)]),
-    ("mN", [("DB", 53), ("M12", INV_X), ("VGND", 57)]),
-    # slave, upper half, as in scff_1
-    *[strip for strip in scff.STRIPS if strip[0].startswith("s")],
+    ("mN", [("DI", 17), ("M9", DN_X), ("XI", 25), ("M10", DB_X), ("VGND", 30), ("M8", D_X), ("XN", 34)]),
+    ("mN", [("MR", 44), ("M33", CKD_X), ("VGND", 48), ("M51", CKE_X), ("G30", 52), ("M52", QNC_X), ("VGND", 57)]),
+    ("mN", [("VGND", 65), ("M12", INV_X), ("DB", 69)]),
+    ("mP", [("DI", 22), ("M32", CKB_X), ("DIL", 26), ("M6", DB_X), ("MR", 30), ("M3", D_X), ("DNR", 34),
+            ("M31", CKC_X), ("DN", 38)]),
+    ("mP", [("MR", 44), ("M1", CKD_X), ("VPWR", 48)]),
+    ("mP", [("MR", 53), ("M53", QNC_X), ("G30", 57)]),
+    ("mP", [("VPWR", 65), ("M11", INV_X), ("DB", 69)]),
+    # slave, upper half: split rails and the keepers they feed, the Q inverter
+    ("sP", [("VPWR", 3), ("M24", DI_X), ("SPN", 8), ("M25", CLK_X), ("SPD", 12)]),
+    ("sP", [("VPWR", 17), ("M19", DN_X), ("SPD", 21), ("M7", MRB_X), ("DI", 25)]),
+    ("sP", [("QN", 35), ("M26", QD_X), ("SPN", 39), ("M2", MRA_X), ("DN", 43)]),
+    ("sP", [("SPD", 48), ("M27", QNA_X), ("QD", 52)]),
+    ("sP", [("VPWR", 63), ("M22", QNB_X), ("Q", 69)]),
+    ("sN", [("QN", 3), ("M13", DI_X), ("SWN", 8), ("M14", CLK_X), ("VGND", 12), ("M16", CK2_X), ("SWD", 16),
+            ("M15", DN_X), ("QD", 21)]),
+    ("sN", [("QD", 48), ("M28", QNA_X), ("VGND", 52)]),
+    ("sN", [("QN", 58), ("M30", G30_X), ("VGND", 63), ("M23", QNB_X), ("Q", 69)]),
 ]
 
-# M33 has no poly contact: a strap above the N strip ties its gate to M34's
-BARS = [(CKB_X, CKC_X, 815, False)]
+# the bridge's M31, the MR inverter and M51 share CLK through straps above the N strip
+BARS = [(CKC_X, CKD_X, 815, False), (CKD_X, CKE_X, 815, False)]
 
 # poly contacts: (gate line, upper half)
 POLY_CONTACTS = {
-    (DI_X, False), (DN_X, False), (CKL_X, False), (DB_X, False), (D_X, False), (CKB_X, False),
-    (INV_X, False), (CLK_X, True), (CK2_X, True), (QNA_X, True), (QD_X, True), (QNB_X, True),
+    (DI_X, False), (CLK_X, False), (DN_X, False), (CKB_X, False), (DB_X, False), (D_X, False), (MRA_X, False),
+    (CKD_X, False), (G30_X, False), (INV_X, False),
+    (CLK_X, True), (CK2_X, True), (MRB_X, True), (QD_X, True), (MRA_X, True), (QNA_X, True), (QNC_X, True),
+    (QNB_X, True),
 }
-# the D contact sits 20 nm right of its gate line, so that its poly pad keeps
-# poly.2 from the DB pad four lines away; its li1 stays on D's own nodes
-CONTACT_DX = {(D_X, False): 20}
-# D sits by the input inverter, where no other net's met1 reaches its landing
-PINS = {"D": (54, 9), "CLK": (14, 25), "Q": (38, 23)}
-ORDER = ["CLK", "D", "Q", "DB", "DN", "XN", "MR", "DI", "XI", "DIL", "DNR", "QN", "QD",
-         "SPN", "SPD", "SWN", "SWD"]
-SITES = 15
+# contacts four lines apart sit 20 nm apart for poly.2
+CONTACT_DX = {(CKB_X, False): -20, (D_X, False): 20, (CLK_X, True): -20, (CK2_X, True): 20,
+              (QD_X, True): -20, (MRA_X, True): 20}
+PINS = {"D": (66, 11), "CLK": (14, 25), "Q": (70, 21)}
+ORDER = ["CLK", "MR", "D", "Q", "DB", "DN", "XN", "DI", "XI", "QN", "QD", "G30", "SPN", "SPD", "SWN", "SWD"]
+SITES = 18
 
 
 def draw(name=NAME, sites=SITES, routes=True, reroute=()):

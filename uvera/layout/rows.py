@@ -221,6 +221,11 @@ class Builder:
                     if (g, upper) in self.poly_contacts:
                         yc = mirror_y(POLY_CONTACT_Y, upper)
                         y0, y1 = min(y0, yc - PAD_Y), max(y1, yc + PAD_Y)
+                    # reach down to a strap that ties the line to another
+                    for a, b, y, bar_upper in self.bars:
+                        if g in (a, b) and bar_upper == upper:
+                            yb = mirror_y(y, upper)
+                            y0, y1 = min(y0, yb - GATE_HALF), max(y1, yb + GATE_HALF)
                 x = x_of(g)
                 self.cell.add("poly", x - GATE_HALF, y0, x + GATE_HALF, y1, net=net)
                 for upper in sorted(halves):

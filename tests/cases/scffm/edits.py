@@ -89,7 +89,8 @@ LEAST = ("no_m50", "g30_360", "m24_420", "m26_420", "m16_360", "m30_360")
 PAIR = ("bridge", "recovery", "small", "m19_840")
 VARIANTS = [
     # the edits as the study gave them, and the chosen form
-    (), ("bridge",), ("bridge", "recovery"), ("bridge", "slave"), FULL, FULL + ("one_foot",), scffm.CHOSEN,
+    (), ("bridge",), ("bridge", "recovery"), ("bridge", "slave"), FULL, FULL + ("one_foot",),
+    FULL + ("one_foot", "small"),
     # the drawn bridge-only cell, for its extracted figures
     ("bridge_b0",),
     # one change at a time on the full form with the least write widths
