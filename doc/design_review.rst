@@ -342,6 +342,23 @@ the same form.
      - tests/test_views.py::test_a_pins_met1_is_port_not_obstruction;
        lef in ``signoff run``; ``make block``
 
+   * - R28
+     - every static form of the three scffm_1 edits makes a node switch each
+       cycle with D held (MR, G30, DNR or DIL, SPN or SPD): a device taken out
+       of stress for half of each period needs its gate or a diffusion to
+       move every cycle. The full variant takes 1.40 x dfxtp_1's held clock
+       energy and 1.74 x its overhead at schematic level, against rows of
+       0.7 and 1.5; the paper's literal recovery edit droops 46-50% and its
+       literal slave cut loses data
+     - serious
+     - The cell carries the static forms: the bridge with one clamp on MR
+       (M33), the recovery loop M2 and M7 on MR fed from SPN and SPD, and
+       M30 on G30 = MR AND QD (M51 to M53). The rows are not eased; both
+       stand in signoff/pending with the drawn figures, and the datasheet
+       prices each edit from the schematic study.
+     - clock_scffm_1, stress_scffm_1 and retention_scffm_1 in ``signoff
+       run``; tests/cases/scffm/edits.txt (every edit and try at both
+       corners)
    * - R32
      - ``make update-views`` ran ``rsync --delete`` from build/views, so on
        a clone where only one cell or one corner was rebuilt it deleted
@@ -373,6 +390,32 @@ the same form.
        the first edge; a window opening 1 ps before a whole cycle, and at
        it; halves 10% apart either way; a 0.26 nW tail at 4 ns; the
        locked corners in clock_scff_1, clock_scffm_1 and clock_ddcg_1
+   * - R35
+     - the held-energy row allows 34.4 fJ extracted; the full variant takes
+       31.06 fJ at schematic level, 34.12 fJ with scff_1's 0.95 fF of CLK
+       wiring, 37.29 fJ with 0.3 fF more on each of MR, G30, SPN, SPD, DNR
+       and DIL, and 41.7 fJ with the kit's junction areas; the list of
+       switching nets had missed SPN and SPD
+     - serious
+     - Every candidate was run with these allowances before drawing
+       (tests/cases/scffm/edits.py): no form with all three edits met the
+       row (best 0.76 x at tt); only bridge and recovery without the slave
+       edit did (0.58 x). The drawn form is the nearest with all three.
+       Drawn, the allowances proved far too low (R49).
+     - e_held_budget_fj of tests/cases/scffm/edits.txt; clock_scffm_1
+   * - R36
+     - the overhead row allows 648 ps extracted; the full variant adds 151
+       ps over scff_1 at schematic level, so it lands near 657 ps if that
+       does not grow in layout, and near 860 ps if it grows as the
+       bridge-only cell's did; a cell that misses a row does not pass every
+       check, and no other cell is drawn before the first five pass
+     - serious
+     - The drawn form is 1.32 x dfxtp_1 at schematic level and 1.38 x with
+       the wiring allowance; extracted it is 2.72 x at tt_025C_1v80 and
+       2.82 x at ss_100C_1v60. The row stands in signoff/pending, and no
+       other cell was drawn. The conflict with the first-five rule is left
+       to the next review with these figures.
+     - overhead_budget_ps of tests/cases/scffm/edits.txt; clock_scffm_1
    * - R38
      - ``make update-views`` copied Verilog and datasheets that ``make
        views`` had built from the old committed Liberty, so the next CI
@@ -490,6 +533,70 @@ the same form.
      - tests/test_clock.py::test_break_even_against_a_run_at_that_activity
        (model 40.1%, a random run at 40.6% crosses at 38.5%); the model's
        caps, a run cost on either side, and bad figures
+
+   * - R46
+     - one clocked foot shared by the slave's pull-downs (the study's lever
+       F) joins QN and QD through M13 and M15 whenever DN and DI are both
+       high in the low phase, which happens at every master flip: with two
+       D changes in one low phase QD moves 86% of vdd off its rail at
+       tt_025C_1v80 and 93% at ss_100C_1v60; the random-D function run
+       samples Q only and missed it
+     - serious
+     - The slave keeps two feet (M14, M16). The study benches now hold every
+       storage node and G30 to its rail with D moving twice in one low phase
+       and at 10%, 50% and 90% of the high phase.
+     - tests/test_scffm.py (the drawn form: random D, two D changes in one
+       low phase, a change in the middle of the high phase);
+       tests/cases/scffm/edits.txt (glitch and highphase at both corners)
+   * - R47
+     - with M1 at 0.42 um, MR sags during a write in the low phase and G30
+       follows it through M53: 10.06% of vdd at tt_025C_1v80
+     - moderate
+     - M1 is 0.52 um (8.7%); 0.64 um gives 7.3%.
+     - tests/cases/scffm/edits.txt (m1_520, m1_640)
+   * - R48
+     - under the recovery edit DI sags about 240 ps after CLK rises when a 1
+       is taken, 11.4% of vdd at tt_025C_1v80, because SPD feeds M7 and M27
+       at once from M19 alone; every form with the recovery edit and M50
+       fails the high-phase case at tt
+     - moderate
+     - M50 is left out: M51 and M53 already hold G30, and without M50 the
+       dip is 6.0%. M19 at 0.84 um would also do (4.5%).
+     - tests/cases/scffm/edits.txt (no_m50, m19_840)
+   * - R49
+     - the R35 allowances undercount the drawn cell: extracted, scffm_1
+       carries 3.87 fF of wiring on CLK and 3.39 fF on MR (scff_1: 0.94 and
+       0.68), 1.35 fF on SPN, 1.95 fF on SPD and 1.32 fF on G30, so it takes
+       62.7 fJ held at tt_025C_1v80 (1.274 x dfxtp_1) against the 37.5 fJ
+       that the allowances gave the same form
+     - serious
+     - None in this release. The cell is 18 sites with MR and CLK spread over
+       four poly lines each; the row stands with the drawn figures. A
+       redraw would start from MR and CLK: M7 beside M2 with their MR gates
+       joined by a strap, and the clocked devices of both halves around one
+       column.
+     - clock_scffm_1; the extracted netlist's capacitors by net
+   * - R50
+     - the recovery edit's relief of M2 and M7 depends on SPN or SPD falling
+       below |Vth0| through the conducting keeper in the high phase; with the
+       extracted rails they settle just above it, so M2 and M7 read 0.495
+       and 0.507 at tt_025C_1v80 (schematic 0.314 and 0.337), no better
+       than scff_1's 0.471 and 0.517; at ss_100C_1v60 they read 0.347 and
+       0.379
+     - serious
+     - None in this release: M2 and M7 have stretch rows only, printed as
+       missed. The edit still costs its clock energy.
+     - stress_scffm_1 at both corners
+   * - R51
+     - in uvera_scff_1, D falling early in the high phase lets MR's charge
+       reach DN through M3: DN moves 21% of vdd off its rail at
+       tt_025C_1v80 and 22% at ss_100C_1v60 (schematic), recovering within
+       the phase; Q keeps its value
+     - moderate
+     - None in this release; the drawn scff_1 is unchanged. In scffm_1 the
+       bridge removes the path (M31 off, MR clamped). Listed as a miss in
+       signoff/pending.
+     - tests/cases/scffm/edits.txt (scff_1, highphase)
 
 Runs
 ----

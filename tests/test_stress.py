@@ -269,3 +269,22 @@ def test_the_report_takes_one_threshold_from_every_flops_run(spread, fails, orde
             stressreport.thresholds(found)
     else:
         assert stressreport.thresholds(found)["tt_025C_1v80"]["nfet"] == base["nfet"]
+
+
+# wiring of the switching nets, from an extracted netlist
+
+def test_wiring_counts_a_coupling_capacitor_on_both_nets():
+    from uvera.studies import stressreport
+    text = "* cell\nX0 a b c d model w=1\nC0 CLK VGND 1e-15\nC1 clk mr 0.5e-15\nCw2 MR VPB 2.5e-16\n"
+    nets = stressreport.wiring(text)
+    print(nets)
+    assert nets["CLK"] == pytest.approx(1.5) and nets["MR"] == pytest.approx(0.75)
+    assert nets["VGND"] == pytest.approx(1.0)
+
+
+def test_wiring_refuses_a_garbled_capacitor():
+    from uvera.studies import stressreport
+    with pytest.raises(ngspice.SimError, match="unreadable"):
+        stressreport.wiring("C0 CLK\n")
+    with pytest.raises(ValueError):
+        stressreport.wiring("C0 CLK VGND onefF\n")

@@ -532,3 +532,38 @@ def test_the_gate_delay_added_to_the_pairs_hold_meets_the_clock_study(corner):
         print(f"{corner} Q {edge}: the kit's CLK->GCLK {lag:.1f} ps, the study's lag {measured:.1f} ps")
         # the Liberty's entry is at a 10 ps CLK slew, the study's through clkbuf_1
         assert 0.65 * measured < lag < 1.0 * measured
+
+
+# the mitigated flop's datasheet: rows it misses
+
+def mitigated_figures(e_held, m3):
+    """Clock and stress figures of scffm_1 at both corners, all within their rows but two."""
+    clock_of = {"uvera_scffm_1": {"e_held_ratio": e_held, "overhead_ratio": 1.0, "clk_cap_ratio": 0.5}}
+    shares = {"uvera_scffm_1": {"M2": 0.1, "M3": m3, "M6": 0.1, "M7": 0.1, "M26": 0.1, "M30": 0.1}}
+    return ({corner: clock_of for corner in datasheet.CORNERS},
+            {corner: shares for corner in datasheet.CORNERS})
+
+
+def test_misses_name_a_row_just_past_its_limit():
+    cell = CELLS["uvera_scffm_1"]()
+    rows = {(figure, stretch): limit for figure, limit, stretch in datasheet.limits_of(cell.name)}
+    e_limit, m3_limit = rows["clock_scffm_1.e_held_ratio", False], rows["stress_scffm_1.M3", False]
+    stretch = rows["clock_scffm_1.e_held_ratio", True]
+    print(f"rows: held energy {e_limit} (stretch {stretch}), M3 {m3_limit}")
+    assert datasheet.misses(cell, *mitigated_figures(stretch, m3_limit)) == []
+
+    # step just past the stretch row, then past the row itself
+    past_stretch = datasheet.misses(cell, *mitigated_figures(stretch + 0.001, m3_limit))
+    assert len(past_stretch) == 2 and all("stretch row" in m for m in past_stretch)
+    missed = datasheet.misses(cell, *mitigated_figures(e_limit + 0.001, m3_limit + 0.001))
+    print("\n".join(missed))
+    assert sum("against the row's 0.7" in m for m in missed) == 2
+    assert sum("stress_scffm_1.M3 is 0.351" in m for m in missed) == 2
+
+
+def test_misses_refuse_a_missing_figure():
+    cell = CELLS["uvera_scffm_1"]()
+    study, shares = mitigated_figures(0.5, 0.1)
+    del shares[datasheet.TT]["uvera_scffm_1"]["M30"]
+    with pytest.raises(GeometryError, match="stress_scffm_1.M30"):
+        datasheet.misses(cell, study, shares)

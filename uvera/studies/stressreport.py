@@ -120,9 +120,34 @@ def text(found, seconds):
     return "\n".join(out) + "\n"
 
 
+# nets whose wiring the datasheets print, where the flop has them
+WIRING_NETS = ("CLK", "MR", "SPN", "SPD", "G30")
+
+
+def wiring(text):
+    """Capacitance of every capacitor of an extracted netlist on each net, in fF, coupling counted on both nets."""
+    out = {}
+    for line in text.splitlines():
+        if line[:1] not in "Cc":
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise ngspice.SimError(f"unreadable capacitor line: {line}")
+        value = float(fields[3]) * 1e15
+        for net in fields[1:3]:
+            out[net.upper()] = out.get(net.upper(), 0.0) + value
+    return out
+
+
 def figures_text(found):
-    """Each drawn flop's shares by corner, for the datasheets."""
+    """Each drawn flop's shares by corner and the wiring of its switching nets, for the datasheets."""
     out = [FIGURES_HEADER]
+    for name in FLOPS:
+        path = EXTRACTED / f"{name}.spice"
+        if name in CELLS and path.is_file():
+            nets = wiring(path.read_text())
+            out += ["", f'[wiring."{name}"]']
+            out += [f"{net} = {nets[net]:.4f}" for net in WIRING_NETS if net in nets]
     for corner in CORNERS:
         for name, (share, _, kind) in zip(FLOPS, found[corner]):
             if kind != "extracted":

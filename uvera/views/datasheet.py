@@ -510,23 +510,23 @@ def stress_study(path=STRESS_STUDY):
     if not path.is_file():
         raise GeometryError(f"stress study figures missing: {path} (run: make study)")
     found = tomllib.loads(path.read_text())
-    if sorted(found) != sorted(CORNERS):
+    if sorted(k for k in found if k != "wiring") != sorted(CORNERS):
         raise GeometryError(f"{path}: corners {sorted(found)}, not {list(CORNERS)}")
     return found
 
 
 def limits_of(cell_name, path=LIMITS):
-    """The locked rows that judge a figure of a cell's benches: {figure: (max, stretch)}."""
+    """The locked rows with a maximum that judge a figure of a cell's benches: [(figure, max, stretch)]."""
     short = cell_name.removeprefix("uvera_")
     rows = tomllib.loads(path.read_text()).get("spec", [])
-    return {r["figure"]: (r["max"], r.get("stretch", False)) for r in rows
-            if "max" in r and r["figure"].split(".")[0].endswith("_" + short)}
+    return [(r["figure"], r["max"], r.get("stretch", False)) for r in rows
+            if "max" in r and r["figure"].split(".")[0].endswith("_" + short)]
 
 
 def misses(cell, study, stress_figures):
     """A sentence for each row the cell misses at each corner, with its figure."""
     out = []
-    for figure, (limit, stretch) in sorted(limits_of(cell.name).items()):
+    for figure, limit, stretch in limits_of(cell.name):
         bench, name = figure.split(".")
         for corner in CORNERS:
             if bench.startswith("clock_"):
@@ -557,10 +557,12 @@ def mitigated_text(cell, libs):
            "pass to DN and DI while CLK is low, and M33 clamps MR low while CLK is high, so neither terminal of "
            "M3 or M6 stays high through the high phase. The recovery loop: M2 and M7 take MR as gate and the "
            "slave's rails SPN and SPD as source, so they hold DN or DI high only while CLK is high, from the rail "
-           "that M24 or M19 powers exactly then. The slave: M30 takes G30 = MR AND QD (M50 to M53), so it is off "
-           "through the high phase while M13 and M14 hold QN low. The slave's two pull-downs share one clocked "
-           "foot (M14), and M1, M3 and M6 are 0.42 um wide, to save clock energy. MR is the complement of CLK, "
-           "so, like CLK, it switches every cycle with D held.", "",
+           "that M24 or M19 powers exactly then. The slave: M30 takes G30 = MR AND QD, so it is off through the "
+           "high phase while M13 and M14 hold QN low; M53 passes MR to G30 while QN is low, and M51 (CLK) and M52 "
+           "(QN) pull G30 low otherwise. The widths are the schematic study's least that keep every node within 10% "
+           "of its rail with D moving anywhere in the cycle (the device table gives them); the slave keeps two "
+           "clocked feet, because one shared foot joins QN and QD while the master flips. MR is the complement of "
+           "CLK, ""so, like CLK, it switches every cycle with D held.", "",
            f"The cell is {fmt(w)} x {fmt(h)} um ({cell.width // 460} sites, double height on site uvera_dbl), "
            "with VGND on both outer rails and VPWR on the middle one.", "",
            "## Against uvera_scff_1 and dfxtp_1", ""]
@@ -585,6 +587,12 @@ def mitigated_text(cell, libs):
              run_clock]]
         rows += [[f"{device} stress", corner, fmt(stress_of[cell.name][device], 3), fmt(stress_of[base][device], 3),
                   "", run_stress] for device in STRESS_DEVICES]
+    wired = stressed.get("wiring", {})
+    for net in ("CLK", "MR", "SPN", "SPD", "G30"):
+        if net in wired.get(cell.name, {}):
+            rows.append([f"{net} wiring (fF)", "", fmt(wired[cell.name][net]),
+                         fmt(wired.get(base, {}).get(net, 0.0)) if net in wired.get(base, {}) else "–", "",
+                         "extracted netlist, every capacitor on the net"])
     short = cell.name.removeprefix("uvera_")
     out += table(["figure", "corner", short, base.removeprefix("uvera_"), "dfxtp_1", "run"], rows)
     out += ["", "Stress is the share of time a device is under bias temperature stress over 200 cycles of random D "
@@ -604,7 +612,8 @@ def mitigated_rest(cell, libs, f):
             "in turn; the recovery and slave edits take MR from the bridge, so they are priced on top of it. "
             "Overhead is CLK->Q + setup for the worse data value; the budget columns add the wiring allowances "
             "of design review R35 (0.95 fF on CLK, 0.3 fF on each other net that switches with D held, and "
-            "junction areas on every device). Only the last row is drawn.", ""]
+            "junction areas on every device). The row marked drawn is this cell; the last row is the same form "
+            "without the slave edit.", ""]
     rows = []
     for variant, label, removes in EDIT_STEPS:
         r = f.get((variant, TT))

@@ -92,7 +92,7 @@ figures its datasheet prints.
 | uvera_xor2_1 | X = A ^ B | 3.22 x 2.72 (7 sites, as the kit's xor2_1) | 0.495 | drawn, characterised at tt and ss |
 | uvera_dqcmp_1 | CHG = D ^ Q, least load on Q | 3.22 x 2.72 | 0.234 | drawn, characterised at tt and ss |
 | uvera_scff_1 | Q takes D on the rising edge of CLK | 5.52 x 5.44 (12 sites, double height) | | drawn, characterised at tt and ss |
-| uvera_scffm_1 | Q takes D on the rising edge of CLK, M3 and M6 out of inversion while CLK is high | 6.90 x 5.44 (15 sites, double height) | | drawn, characterised at tt and ss, routed in reg16; clock rows not met |
+| uvera_scffm_1 | Q takes D on the rising edge of CLK; the paper's three aging edits in static form | 8.28 x 5.44 (18 sites, double height) | | drawn, characterised at tt and ss, routed in reg16; clock rows not met; 45.04 um2 against a 40 um2 goal |
 | uvera_ddcg_1 | Q takes D on the rising edge of CLK; the inner clock moves only while D differs from Q | 10.12 x 5.44 (22 sites, double height) | | drawn, characterised at tt and ss, routed in reg16; both clock rows met; 55.05 um2 against a 45 um2 goal |
 | uvera_scff_2 | flop, double height | | | not drawn |
 | uvera_xnor2_1, uvera_xor4_1, uvera_chg4_1 | comparators | | | not drawn |
@@ -220,7 +220,7 @@ above the lower of its drain and source. Each threshold is the |Vgs| at which
 reaches 100 nA x W/L with |Vds| at 50 mV, from its own DC sweep in the same
 ngspice run at the corner: an hvt pfet (sky130_fd_pr__pfet_01v8_hvt) and an
 nfet (sky130_fd_pr__nfet_01v8). The nfets narrower than 0.42 um are
-special_nfet_01v8 devices (M5, M14, and scffm_1's M33 and M34); they take
+special_nfet_01v8 devices (M5, M14, and scffm_1's M16, M30, M33, M51 and M52); they take
 the plain nfet's threshold. The bench first checks that Q took every bit.
 
 The extracted devices are found by schematic name with uvera/studies/devmap.py,
@@ -236,17 +236,18 @@ uvera_scffm_1 and uvera_ddcg_1 device by device at both corners, pfets
 above nfets. stress_ddcg_1 prints its figures under no row.
 
 uvera_scffm_1 (uvera/cells/scffm.py) is scff_1 with the reference paper's
-changes as separate edits. Each was simulated alone at schematic level
-(tests/cases/scffm/edits.py and its output edits.txt): the bridge edit
-brings M3 and M6 under the 0.35 row and keeps every state static, while the
-recovery edit and the slave feedback cut, as read so far, lose data with
-the clock stopped or running. The cell carries the bridge edit only. Drawn
-and extracted, it keeps M3 and M6 at 0.332 and 0.347 at tt_025C_1v80, but
-clock_scffm_1 gives 0.78 x dfxtp_1's held clock energy and 1.90 x its
+three changes, each in a static, single-phase form: the bridge (M3 and M6
+write DNR and DIL, passed by M31 and M32 while CLK is low, with MR clamped
+low by M33 while CLK is high), the recovery loop (M2 and M7 gated by MR and
+fed from the slave's rails SPN and SPD) and the slave edit (M30 gated by G30
+= MR AND QD, from M51 to M53). tests/cases/scffm/edits.py runs every edit and
+every sizing try at schematic level at both corners, with the wiring
+allowances of design review R35, and writes edits.txt; the drawn form is the
+one nearest to both clock rows that keeps every node on its rail. Drawn and
+extracted, M3 and M6 read 0.281 and 0.311 at tt_025C_1v80 and M30 0.235,
+but clock_scffm_1 gives 1.27 x dfxtp_1's held clock energy and 2.72 x its
 overhead, against rows of 0.7 and 1.5, so both rows stand in
-signoff/pending. Its nfet M30 (QN's hold-low, gate QD) is under PBTI stress
-0.513 of the time at tt_025C_1v80 and 0.512 at ss_100C_1v60, so the stretch
-row that asks at most 0.35 of it is measured and missed.
+signoff/pending; the datasheet prices each edit.
 
 `signoff/pending` lists what is open. `doc/design_review.rst` holds the design
 review's findings and what covers each one.
