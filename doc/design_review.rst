@@ -598,6 +598,18 @@ the same form.
        signoff/pending.
      - tests/cases/scffm/edits.txt (scff_1, highphase)
 
+   * - R52
+     - the characteriser changed D half a short period before each CLK->Q
+       capture, inside the setup window of a flop whose setup is long:
+       uvera_scffm_1's CLK->Q fall at ss_100C_1v60 read 967.4 ps at slew 28
+       ps and 0.5 fF, against signoff's 901.6 ps from a settled D (+7.3%,
+       5% allowed), so the arcs check failed
+     - serious
+     - D now settles a whole search reach (the clock and data ramps and the
+       search margin, 2.5 ns at ss) before each capture.
+     - tests/test_char.py::test_d_settles_a_search_reach_before_each_capture;
+       arcs in ``signoff run``
+
 Runs
 ----
 

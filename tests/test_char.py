@@ -607,3 +607,55 @@ def test_simulation_error_stops_with_no_liberty(tmp_path, extracted, capsys, mon
     code, err, out = run_main(tmp_path, extracted, ["uvera_dqcmp_1"], [SS], capsys)
     assert code == 1 and "uvera_dqcmp_1 at ss_100C_1v60, job capacitance" in err and "ngspice failed" in err
     assert not (out / f"uvera__{SS}.lib").exists()
+
+
+# CLK->Q stimulus
+
+class Stop(Exception):
+    pass
+
+
+def clock_to_q_controls(corner):
+    """The control lines a CLK->Q job would hand ngspice, on a stand-in bench."""
+    process, _temp, vdd = ngspice.corner(corner)
+    bench = SimpleNamespace(cell="uvera_scff_1", corner=corner, process=process, vdd=vdd, devices=30,
+                            instance=lambda: "xdut", supplies=lambda: [], energy=lambda tag, a, b: [])
+    job = jobs.ClockToQ(bench, grid.grid("uvera_scff_1", corner), "/tmp/unused")
+    seen = {}
+
+    def simulate(body, control, *args, **kwargs):
+        seen["control"] = control
+        raise Stop()
+
+    job.simulate = simulate
+    with pytest.raises(Stop):
+        job.run()
+    return job, seen["control"]
+
+
+def pwl_times(line):
+    """The times of a PWL alter line, every other number of its vector."""
+    numbers = [float(x) for x in line.split("[")[-1].strip(" ]").split()]
+    return numbers[0::2], numbers[1::2]
+
+
+@pytest.mark.parametrize("corner", [TT, SS])
+def test_d_settles_a_search_reach_before_each_capture(corner):
+    job, control = clock_to_q_controls(corner)
+    g = job.grid
+    clocks = [line for line in control if line.startswith("alter @vclk[pwl]")]
+    datas = [line for line in control if line.startswith("alter @vd[pwl]")]
+    assert len(clocks) == len(datas) == len(g.slews) * len(g.loads)
+    reach = jobs.ramp(g.data_slews[0]) + job.pace[2]
+    worst = None
+    for clk, d in zip(clocks, datas):
+        ct, cv = pwl_times(clk)
+        dt, dv = pwl_times(d)
+        # rising edges of CLK at their 50% points, D's changes at theirs
+        rises = [(ct[k] + ct[k + 1]) / 2 for k in range(len(ct) - 1) if cv[k] < cv[k + 1]]
+        changes = [(dt[k] + dt[k + 1]) / 2 for k in range(len(dt) - 1) if dv[k] != dv[k + 1]]
+        for capture, change in zip(rises[1:], changes):
+            lead = capture - change
+            worst = lead if worst is None else min(worst, lead)
+    print(f"{corner}: D leads each capture by at least {worst * 1e9:.3f} ns, the reach is {reach * 1e9:.3f} ns")
+    assert worst >= reach

@@ -283,13 +283,17 @@ class ClockToQ(FlopJob):
         g = self.grid
         rd = ramp(g.data_slews[0])
         control, plan = [], {}
+        margin = self.pace[2]
         for i, slew in enumerate(g.slews):
             for j, load in enumerate(g.loads):
                 r = ramp(slew)
                 half = r + self.settle(r, load) + rd
+                # D settles a whole search reach before each capture, so that a flop with a long
+                # setup time (uvera_scffm_1 at ss_100C_1v60) shows no setup push-out in CLK->Q
+                low = max(half, 2 * r + rd + margin)
                 ta, fa = 0.1 * NS, 0.1 * NS + half
-                tb, fb = fa + half, fa + 2 * half
-                tc, fc = fb + half, fb + 2 * half
+                tb, fb = fa + low, fa + low + half
+                tc, fc = fb + low, fb + low + half
                 tag = f"{i}_{j}"
                 clk = [(ta, 1), (fa, 0), (tb, 1), (fb, 0), (tc, 1), (fc, 0)]
                 d = [(fa + r, 1), (fb + r, 0)]

@@ -136,8 +136,8 @@ The figures come from `make char` on the extracted netlist, beside dfxtp_1 read 
 
 | figure                         | ddcg_1, tt_025C_1v80 | dfxtp_1, tt_025C_1v80 | ddcg_1, ss_100C_1v60 | dfxtp_1, ss_100C_1v60 |
 |--------------------------------|----------------------|-----------------------|----------------------|-----------------------|
-| CLK->Q, Q rising (ps)          | 416.7                | 291.3                 | 722.6                | 579.8                 |
-| CLK->Q, Q falling (ps)         | 524.1                | 281.4                 | 836.5                | 534.5                 |
+| CLK->Q, Q rising (ps)          | 416.7                | 291.3                 | 723.7                | 579.8                 |
+| CLK->Q, Q falling (ps)         | 524.1                | 281.4                 | 836.9                | 534.5                 |
 | setup, D rising (ps)           | 323.7                | 50.8                  | 519.5                | 122.8                 |
 | setup, D falling (ps)          | 235.8                | 103.3                 | 373.6                | 260.2                 |
 | hold, D rising (ps)            | -51.7                | -28.5                 | -95.2                | -67.6                 |

@@ -85,8 +85,8 @@ The figures come from `make char` on the extracted netlist, beside dfxtp_1 read 
 
 | figure                         | scff_1, tt_025C_1v80 | dfxtp_1, tt_025C_1v80 | scff_1, ss_100C_1v60 | dfxtp_1, ss_100C_1v60 |
 |--------------------------------|----------------------|-----------------------|----------------------|-----------------------|
-| CLK->Q, Q rising (ps)          | 164.6                | 291.3                 | 275.2                | 579.8                 |
-| CLK->Q, Q falling (ps)         | 252.1                | 281.4                 | 387.2                | 534.5                 |
+| CLK->Q, Q rising (ps)          | 164.6                | 291.3                 | 275.8                | 579.8                 |
+| CLK->Q, Q falling (ps)         | 252.1                | 281.4                 | 387.4                | 534.5                 |
 | setup, D rising (ps)           | 332.0                | 50.8                  | 518.0                | 122.8                 |
 | setup, D falling (ps)          | 225.3                | 103.3                 | 361.2                | 260.2                 |
 | hold, D rising (ps)            | -198.0               | -28.5                 | -279.2               | -67.6                 |

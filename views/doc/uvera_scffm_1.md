@@ -136,8 +136,8 @@ The figures come from `make char` on the extracted netlist, beside dfxtp_1 read 
 
 | figure                         | scffm_1, tt_025C_1v80 | dfxtp_1, tt_025C_1v80 | scffm_1, ss_100C_1v60 | dfxtp_1, ss_100C_1v60 |
 |--------------------------------|-----------------------|-----------------------|-----------------------|-----------------------|
-| CLK->Q, Q rising (ps)          | 166.7                 | 291.3                 | 278.9                 | 579.8                 |
-| CLK->Q, Q falling (ps)         | 541.5                 | 281.4                 | 940.5                 | 534.5                 |
+| CLK->Q, Q rising (ps)          | 166.7                 | 291.3                 | 270.2                 | 579.8                 |
+| CLK->Q, Q falling (ps)         | 541.5                 | 281.4                 | 914.6                 | 534.5                 |
 | setup, D rising (ps)           | 743.3                 | 50.8                  | 1305.6                | 122.8                 |
 | setup, D falling (ps)          | 591.0                 | 103.3                 | 1034.7                | 260.2                 |
 | hold, D rising (ps)            | -348.1                | -28.5                 | -794.8                | -67.6                 |
