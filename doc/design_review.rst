@@ -613,6 +613,56 @@ the same form.
 Runs
 ----
 
+These runs were made on 2026-12-21 on an 8-core machine, with uvera_scffm_1
+redrawn with all three edits and the CLK->Q stimulus of R52. Every run's
+output was read in full; the CI run on a clean clone is reported in the
+issue's closing note, not here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 62
+
+   * - run
+     - cores
+     - result
+   * - ``signoff run signoff/uvera.toml`` in the work tree (the tree of
+       commit cacc985)
+     - 8
+     - ``SIGNOFF OPEN``, every failing item under a pending row. uvera_scffm_1:
+       drc, lvs (31 devices, 7 ports), pex (23.96 fF of wiring, equal to the
+       sum of the extracted netlist's capacitors), lef, original and
+       abutment pass; logic at both corners; arcs 201 of 209 (the other
+       eight are the undrawn cells); spec 12 of 18 (scffm_1_e_held 1.274 and
+       1.261, scffm_1_overhead 2.720 and 2.820, and the four rows of the
+       undrawn scff_2); rebuilt 28 of 28; faults 5 of 5 (scffm_no_bridge by
+       M3 at 0.474 and 0.449, scffm_no_bridge_layout by lvs).
+   * - ``make char``, five cells at both corners, after R52
+     - 8
+     - 90 jobs in 549 s. The Liberty of scff_1 and ddcg_1 moved by less than
+       1 ps; uvera_scffm_1's CLK->Q fall at ss came within the arcs check.
+   * - ``make study`` (clock, then stress)
+     - 8
+     - reports/clock.md in 879 s, reports/stress.md in 110 s, with the
+       wiring of CLK, MR, SPN, SPD and G30 of each drawn flop.
+   * - ``make block`` with the redrawn uvera_scffm_1 on bits 4 to 7
+     - 8
+     - 285 s. 749 um2 of cells at 48% utilisation, no setup or hold
+       violation at tt, 0 antenna violations; detailed routing went from 6
+       violations to 4 (met3 spacing) and then to 0 after 22 iterations.
+   * - ``uvera route`` of uvera_scffm_1, 18 sites
+     - 1
+     - Settled in 82 rounds, about 8 minutes. A 17-site plan with MR
+       carried across the middle on li1 failed after 200 rounds (133 nodes
+       clashing); about a dozen others of 18 to 24 sites were stopped with
+       17 to 200 nodes clashing.
+   * - tests/cases/scffm/edits.py
+     - 6
+     - 27 variants at both corners, 756 ngspice runs, 2,037 s; the figures
+       in edits.txt (R35, R46 to R48, R51).
+   * - the two fault builds of uvera_scffm_1
+     - 1
+     - 1.6 s and 2.4 s, each routing MR again.
+
 These runs were made on 2026-12-20 on an 8-core machine, with uvera_ddcg_1
 on bits 8 to 11 of reg16, its clock and stress benches, and the cheaper
 constraint searches. Of the CI runs, the step times, the test count and

@@ -74,7 +74,7 @@ def text(found, seconds):
            "uvera_scff_1 is the split-controlled flip-flop of scff.py. uvera_scffm_1 carries the three aging edits of "
            "scffm.py: M3 and M6 write DNR and DIL, passed to DN and DI by M31 and M32 while CLK is low, with MR "
            "clamped low by M33 while CLK is high; M2 and M7 are gated by MR and fed from SPN and SPD; M30 is gated "
-           "by G30 = MR AND QD (M50 to M53). uvera_ddcg_1 is scff_1's core (M1 to M30, under scff_1's names) on "
+           "by G30 = MR AND QD (M51 to M53). uvera_ddcg_1 is scff_1's core (M1 to M30, under scff_1's names) on "
            "the clock its gate (M41 to M59) passes only when D differs from Q, so its core devices see a clock "
            "edge only in the cycles that change Q. This report gives, for every device of the three flops, the share "
            "of time it is under bias temperature stress over 200 cycles of random D (fixed seed, p = 0.5), with "
