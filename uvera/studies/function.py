@@ -32,7 +32,8 @@ class Function:
         rng = random.Random(SEED)
         return [rng.randint(0, 1) for _ in range(self.cycles)]
 
-    def run(self):
+    def waves(self, vectors):
+        """(waves, edges, bits) of the random-D run, with the given vectors."""
         b, T = self.bench, self.period
         bits = self.data()
         edges = [T * (k + 1) for k in range(self.cycles)]
@@ -40,8 +41,11 @@ class Function:
         d_events = [(0.5 * T if k == 0 else edges[k - 1] + 0.1 * T, bit) for k, bit in enumerate(bits)]
         sources = [f"vclk clk 0 {pwl(clock_events(edges, T), b.vdd, SLEW)}",
                    f"vd d 0 {pwl(d_events, b.vdd, SLEW)}"]
-        w = b.transient("function", sources, edges[-1] + T, [probe("CLK"), probe("D"), probe("Q")])
-        return self.judge(w["time"], w["v(q)"], edges, bits, b.vdd, T)
+        return b.transient("function", sources, edges[-1] + T, vectors), edges, bits
+
+    def run(self):
+        w, edges, bits = self.waves([probe("CLK"), probe("D"), probe("Q")])
+        return self.judge(w["time"], w["v(q)"], edges, bits, self.bench.vdd, self.period)
 
     @staticmethod
     def judge(t, q, edges, bits, vdd, period):

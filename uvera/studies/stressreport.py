@@ -142,12 +142,10 @@ def wiring(text):
 def figures_text(found):
     """Each drawn flop's shares by corner and the wiring of its switching nets, for the datasheets."""
     out = [FIGURES_HEADER]
-    for name in FLOPS:
-        path = EXTRACTED / f"{name}.spice"
-        if name in CELLS and path.is_file():
-            nets = wiring(path.read_text())
-            out += ["", f'[wiring."{name}"]']
-            out += [f"{net} = {nets[net]:.4f}" for net in WIRING_NETS if net in nets]
+    for name in (n for n in FLOPS if n in CELLS):
+        nets = wiring((EXTRACTED / f"{name}.spice").read_text())
+        out += ["", f'[wiring."{name}"]']
+        out += [f"{net} = {nets[net]:.4f}" for net in WIRING_NETS if net in nets]
     for corner in CORNERS:
         for name, (share, _, kind) in zip(FLOPS, found[corner]):
             if kind != "extracted":

@@ -85,6 +85,17 @@ class PhaseBench:
         self.nodes = [n for n in nodes if n != "Q"] + ["Q"]
         self.period = PERIOD[bench.corner]
 
+    def start(self):
+        """(edges, D events, windows) of the two settling cycles every schedule begins with."""
+        return [self.period, 2 * self.period], [], Windows(self.period)
+
+    def finish(self, edges, windows, stored):
+        """One more edge takes the last D; (edges, checks, stop time)."""
+        last = edges[-1] + self.period
+        edges.append(last)
+        windows.add("last", {"Q": stored}, last + 0.45 * self.period, last + 0.5 * self.period, last)
+        return edges, windows.checks, last + self.period
+
     def run(self):
         b = self.bench
         edges, d, checks, stop = self.schedule()
@@ -109,9 +120,7 @@ class HighPhase(PhaseBench):
     def schedule(self):
         T = self.period
         high = T / 2 - SLEW
-        edges = [T, 2 * T]
-        d = []
-        windows = Windows(T)
+        edges, d, windows = self.start()
         stored = 0
         for share in self.shares:
             for _ in range(2):
@@ -126,11 +135,8 @@ class HighPhase(PhaseBench):
                 windows.add(case, levels(stored, stored, True), change, fall, edge)
                 windows.add(case, levels(stored, new, False), fall, edge + T, fall)
                 stored = new
-        # the last D is taken by one more edge
-        last = edges[-1] + T
-        edges.append(last)
-        windows.add("last", {"Q": stored}, last + 0.45 * T, last + 0.5 * T, last)
-        return edges, d, windows.checks, last + T
+        edges, checks, stop = self.finish(edges, windows, stored)
+        return edges, d, checks, stop
 
 
 class LowPhase(PhaseBench):
@@ -146,9 +152,7 @@ class LowPhase(PhaseBench):
 
     def schedule(self):
         T = self.period
-        edges = [T, 2 * T]
-        d = []
-        windows = Windows(T)
+        edges, d, windows = self.start()
         stored, level = 0, 0
         for width in self.pulses:
             for target in (0, 1, 1, 0):
@@ -173,10 +177,8 @@ class LowPhase(PhaseBench):
                 # the master ends at the last D
                 windows.add(case, rails, edge + (1 - LAST) * T, edge + T, edge, nodes=("DN", "DI"))
                 stored = target
-        last = edges[-1] + T
-        edges.append(last)
-        windows.add("last", {"Q": stored}, last + 0.45 * T, last + 0.5 * T, last)
-        return edges, d, windows.checks, last + T
+        edges, checks, stop = self.finish(edges, windows, stored)
+        return edges, d, checks, stop
 
 
 def summary(result):

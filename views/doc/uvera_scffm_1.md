@@ -85,12 +85,12 @@ A rejected form fails a check of the study: glitch is two D changes within one l
 
 ## Operation
 
-| CLK | D   | conducts                                                                                                     | driven                 | M30's gate                                      |
-|-----|-----|--------------------------------------------------------------------------------------------------------------|------------------------|-------------------------------------------------|
-| 0   | 0   | M1 charges MR; M3, M31 charge DN from it; M9, M10 discharge DI; M2, M7, M33 off                              | DN = 1, DI = 0, MR = 1 | G30 = QD through M50, M53 (or M52 while QN = 1) |
-| 0   | 1   | M1 charges MR; M6, M32 charge DI from it; M4, M8 discharge DN; M2, M7, M33 off                               | DN = 0, DI = 1, MR = 1 | as above                                        |
-| 1   | 0   | M33 clamps MR low; M31, M32 off; M2 holds DN high from SPN (M24 on); M15, M14 pull QD low; M26 pulls QN high | QD = 0, QN = 1, Q = 0  | G30 low (M51, M52), so M30 is off               |
-| 1   | 1   | M33 clamps MR low; M31, M32 off; M7 holds DI high from SPD (M19 on); M13, M14 pull QN low; M27 pulls QD high | QN = 0, QD = 1, Q = 1  | G30 low (M51, M50 from MR), so M30 is off       |
+| CLK | D   | conducts                                                                                                     | driven                 | M30's gate                                                 |
+|-----|-----|--------------------------------------------------------------------------------------------------------------|------------------------|------------------------------------------------------------|
+| 0   | 0   | M1 charges MR; M3, M31 charge DN from it; M9, M10 discharge DI; M2, M7, M33 off                              | DN = 1, DI = 0, MR = 1 | MR through M53 while QN = 0, VGND through M52 while QN = 1 |
+| 0   | 1   | M1 charges MR; M6, M32 charge DI from it; M4, M8 discharge DN; M2, M7, M33 off                               | DN = 0, DI = 1, MR = 1 | as above                                                   |
+| 1   | 0   | M33 clamps MR low; M31, M32 off; M2 holds DN high from SPN (M24 on); M15, M16 pull QD low; M26 pulls QN high | QD = 0, QN = 1, Q = 0  | low (M51, M52), so M30 is off                              |
+| 1   | 1   | M33 clamps MR low; M31, M32 off; M7 holds DI high from SPD (M19 on); M13, M14 pull QN low; M27 pulls QD high | QN = 0, QD = 1, Q = 1  | low (M51, and M53 from MR), so M30 is off                  |
 
 ## Devices
 
