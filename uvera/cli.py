@@ -99,6 +99,14 @@ def bench(kind, cell):
         share, vth = stress.Workload(bench, devices).run()
         print("\n".join(stress.report(share, vth)))
         return 0
+    if kind == "recheck":
+        from uvera.studies import recheck
+        corner, _netlist, header, folder = signoff_env()
+        print(f"uvera bench: constraints of {cell} at {corner} in unhurried frames", file=sys.stderr)
+        found = recheck.figures(cell, os.environ["SIGNOFF_NETLIST"], corner, folder,
+                                recheck.LIBRARY.format(corner=corner), header=header, log=lambda m: print(m, file=sys.stderr))
+        print("\n".join(recheck.report(found)))
+        return 0
     raise SystemExit(f"uvera bench: unknown bench {kind!r}")
 
 
@@ -127,7 +135,7 @@ def main(argv=None):
     u = sub.add_parser("update-views", help="commit build/views into views/, the Liberty first")
     u.add_argument("--root", default=".", help="the project folder (default: here)")
     b = sub.add_parser("bench", help="a testbench run by signoff [[bench]]")
-    b.add_argument("kind", choices=["clock", "retention", "stress"])
+    b.add_argument("kind", choices=["clock", "retention", "stress", "recheck"])
     b.add_argument("cell")
     a = ap.parse_args(argv)
     if a.cmd == "views":
@@ -161,7 +169,7 @@ def main(argv=None):
     elif a.cmd == "bench":
         try:
             return bench(a.kind, a.cell)
-        except (ngspice.SimError, ValueError) as e:
+        except (ngspice.SimError, ValueError, RuntimeError) as e:
             print(f"uvera bench: {e}", file=sys.stderr)
             return 1
     return 0

@@ -1,0 +1,267 @@
+"""Constraints searched again in unhurried frames"""
+import concurrent.futures as futures
+import math
+import pathlib
+import re
+
+from uvera.char import jobs, libparse, ngspice, search
+from uvera.char.deck import Bench
+from uvera.char.grid import grid as kit_grid
+from uvera.char.jobs import DELAY, NS, PF, PUSHOUT, ramp
+
+# D settled and the clock held this long before each measured edge
+LONG = {"tt": 3 * NS, "ss": 6 * NS}
+# the reference may move this share when its frame is doubled
+STABLE = 0.01
+# the specification's tolerance on a re-simulated figure: 5% or 2 ps
+SHARE, FLOOR = 0.05, 2e-12
+RESOLUTION = 0.5e-12
+LIBRARY = "build/views/lib/uvera__{corner}.lib"
+FIGURES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"),
+           ("pulse", "high"), ("pulse", "low"))
+NUMBER = search.NUMBER
+
+
+class RecheckError(RuntimeError):
+    pass
+
+
+def tolerance(value):
+    """What a Liberty figure may differ from its re-simulation by, in seconds."""
+    return max(FLOOR, SHARE * abs(value))
+
+
+def error(liberty, simulated):
+    """Share of the tolerance a Liberty figure uses; above 1 it fails."""
+    return abs(liberty - simulated) / tolerance(simulated)
+
+
+class Unhurried(jobs.FlopJob):
+    """One setup, hold or least pulse at the smallest CLK and D slews, Q on
+    the smallest load, searched against a reference whose D and clock phase
+    settle for LONG; the reference is run again in a frame twice as long."""
+
+    bounded = True
+
+    def __init__(self, bench, grid, folder, check, edge, long=None):
+        if (check, edge) not in FIGURES:
+            raise ValueError(f"no constraint {check} {edge}")
+        self.check, self.edge = check, edge
+        super().__init__(bench, grid, folder)
+        self.long = long or LONG[bench.process]
+
+    @property
+    def name(self):
+        return f"{self.check}_{self.edge}"
+
+    def window(self, long):
+        """(bottom, top) of the search in s; the top is the reference."""
+        if self.check == "setup":
+            return -long / 4, long
+        if self.check == "hold":
+            return -long / 2, long / 2
+        return 2 * ramp(self.grid.clock_slews[0]), long
+
+    def halvings(self):
+        bottom, top = self.window(self.long)
+        return math.ceil(math.log2((top - bottom) / RESOLUTION))
+
+    @property
+    def planned(self):
+        return 2 + search.most(self.halvings(), top_passed=True)
+
+    def data_step(self, long):
+        """Transient lines of a setup or hold run at the current s."""
+        r, rd = ramp(self.grid.clock_slews[0]), ramp(self.grid.data_slews[0])
+        new = 1 if self.edge == "rise" else 0
+        v = new if self.check == "setup" else 1 - new
+        vdd, vh = self.vdd, DELAY * self.vdd
+        t0 = 0.1 * NS
+        fa = t0 + long
+        tb = fa + 1.5 * long
+        clk50 = tb + r / 2
+        stop = tb + long
+        if self.check == "setup":
+            # D moves to v with its 50% point s before the edge
+            base = [0, (1 - v) * vdd, 1, (1 - v) * vdd, 2, v * vdd]
+            times = [f"let pw[2] = {clk50 - rd / 2:.9e} - s", f"let pw[4] = pw[2] + {rd:.9e}"]
+        else:
+            # D holds v from LONG before the edge and leaves it s after
+            early = clk50 - long - rd / 2
+            base = [0, (1 - v) * vdd, early, (1 - v) * vdd, early + rd, v * vdd,
+                    3, v * vdd, 4, (1 - v) * vdd]
+            times = [f"let pw[6] = {clk50 - rd / 2:.9e} + s", f"let pw[8] = pw[6] + {rd:.9e}"]
+        sense = "rise" if v else "fall"
+        return [self.pwl("clk", [(t0, 1), (fa, 0), (tb, 1)], r),
+                f"compose pw values {' '.join(f'{x:.9e}' for x in base)}", *times,
+                "alter @vd[pwl] = pw", self.tran(stop, min(r, rd)),
+                "let mtq = 1", f"meas tran mtq when v(q)={vh:g} {sense}=1 td={tb:.6e}",
+                "let mqe = -1", f"meas tran mqe find v(q) at={stop:.6e}",
+                f"let tcq = mtq - {clk50:.9e}", "let d1 = tcq", "let d2 = tcq",
+                f"let ok = (tcq le {1 + PUSHOUT:g}*tref1) and (abs(mqe - {v * vdd:g}) lt {0.1 * vdd:g})",
+                "destroy all"]
+
+    def pulse_step(self, long):
+        """Transient lines of a run with two pulses of width s, storing 1 and then 0."""
+        r, rd = ramp(self.grid.clock_slews[0]), ramp(self.grid.data_slews[0])
+        vdd, vh = self.vdd, DELAY * self.vdd
+        top = self.window(long)[1]
+        t0 = 0.1 * NS
+        if self.level == "low":
+            # CLK high with D settled, then a low pulse; Q moves at its end
+            rest, away = vdd, 0
+            fixed = [(0, 0), (t0, 0), (t0 + r, vdd)]
+            d = [(t0 + r, 1)]
+            tb = t0 + long
+            tc = tb + top + long / 2 + long
+            d.append((tb + top + r + long / 2, 0))
+            captures = (f"{tb + r / 2:.9e} + s", f"{tc + r / 2:.9e} + s")
+        else:
+            # CLK low with D settled, then a high pulse; Q moves at its start
+            rest, away = 0, vdd
+            fixed = [(0, 0), (t0, 0), (t0 + r, vdd), (t0 + long / 2, vdd), (t0 + long / 2 + r, 0)]
+            d = [(t0 + long / 2 + r, 1)]
+            tb = t0 + long / 2 + long
+            tc = tb + top + 2 * r + long
+            d.append((tb + top + 2 * r, 0))
+            captures = (f"{tb + r / 2:.9e}", f"{tc + r / 2:.9e}")
+        stop = tc + top + r + long / 2
+        points = [f"{x:.9e}" for t, level in fixed for x in (t, level)]
+        for t in (tb, tc):
+            points += [f"{t:.9e}", f"{rest:g}", f"{t + r:.9e}", f"{away:g}",
+                       f"{t:.9e} + s", f"{away:g}", f"{t + r:.9e} + s", f"{rest:g}"]
+        return [f"compose clkpw values {' '.join('0' for _ in points)}",
+                *[f"let clkpw[{k}] = {p}" for k, p in enumerate(points)],
+                "alter @vclk[pwl] = clkpw", self.pwl("d", d, rd), self.tran(stop, r),
+                f"let c1 = {captures[0]}", f"let c2 = {captures[1]}",
+                "let mt1 = 1", f"meas tran mt1 when v(q)={vh:g} rise=1 td={tb:.6e}",
+                "let mt2 = 1", f"meas tran mt2 when v(q)={vh:g} fall=1 td={tc:.6e}",
+                "let mq1 = -1", f"meas tran mq1 find v(q) at={tc:.6e}",
+                "let mq2 = -1", f"meas tran mq2 find v(q) at={stop:.6e}",
+                "let d1 = mt1 - c1", "let d2 = mt2 - c2", "let tcq = d1", "if d2 gt d1", "let tcq = d2", "end",
+                f"let ok = (d1 le {1 + PUSHOUT:g}*tref1) and (d2 le {1 + PUSHOUT:g}*tref2)"
+                f" and (mq1 gt {0.9 * vdd:g}) and (mq2 lt {0.1 * vdd:g})",
+                "destroy all"]
+
+    @property
+    def level(self):
+        return self.edge
+
+    def step(self, long):
+        return self.pulse_step(long) if self.check == "pulse" else self.data_step(long)
+
+    def run(self):
+        tag = self.name
+        bottom, top = self.window(self.long)
+        steps = self.halvings()
+        long_top = self.window(2 * self.long)[1]
+        control = [f"alter cl_q = {self.grid.loads[0] * PF:.6e}",
+                   # run the doubled frame first: the reference after it sets tref1 and tref2
+                   *search.reference(f"{tag}_double", f"{long_top:.9e}", self.step(2 * self.long),
+                                     init=("let tref1 = 1", "let tref2 = 1"), keep=()),
+                   "let d1_ps = d1*1e12", "let d2_ps = d2*1e12",
+                   f"echo \"frame {tag}_double $&d1_ps $&d2_ps\"",
+                   *search.reference(tag, f"{top:.9e}", self.step(self.long),
+                                     init=("let tref1 = 1", "let tref2 = 1"),
+                                     keep=("let tref1 = d1", "let tref2 = d2"),
+                                     judge=(f"let ok = ok and (d1 le {1 + PUSHOUT:g}*tref1)"
+                                            f" and (d2 le {1 + PUSHOUT:g}*tref2)",)),
+                   "let d1_ps = d1*1e12", "let d2_ps = d2*1e12",
+                   f"echo \"frame {tag} $&d1_ps $&d2_ps\"",
+                   *search.halve(tag, (f"{bottom:.9e}", f"{top:.9e}"), steps, self.step(self.long), top_passed=True)]
+        kept = search.KEPT + ("d1_ps", "d2_ps")
+        log = self.simulate(self.body(self.grid.loads[0]), search.declare(kept) + control,
+                            may_fail=("mtq", "mt1", "mt2"))
+        try:
+            search.read_reference(log, f"{tag}_double")
+            at, ref = search.read_reference(log, tag)
+            value, _width, ran = search.read(log, tag, steps, width=(top - bottom) / PF, top=ref, after=at)
+        except search.SearchError as e:
+            raise self.fail(str(e)) from None
+        self.transients = 2 + ran
+        self.check_runs(log)
+        try:
+            short = frame(log, tag)
+            moved = unmoved(short, frame(log, f"{tag}_double"))
+        except RecheckError as e:
+            raise self.fail(str(e)) from None
+        return {"value_s": value * PF, "reference_ps": short, "moved": moved}
+
+
+def frame(log, tag):
+    """The two reference delays (ps) a frame record of `tag` holds."""
+    found = re.findall(rf"^frame {re.escape(tag)} (.*)$", log, re.M)
+    if len(found) != 1:
+        raise RecheckError(f"{tag}: {len(found)} frame records, not 1")
+    m = re.fullmatch(rf"({NUMBER}) ({NUMBER})", found[0].strip())
+    if not m or any(float(v) <= 0 for v in m.groups()):
+        raise RecheckError(f"{tag}: garbled frame record {found[0]!r}")
+    return tuple(float(v) for v in m.groups())
+
+
+def unmoved(short, double):
+    """The largest share by which the doubled frame moves a reference delay;
+    more than STABLE fails."""
+    moved = max(abs(a - b) / b for a, b in zip(short, double))
+    if moved > STABLE:
+        raise RecheckError(f"doubling the frame moves the reference CLK->Q by {100 * moved:.2f}%, "
+                           f"more than {100 * STABLE:g}% ({short} ps against {double} ps)")
+    return moved
+
+
+def liberty_values(path, cell):
+    """{(check, edge): seconds} of one cell's constraints at the smallest CLK and D slews."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RecheckError(f"Liberty missing: {path}")
+    try:
+        top = libparse.parse(path.read_text())
+        group = top.one("cell", cell)
+        found = {}
+        for pin in group.find("pin"):
+            for timing in pin.find("timing"):
+                kind = timing.attrs.get("timing_type")
+                if kind in ("setup_rising", "hold_rising"):
+                    for edge in ("rise", "fall"):
+                        found[kind.split("_")[0], edge] = timing.one(f"{edge}_constraint").numbers("values")[0]
+                elif kind == "min_pulse_width":
+                    found["pulse", "high"] = timing.one("rise_constraint").numbers("values")[0]
+                    found["pulse", "low"] = timing.one("fall_constraint").numbers("values")[0]
+    except libparse.LibertyError as e:
+        raise RecheckError(f"{path}: {e}") from None
+    missing = [f"{c} {e}" for c, e in FIGURES if (c, e) not in found]
+    if missing:
+        raise RecheckError(f"{path}: {cell} has no {', '.join(missing)}")
+    return {k: v * NS for k, v in found.items()}
+
+
+def figures(cell, netlist, corner, folder, liberty, header=None, workers=None, log=print):
+    """Every figure of FIGURES re-simulated and set against the Liberty."""
+    bench = Bench(cell, netlist, corner)
+    if header is not None:
+        bench.header = header
+    grid = kit_grid(cell, corner)
+    lib = liberty_values(liberty, cell)
+    todo = [Unhurried(bench, grid, folder, c, e) for c, e in FIGURES]
+    with futures.ThreadPoolExecutor(workers or ngspice.cores()) as pool:
+        results = list(pool.map(lambda job: job.run(), todo))
+    out = []
+    for job, result in zip(todo, results):
+        simulated, given = result["value_s"], lib[job.check, job.edge]
+        out.append({"name": job.name, "simulated_s": simulated, "liberty_s": given,
+                    "error": error(given, simulated), "moved": result["moved"]})
+        log(f"uvera recheck: {cell} {corner} {job.name}: {simulated / PF:.1f} ps against "
+            f"{given / PF:.1f} ps in the Liberty, reference moved {100 * result['moved']:.2f}% in a doubled frame")
+    return out
+
+
+def report(found):
+    """name = number lines for signoff: each figure, and the worst share of the tolerance."""
+    lines = []
+    for f in found:
+        lines += [f"{f['name']}_ps = {f['simulated_s'] / PF:.2f}",
+                  f"{f['name']}_lib_ps = {f['liberty_s'] / PF:.2f}",
+                  f"{f['name']}_error = {f['error']:.4f}"]
+    worst = max(found, key=lambda f: f["error"])
+    lines.append(f"worst_error = {worst['error']:.4f}")
+    return lines
