@@ -609,6 +609,13 @@ the same form.
        search margin, 2.5 ns at ss) before each capture.
      - tests/test_char.py::test_d_settles_a_search_reach_before_each_capture;
        arcs in ``signoff run``
+   * - R53
+     - frames shorter than scffm_1's write, and D moved right after the
+       low-pulse reference's capture: CLK low pulse 18-27% short, tt hold
+       53-122 ps off
+     - serious
+     - Every flop frame 1.6 or 2.4 ns longer, checked doubled; D moves later.
+     - recheck_CELL rows
 
 Runs
 ----

@@ -227,11 +227,12 @@ def constraint(corner, check="setup", edge="rise", indices=None):
 
 
 @pytest.mark.parametrize("corner", [TT, SS])
-def test_constraint_searches_end_finer_than_half_a_ps(corner):
-    job = constraint(corner)
+@pytest.mark.parametrize("check", ["setup", "hold"])
+def test_constraint_searches_end_finer_than_half_a_ps(corner, check):
+    job = constraint(corner, check)
     for i, j, kind, steps, windows in job.searches():
         widths = [2 * half / 2 ** count / 1e-12 for (_name, count), (_centre, half) in zip(steps, windows)]
-        print(f"{corner} {i},{j} {kind}: halvings {[c for _n, c in steps]}, final widths {widths} ps")
+        print(f"{corner} {check} {i},{j} {kind}: halvings {[c for _n, c in steps]}, final widths {widths} ps")
         if kind == "full":
             # the first point keeps the width of the full search it replaces
             assert widths[-1] < 0.32
@@ -243,19 +244,24 @@ def test_constraint_searches_end_finer_than_half_a_ps(corner):
             assert jobs.FINE_WINDOW / 2 / 1e-12 >= 2 * 4.0
 
 
-@pytest.mark.parametrize("corner,bound", [(TT, 143), (SS, 156)])
-def test_constraint_bound_is_a_reference_halvings_and_one_end_per_search(corner, bound):
-    job = constraint(corner)
+@pytest.mark.parametrize("corner,check,bound", [(TT, "setup", 145), (SS, "setup", 158), (TT, "hold", 144),
+                                               (SS, "hold", 157)])
+def test_constraint_bound_is_a_reference_halvings_and_one_end_per_search(corner, check, bound):
+    job = constraint(corner, check)
     count = sum(1 + sum(n + 1 for _name, n in steps) for *_ij, steps, _w in job.searches())
-    print(f"{corner}: at most {job.planned} transients")
-    assert job.planned == count == bound
+    print(f"{corner} {check}: at most {job.planned} transients")
+    # and the first reference once more in the doubled frame
+    assert job.planned == count + 1 == bound
+
+
+def pulse(corner, level="high"):
+    process, _temp, vdd = ngspice.corner(corner)
+    bench = SimpleNamespace(cell="uvera_scff_1", corner=corner, process=process, vdd=vdd, devices=30)
+    return jobs.PulseWidth(bench, grid.grid("uvera_scff_1", corner), "/tmp/unused", level)
 
 
 def test_pulse_width_runs_its_reference_as_the_top():
-    process, _temp, vdd = ngspice.corner(TT)
-    bench = SimpleNamespace(cell="uvera_scff_1", corner=TT, process=process, vdd=vdd, devices=30)
-    job = jobs.PulseWidth(bench, grid.grid("uvera_scff_1", TT), "/tmp/unused", "high")
-    assert job.planned == 3 * (1 + search.STEPS_FULL + 1)
+    assert pulse(TT).planned == 1 + 3 * (1 + search.STEPS_FULL + 1)
 
 
 def test_bilinear_window_holds_its_allowance_of_the_ramp_change():
@@ -616,7 +622,8 @@ class Stop(Exception):
 
 
 def clock_to_q_controls(corner):
-    """The control lines a CLK->Q job would hand ngspice, on a stand-in bench."""
+    """The control lines a CLK->Q job would hand ngspice, on a stand-in bench;
+    the first point in the doubled frame comes first."""
     process, _temp, vdd = ngspice.corner(corner)
     bench = SimpleNamespace(cell="uvera_scff_1", corner=corner, process=process, vdd=vdd, devices=30,
                             instance=lambda: "xdut", supplies=lambda: [], energy=lambda tag, a, b: [])
@@ -645,8 +652,8 @@ def test_d_settles_a_search_reach_before_each_capture(corner):
     g = job.grid
     clocks = [line for line in control if line.startswith("alter @vclk[pwl]")]
     datas = [line for line in control if line.startswith("alter @vd[pwl]")]
-    assert len(clocks) == len(datas) == len(g.slews) * len(g.loads)
-    reach = jobs.ramp(g.data_slews[0]) + job.pace[2]
+    assert len(clocks) == len(datas) == 1 + len(g.slews) * len(g.loads)
+    reach = jobs.ramp(g.data_slews[0]) + job.pace[2] + job.long
     worst = None
     for clk, d in zip(clocks, datas):
         ct, cv = pwl_times(clk)
@@ -659,3 +666,104 @@ def test_d_settles_a_search_reach_before_each_capture(corner):
             worst = lead if worst is None else min(worst, lead)
     print(f"{corner}: D leads each capture by at least {worst * 1e9:.3f} ns, the reach is {reach * 1e9:.3f} ns")
     assert worst >= reach
+
+
+# frames
+
+@pytest.mark.parametrize("long,double,ok", [((100.0, 200.0), (100.99, 200.0), True), ((100.99, 200.0), (100.0, 200.0), True),
+                                            ((100.0, 200.0), (101.1, 200.0), False), ((101.1, 200.0), (100.0, 200.0), False),
+                                            ((10.0,), (10.99,), True), ((10.99,), (10.0,), True),
+                                            ((10.0,), (11.01,), False), ((11.01,), (10.0,), False)])
+def test_a_doubled_frame_may_move_a_delay_one_percent_or_one_ps(long, double, ok):
+    job = constraint(TT)
+    long, double = [v * 1e-12 for v in long], [v * 1e-12 for v in double]
+    assert jobs.steady(long, double) == ok
+    if ok:
+        job.check_frame(long, double)
+    else:
+        with pytest.raises(CharError, match="LONG is too short for the cell"):
+            job.check_frame(long, double)
+
+
+@pytest.mark.parametrize("long,double", [((1e-10,), (1e-10, 2e-10)), ((), ())])
+def test_delays_that_do_not_pair_fail(long, double):
+    with pytest.raises(ValueError, match="do not pair"):
+        jobs.steady(long, double)
+
+
+@pytest.mark.parametrize("width,steps", [(1.0, 14), (1.01, 15), (2.0, 15), (2.01, 16), (4.0, 16)])
+def test_a_widened_window_takes_a_halving_for_each_doubling(width, steps):
+    assert jobs.stretched_steps(width * 1e-9, 1e-9) == steps
+
+
+def test_frame_record_reads_every_delay():
+    assert search.read_frame("frame t_double 9.0 9.5\nframe t 131.456 494.675\n", "t") == (131.456, 494.675)
+    assert search.read_frame("frame t 131.456\n", "t") == (131.456,)
+
+
+@pytest.mark.parametrize("log,match", [("", "0 frame records"), ("frame t 1.0 2.0\nframe t 1.0 2.0\n", "2 frame records"),
+                                       ("frame t\n", "garbled"), ("frame t 1.0 x\n", "garbled"),
+                                       ("frame t 1.0 -2.0\n", "garbled")])
+def test_missing_or_garbled_frame_record_fails(log, match):
+    with pytest.raises(search.SearchError, match=match):
+        search.read_frame(log, "t")
+
+
+def test_frame_record_lines_in_ngspice(tmp_path):
+    control = [*search.declare(search.KEPT), "let d1 = 1.3145e-10", "let d2 = 4.9468e-10",
+               *search.frame_record("x", ["d1", "d2"])]
+    deck = "* frame\nr1 1 0 1\nv1 1 0 1\n.control\n" + "\n".join(control) + "\nquit\n.endc\n.end\n"
+    log = ngspice.run(deck, tmp_path, "frame")
+    assert search.read_frame(log, "x") == pytest.approx((131.45, 494.68))
+
+
+@pytest.mark.parametrize("corner", [TT, SS])
+@pytest.mark.parametrize("check", ["setup", "hold"])
+def test_the_stretch_lengthens_the_low_phase_and_moves_only_setups_reference(corner, check):
+    job = constraint(corner, check)
+    short, longer = job.point(1, 2, 0.0), job.point(1, 2, job.long)
+    # CLK rises, falls and rises again: the low phase lies between the second and third ramps
+    lows = [times[5] - times[3] for times in (pwl_times(lines[0][0])[0] for lines in (short, longer))]
+    assert lows[1] - lows[0] == pytest.approx(job.long)
+    assert longer[2] - short[2] == pytest.approx(job.long if check == "setup" else 0.0)
+
+
+@pytest.mark.parametrize("corner", [TT, SS])
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_pulse_data_moves_a_span_after_the_latest_edge_that_stores_it(corner, level):
+    """D must not move inside the reference capture's hold window: a high
+    pulse captures at its start, a low pulse at its end, at most top after
+    its start."""
+    job = pulse(corner, level)
+    for stretch in (0.0, job.long):
+        step = job.step(0, stretch)
+        dt, dv = pwl_times(next(line for line in step if line.startswith("alter @vd[pwl]")))
+        fall = next(dt[k] for k in range(len(dt) - 1) if dv[k] > dv[k + 1])
+        r = jobs.ramp(job.grid.clock_slews[0])
+        span = r + job.settle(r, job.grid.loads[0]) + jobs.ramp(job.grid.data_slews[0])
+        ta = 0.1e-9
+        starts = {"high": ta + 2 * span + r + stretch, "low": ta + span + r + stretch}
+        latest = starts[level] + (job.top(0, stretch) if level == "low" else 0.0)
+        print(f"{corner} {level} stretch {stretch * 1e9:g} ns: D falls {(fall - latest) * 1e9:.3f} ns after the latest capture")
+        assert fall - latest >= span - 1e-13
+
+
+@pytest.mark.parametrize("kind", ["setup", "pulse"])
+def test_the_first_reference_runs_in_the_doubled_frame_before_its_own(kind):
+    job = constraint(TT) if kind == "setup" else pulse(TT, "low")
+    seen = {}
+
+    def simulate(body, control, *args, **kwargs):
+        seen["control"] = control
+        raise Stop()
+
+    job.bench.instance, job.bench.supplies = (lambda: "xdut"), (lambda: [])
+    job.simulate = simulate
+    with pytest.raises(Stop):
+        job.run()
+    refs = [line for line in seen["control"] if line.startswith("* reference")]
+    first = f"{job.name}_0_0" if kind == "setup" else f"{job.name}_0"
+    assert refs[:2] == [f"* reference {first}_double", f"* reference {first}"]
+    tops = [float(line.split("=")[1]) for line in seen["control"] if line.startswith("let s = ") and "e-" in line][:2]
+    grow = job.long if kind == "setup" else job.long
+    assert tops[0] - tops[1] == pytest.approx(grow)

@@ -60,18 +60,6 @@ def test_doubled_frame_may_move_the_reference_one_percent(short, double, fails):
         assert recheck.unmoved(short, double) <= recheck.STABLE
 
 
-@pytest.mark.parametrize("log,match", [("", "0 frame records"), ("frame t 1.0 2.0\nframe t 1.0 2.0\n", "2 frame records"),
-                                       ("frame t 1.0\n", "garbled"), ("frame t 1.0 x\n", "garbled"),
-                                       ("frame t 1.0 -2.0\n", "garbled")])
-def test_missing_or_garbled_frame_record_fails(log, match):
-    with pytest.raises(recheck.RecheckError, match=match):
-        recheck.frame(log, "t")
-
-
-def test_frame_record_reads_both_delays():
-    assert recheck.frame("frame t_double 9.0 9.5\nframe t 131.456 494.675\n", "t") == (131.456, 494.675)
-
-
 # windows
 
 @pytest.mark.parametrize("corner", [TT, SS])

@@ -31,6 +31,13 @@ BEND = 0.1
 # settling time: (fixed s, s per pF of load) and the search margin in s
 PACE = {"tt": (0.6 * NS, 150 * NS, 1.0 * NS), "ss": (1.2 * NS, 300 * NS, 2.5 * NS)}
 
+# A flop's master may take longer to write than PACE allows, so every flop
+# frame holds D and the clock phase LONG longer before each measured edge,
+# and a first reference run again with twice the stretch may move CLK->Q by
+# no more than FRAME_SHARE or FRAME_FLOOR, or the job fails.
+LONG = {"tt": 1.6 * NS, "ss": 2.4 * NS}
+FRAME_SHARE, FRAME_FLOOR = 0.01, 1e-12
+
 
 def ramp(slew_ns):
     """Full-swing time of the kit's ramp driver for a 20-80% slew."""
@@ -254,9 +261,14 @@ class CombinationalArc(Job):
 
 
 class FlopJob(Job):
-    """Common parts of the flop analyses: CLK, D and a loaded Q."""
+    """Common parts of the flop analyses: CLK, D and a loaded Q, in frames
+    stretched by LONG."""
 
     clock, data, out = "CLK", "D", "Q"
+
+    def __init__(self, bench, grid, folder):
+        super().__init__(bench, grid, folder)
+        self.long = LONG[bench.process]
 
     def body(self, load_pf):
         return [self.bench.instance(), *self.bench.supplies(),
@@ -272,53 +284,99 @@ class FlopJob(Job):
         if ran != self.transients:
             raise self.fail(f"ngspice ran {ran} transients, the search records hold {self.transients}")
 
+    def check_frame(self, long, double):
+        """Fail where doubling the stretch moves the first point's reference
+        delays by more than FRAME_SHARE or FRAME_FLOOR."""
+        if not steady(long, double):
+            raise self.fail(f"a frame stretched by {2 * self.long / NS:g} ns moves the reference CLK->Q "
+                            f"from {' / '.join(f'{v / PF:.2f}' for v in long)} ps to "
+                            f"{' / '.join(f'{v / PF:.2f}' for v in double)} ps, more than "
+                            f"{100 * FRAME_SHARE:g}% or {FRAME_FLOOR / PF:g} ps: LONG is too short for the cell")
+
+    def read_frames(self, log, tag):
+        """The first point's reference delays in s, in the long and the doubled frame."""
+        try:
+            return [tuple(v * PF for v in search.read_frame(log, name)) for name in (tag, f"{tag}_double")]
+        except search.SearchError as e:
+            raise self.fail(str(e)) from None
+
+
+def steady(long, double, share=FRAME_SHARE, floor=FRAME_FLOOR):
+    """Whether a doubled frame moves every delay by no more than the allowance."""
+    if len(long) != len(double) or not long:
+        raise ValueError(f"delays {long} and {double} do not pair")
+    return all(abs(a - b) <= max(share * abs(b), floor) for a, b in zip(long, double))
+
+
+def stretched_steps(width, unstretched):
+    """Halvings of a whole-reach window that the stretch has widened: enough
+    to end no wider than STEPS_FULL halvings leave the unstretched one."""
+    return search.STEPS_FULL + max(0, math.ceil(math.log2(width / unstretched) - 1e-9))
+
 
 class ClockToQ(FlopJob):
     """CLK->Q delay, Q slew and the energy of each Q edge over the grid."""
 
     kind = "clk_to_q"
-    planned = 49
+
+    @property
+    def planned(self):
+        return len(self.grid.slews) * len(self.grid.loads) + 1
+
+    def point(self, i, j, stretch, tag=None):
+        """Control lines of one grid point and its plan entry: CLK stores 0,
+        D rises and is stored, then D falls and is stored."""
+        g = self.grid
+        slew, load = g.slews[i], g.loads[j]
+        rd = ramp(g.data_slews[0])
+        margin = self.pace[2]
+        r = ramp(slew)
+        half = r + self.settle(r, load) + rd
+        # D settles a whole search reach and the stretch before each capture
+        low = max(half, 2 * r + rd + margin) + stretch
+        ta, fa = 0.1 * NS, 0.1 * NS + half
+        tb, fb = fa + low, fa + low + half
+        tc, fc = fb + low, fb + low + half
+        tag = tag or f"{i}_{j}"
+        clk = [(ta, 1), (fa, 0), (tb, 1), (fb, 0), (tc, 1), (fc, 0)]
+        d = [(fa + r, 1), (fb + r, 0)]
+        lines = [f"alter cl_q = {load * PF:.6e}", self.pwl("clk", clk, r), self.pwl("d", d, rd),
+                 self.tran(fc, r),
+                 *self.edge_measures(f"r_{tag}", "clk", "q", tb, True, True),
+                 *self.edge_measures(f"f_{tag}", "clk", "q", tc, True, False),
+                 *self.bench.energy(f"er_{tag}", tb, fb), *self.bench.energy(f"ef_{tag}", tc, fc),
+                 f"meas tran qa_{tag} find v(q) at={tb:.6e}",
+                 f"meas tran qb_{tag} find v(q) at={fb:.6e}",
+                 f"meas tran qc_{tag} find v(q) at={fc:.6e}",
+                 "destroy all"]
+        return lines, (fb - tb, load)
+
+    def read(self, log, tag):
+        v = self.values(log, [f"dr_{tag}", f"sr_{tag}", f"df_{tag}", f"sf_{tag}", f"qa_{tag}", f"qb_{tag}",
+                              f"qc_{tag}", f"er_{tag}_p", f"er_{tag}_b", f"ef_{tag}_p", f"ef_{tag}_b"])
+        self.check_level(v[f"qa_{tag}"], 0, f"Q before the rising capture at {tag}")
+        self.check_level(v[f"qb_{tag}"], 1, f"Q after the rising capture at {tag}")
+        self.check_level(v[f"qc_{tag}"], 0, f"Q after the falling capture at {tag}")
+        return v
 
     def run(self):
         g = self.grid
-        rd = ramp(g.data_slews[0])
-        control, plan = [], {}
-        margin = self.pace[2]
-        for i, slew in enumerate(g.slews):
-            for j, load in enumerate(g.loads):
-                r = ramp(slew)
-                half = r + self.settle(r, load) + rd
-                # D settles a whole search reach before each capture, so that a flop with a long
-                # setup time (uvera_scffm_1 at ss_100C_1v60) shows no setup push-out in CLK->Q
-                low = max(half, 2 * r + rd + margin)
-                ta, fa = 0.1 * NS, 0.1 * NS + half
-                tb, fb = fa + low, fa + low + half
-                tc, fc = fb + low, fb + low + half
-                tag = f"{i}_{j}"
-                clk = [(ta, 1), (fa, 0), (tb, 1), (fb, 0), (tc, 1), (fc, 0)]
-                d = [(fa + r, 1), (fb + r, 0)]
-                control += [f"alter cl_q = {load * PF:.6e}", self.pwl("clk", clk, r), self.pwl("d", d, rd),
-                            self.tran(fc, r),
-                            *self.edge_measures(f"r_{tag}", "clk", "q", tb, True, True),
-                            *self.edge_measures(f"f_{tag}", "clk", "q", tc, True, False),
-                            *self.bench.energy(f"er_{tag}", tb, fb), *self.bench.energy(f"ef_{tag}", tc, fc),
-                            f"meas tran qa_{tag} find v(q) at={tb:.6e}",
-                            f"meas tran qb_{tag} find v(q) at={fb:.6e}",
-                            f"meas tran qc_{tag} find v(q) at={fc:.6e}",
-                            "destroy all"]
-                plan[i, j] = (fb - tb, load)
+        # the first point once more in the doubled frame
+        control, plan = self.point(0, 0, 2 * self.long, tag="double")[0], {}
+        for i in range(len(g.slews)):
+            for j in range(len(g.loads)):
+                lines, plan[i, j] = self.point(i, j, self.long)
+                control += lines
         log = self.simulate(self.body(g.loads[0]), control)
-        self.transients = len(plan)
+        self.transients = 1 + len(plan)
+        delays = {tag: self.read(log, tag) for tag in ("0_0", "double")}
+        self.check_frame(*[(v[f"dr_{tag}"], v[f"df_{tag}"]) for tag, v in delays.items()])
         shape = (len(g.slews), len(g.loads))
         tables = {k: np.zeros(shape) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                                "energy_rise", "energy_fall")}
         for (i, j), (w, load) in plan.items():
             tag = f"{i}_{j}"
-            v = self.values(log, [f"dr_{tag}", f"sr_{tag}", f"df_{tag}", f"sf_{tag}", f"qa_{tag}", f"qb_{tag}",
-                                  f"qc_{tag}", f"er_{tag}_p", f"er_{tag}_b", f"ef_{tag}_p", f"ef_{tag}_b"])
-            self.check_level(v[f"qa_{tag}"], 0, f"Q before the rising capture at {tag}")
-            self.check_level(v[f"qb_{tag}"], 1, f"Q after the rising capture at {tag}")
-            self.check_level(v[f"qc_{tag}"], 0, f"Q after the falling capture at {tag}")
+            v = self.read(log, tag)
             tables["cell_rise"][i, j] = v[f"dr_{tag}"] / NS
             tables["rise_transition"][i, j] = v[f"sr_{tag}"] / NS
             tables["cell_fall"][i, j] = v[f"df_{tag}"] / NS
@@ -352,10 +410,10 @@ class Constraint(FlopJob):
 
     @property
     def planned(self):
-        """The most transients the searches may run."""
-        count = 0
-        for _i, _j, _kind, steps, _windows in self.searches():
-            count += 1 + sum(search.most(n, top_passed=(k == "full")) for k, n in steps)
+        """The most transients the searches may run, the doubled frame's reference included."""
+        count = 1
+        for _i, _j, kind, steps, _windows in self.searches():
+            count += 1 + sum(search.most(n, top_passed=(kind == "full")) for _name, n in steps)
         return count
 
     def captured(self):
@@ -364,18 +422,23 @@ class Constraint(FlopJob):
         new = 1 if self.edge == "rise" else 0
         return new if self.check == "setup" else 1 - new
 
-    def point(self, i, j, least=0.0):
-        """(CLK and load lines, transient lines for the current s, reach) of one
-        grid point; least is the smallest time step."""
+    def reach(self, i, j):
+        return ramp(self.grid.clock_slews[i]) + ramp(self.grid.data_slews[j]) + self.pace[2]
+
+    def point(self, i, j, stretch, least=0.0):
+        """(CLK and load lines, transient lines for the current s, the s of
+        the reference) of one grid point; least is the smallest time step.
+
+        The stretch lengthens the low phase before the edge, and for setup
+        also how early the reference moves D."""
         g = self.grid
         load = g.loads[0]
         margin = self.pace[2]
         v = self.captured()
         vh = DELAY * self.vdd
         r, rd = ramp(g.clock_slews[i]), ramp(g.data_slews[j])
-        reach = r + rd + margin
         settle = self.settle(r, load)
-        low = 1.5 * r + 2.5 * rd + margin + 0.1 * NS
+        low = 1.5 * r + 2.5 * rd + margin + 0.1 * NS + stretch
         high = 1.5 * (r + rd) + margin + settle
         ta, fa = 0.1 * NS, 0.1 * NS + high
         tb, fb = fa + low, fa + low + high
@@ -385,11 +448,13 @@ class Constraint(FlopJob):
         if self.check == "setup":
             base = [0, (1 - v) * self.vdd, 1, (1 - v) * self.vdd, 2, v * self.vdd]
             times = [f"let pw[2] = {clk50 - rd / 2:.9e} - s", "let pw[4] = pw[2] + " + f"{rd:.9e}"]
+            top = self.reach(i, j) + stretch
         else:
             early = fa + r
             base = [0, (1 - v) * self.vdd, early, (1 - v) * self.vdd, early + rd, v * self.vdd,
                     3, v * self.vdd, 4, (1 - v) * self.vdd]
             times = [f"let pw[6] = {clk50 - rd / 2:.9e} + s", "let pw[8] = pw[6] + " + f"{rd:.9e}"]
+            top = self.reach(i, j)
         sense = "rise" if v else "fall"
         step = [f"compose pw values {' '.join(f'{x:.9e}' for x in base)}", *times,
                 "alter @vd[pwl] = pw", self.tran(fb, min(r, rd), least),
@@ -399,7 +464,7 @@ class Constraint(FlopJob):
                 f"let ok = (tcq le {1 + PUSHOUT:g}*tref) and (abs(mqe - {v * self.vdd:g}) lt {0.1 * self.vdd:g})",
                 "destroy all"]
         setup = [self.pwl("clk", [(ta, 1), (fa, 0), (tb, 1)], r), f"alter cl_q = {load * PF:.6e}"]
-        return setup, step, reach
+        return setup, step, top
 
     def searches(self):
         """Per grid point in search order: (i, j, kind, [(pass, halvings)], windows).
@@ -414,8 +479,11 @@ class Constraint(FlopJob):
             for j in range(len(g.data_slews)):
                 r, rd = ramps[0][i], ramps[1][j]
                 if i == j == 0:
-                    reach = r + rd + margin
-                    found.append((i, j, "full", [("full", search.STEPS_FULL)], [("0", reach)]))
+                    # from a whole reach before the edge to the reference
+                    reach = self.reach(i, j)
+                    grow = self.long if self.check == "setup" else 0.0
+                    found.append((i, j, "full", [("full", stretched_steps(2 * reach + grow, 2 * reach))],
+                                  [(f"{grow / 2:.9e}", reach + grow / 2)]))
                 elif i == 0 or j == 0:
                     pi, pj = (i, j - 1) if j else (i - 1, j)
                     half = abs(r - ramps[0][pi]) + abs(rd - ramps[1][pj]) + margin / 2
@@ -433,11 +501,18 @@ class Constraint(FlopJob):
     def run(self):
         g = self.grid
         control, plan = [], self.searches()
-        for i, j, _kind, steps, windows in plan:
-            setup, step, reach = self.point(i, j)
+        judge = (f"let ok = ok and (tcq le {1 + PUSHOUT:g}*tref)",)
+        for k, (i, j, _kind, steps, windows) in enumerate(plan):
+            setup, step, top = self.point(i, j, self.long)
             tag = f"{self.name}_{i}_{j}"
-            control += [*setup, *search.reference(tag, f"{reach:.9e}", step,
-                                                  judge=(f"let ok = ok and (tcq le {1 + PUSHOUT:g}*tref)",))]
+            if k == 0:
+                # the first reference once more in the doubled frame; the reference after it sets tref
+                double = self.point(i, j, 2 * self.long)
+                control += [*double[0], *search.reference(f"{tag}_double", f"{double[2]:.9e}", double[1], keep=()),
+                            *search.frame_record(f"{tag}_double", ["tcq"])]
+            control += [*setup, *search.reference(tag, f"{top:.9e}", step, judge=judge)]
+            if k == 0:
+                control += search.frame_record(tag, ["tcq"])
 
             # search each pass, keeping the coarse bracket's middle as the seed
             for (name, count), (centre, half) in zip(steps, windows):
@@ -446,7 +521,7 @@ class Constraint(FlopJob):
                     control += search.halve(tag, window, count, step, top_passed=True)
                 elif name == "coarse":
                     # a coarse time step is cheap where a fast ramp sets a fine one
-                    coarse = self.point(i, j, least=SEED_STEP)[1]
+                    coarse = self.point(i, j, self.long, least=SEED_STEP)[1]
                     control += [*search.halve(f"{tag}_coarse", window, count, coarse), "let seed = (lo + hi) / 2"]
                 else:
                     control += search.halve(tag, window, count, step)
@@ -456,7 +531,13 @@ class Constraint(FlopJob):
         kept = search.KEPT + ("seed",) + tuple(f"res_{i}_{j}" for i, j, *_ in plan)
         log = self.simulate(self.body(g.loads[0]), search.declare(kept) + control, may_fail=("mtq",))
         table = np.zeros((len(g.clock_slews), len(g.data_slews)))
-        self.transients = 0
+        first = f"{self.name}_0_0"
+        try:
+            search.read_reference(log, f"{first}_double")
+        except search.SearchError as e:
+            raise self.fail(str(e)) from None
+        self.transients = 1
+        self.check_frame(*self.read_frames(log, first))
         try:
             for i, j, _kind, steps, windows in plan:
                 tag = f"{self.name}_{i}_{j}"
@@ -492,67 +573,96 @@ class PulseWidth(FlopJob):
 
     @property
     def planned(self):
-        """The most transients the searches may run."""
-        return 3 * (1 + search.most(search.STEPS_FULL, top_passed=True))
+        """The most transients the searches may run, the doubled frame's reference included."""
+        return 1 + len(self.grid.clock_slews) * (1 + search.most(search.STEPS_FULL, top_passed=True))
 
-    def run(self):
+    def top(self, i, stretch):
+        """The reference pulse of clock slew i, which is its window's top."""
+        g = self.grid
+        r = ramp(g.clock_slews[i])
+        span = r + self.settle(r, g.loads[0]) + ramp(g.data_slews[0])
+        return r + span + stretch
+
+    def step(self, i, stretch):
+        """Transient lines of a run at clock slew i for the current s. The
+        stretch lengthens the phase before each pulse, in which D settles,
+        and the reference pulse."""
         g = self.grid
         load = g.loads[0]
         vh = DELAY * self.vdd
         rd = ramp(g.data_slews[0])
-        control, tags = [], []
-        for i, slew in enumerate(g.clock_slews):
-            r = ramp(slew)
-            span = r + self.settle(r, load) + rd
-            top = r + span
-            tag = f"{self.name}_{i}"
+        r = ramp(g.clock_slews[i])
+        span = r + self.settle(r, load) + rd
+        top = self.top(i, stretch)
 
-            # a full first cycle, then two measured pulses storing 1 and then 0
-            ta = 0.1 * NS
-            if self.level == "high":
-                head = [(ta, 1), (ta + span, 0)]
-                tb = ta + 2 * span + r
-                tc = tb + top + 2 * span + r
-                d = [(ta + span + r, 1), (tb + top + r, 0)]
-                edges = (f"{tb + r / 2:.9e}", f"{tc + r / 2:.9e}")
-            else:
-                head = [(ta, 1)]
-                tb = ta + span + r
-                tc = tb + top + 2 * span
-                d = [(ta + r + rd, 1), (tb + top + r + rd, 0)]
-                edges = (f"{tb + r / 2:.9e} + s", f"{tc + r / 2:.9e} + s")
-            stop = tc + top + span
-            step = [*self.pulse_lines(head, (tb, tc), r), self.pwl("d", d, rd), self.tran(stop, r),
-                    f"let c1 = {edges[0]}", f"let c2 = {edges[1]}",
-                    "let mt1 = 1", f"meas tran mt1 when v(q)={vh:g} rise=1 td={tb:.6e}",
-                    "let mt2 = 1", f"meas tran mt2 when v(q)={vh:g} fall=1 td={tc:.6e}",
-                    "let mq1 = -1", f"meas tran mq1 find v(q) at={tc:.6e}",
-                    "let mq2 = -1", f"meas tran mq2 find v(q) at={stop:.6e}",
-                    "let d1 = mt1 - c1", "let d2 = mt2 - c2", "let tcq = d1",
-                    "if d2 gt d1", "let tcq = d2", "end",
-                    f"let ok = (d1 le {1 + PUSHOUT:g}*tref1) and (d2 le {1 + PUSHOUT:g}*tref2)"
-                    f" and (mq1 gt {0.9 * self.vdd:g}) and (mq2 lt {0.1 * self.vdd:g})",
-                    "destroy all"]
+        # a full first cycle, then two measured pulses storing 1 and then 0;
+        # D moves a whole span after the latest edge that stores it
+        ta = 0.1 * NS
+        if self.level == "high":
+            head = [(ta, 1), (ta + span, 0)]
+            tb = ta + 2 * span + r + stretch
+            tc = tb + top + 2 * span + r + stretch
+            d = [(ta + span + r, 1), (tb + top + r, 0)]
+            edges = (f"{tb + r / 2:.9e}", f"{tc + r / 2:.9e}")
+        else:
+            head = [(ta, 1)]
+            tb = ta + span + r + stretch
+            tc = tb + top + 2 * span + stretch
+            d = [(ta + r + rd, 1), (tb + top + span, 0)]
+            edges = (f"{tb + r / 2:.9e} + s", f"{tc + r / 2:.9e} + s")
+        stop = tc + top + span
+        return [*self.pulse_lines(head, (tb, tc), r), self.pwl("d", d, rd), self.tran(stop, r),
+                f"let c1 = {edges[0]}", f"let c2 = {edges[1]}",
+                "let mt1 = 1", f"meas tran mt1 when v(q)={vh:g} rise=1 td={tb:.6e}",
+                "let mt2 = 1", f"meas tran mt2 when v(q)={vh:g} fall=1 td={tc:.6e}",
+                "let mq1 = -1", f"meas tran mq1 find v(q) at={tc:.6e}",
+                "let mq2 = -1", f"meas tran mq2 find v(q) at={stop:.6e}",
+                "let d1 = mt1 - c1", "let d2 = mt2 - c2", "let tcq = d1",
+                "if d2 gt d1", "let tcq = d2", "end",
+                f"let ok = (d1 le {1 + PUSHOUT:g}*tref1) and (d2 le {1 + PUSHOUT:g}*tref2)"
+                f" and (mq1 gt {0.9 * self.vdd:g}) and (mq2 lt {0.1 * self.vdd:g})",
+                "destroy all"]
+
+    def run(self):
+        g = self.grid
+        load = g.loads[0]
+        init = ("let tref1 = 1", "let tref2 = 1")
+        judge = (f"let ok = ok and (d1 le {1 + PUSHOUT:g}*tref1) and (d2 le {1 + PUSHOUT:g}*tref2)",)
+        first = f"{self.name}_0"
+
+        # the first reference once more in the doubled frame
+        control = [f"alter cl_q = {load * PF:.6e}",
+                   *search.reference(f"{first}_double", f"{self.top(0, 2 * self.long):.9e}",
+                                     self.step(0, 2 * self.long), init=init, keep=()),
+                   *search.frame_record(f"{first}_double", ["d1", "d2"])]
+        for i in range(len(g.clock_slews)):
+            tag = f"{self.name}_{i}"
+            top = self.top(i, self.long)
+            step = self.step(i, self.long)
             # the reference run is the window's top
             control += [f"alter cl_q = {load * PF:.6e}",
-                        *search.reference(tag, f"{top:.9e}", step, init=("let tref1 = 1", "let tref2 = 1"),
-                                          keep=("let tref1 = d1", "let tref2 = d2"),
-                                          judge=(f"let ok = ok and (d1 le {1 + PUSHOUT:g}*tref1)"
-                                                 f" and (d2 le {1 + PUSHOUT:g}*tref2)",)),
-                        *search.halve(tag, ("1e-12", f"{top:.9e}"), search.STEPS_FULL, step, top_passed=True)]
-            tags.append((tag, top))
+                        *search.reference(tag, f"{top:.9e}", step, init=init,
+                                          keep=("let tref1 = d1", "let tref2 = d2"), judge=judge)]
+            if i == 0:
+                control += search.frame_record(tag, ["d1", "d2"])
+            control += search.halve(tag, ("1e-12", f"{top:.9e}"), search.STEPS_FULL, step, top_passed=True)
         control = search.declare(search.KEPT) + control
         log = self.simulate(self.body(load), control, may_fail=("mt1", "mt2"))
-        self.transients = 0
         values = []
         try:
-            for tag, top in tags:
+            search.read_reference(log, f"{first}_double")
+            self.transients = 1
+            for i in range(len(g.clock_slews)):
+                tag = f"{self.name}_{i}"
+                top = self.top(i, self.long)
                 at, ref = search.read_reference(log, tag)
-                value, _width, ran = search.read(log, tag, search.STEPS_FULL, width=(top - 1e-12) / PF, top=ref, after=at)
+                value, _width, ran = search.read(log, tag, search.STEPS_FULL, width=(top - 1e-12) / PF,
+                                                 top=ref, after=at)
                 self.transients += 1 + ran
                 values.append(value * PF / NS)
         except search.SearchError as e:
             raise self.fail(str(e)) from None
+        self.check_frame(*self.read_frames(log, first))
         self.check_runs(log)
         return {"level": self.level, "values": values}
 

@@ -13,7 +13,7 @@ class SearchError(ValueError):
 # measure must not share a name with them: reads find the kept one first.
 KEPT = ("tref", "tref1", "tref2", "s", "lo", "hi", "lo_ps", "hi_ps", "tried_hi", "tried_lo", "n", "s_ps",
         "tcq_ps", "ok", "tcq", "d1", "d2", "c1", "c2",
-        "r", "lvl", "up", "down", "peak")
+        "r", "lvl", "up", "down", "peak", "d1_ps", "d2_ps")
 
 
 def declare(names):
@@ -151,3 +151,20 @@ def read(log, tag, steps, width=None, top=None, after=None):
     if not close(float(result[0][1][0]), hi):
         raise SearchError(f"{tag}: result {result[0][1][0]} ps is not the last passing value {hi:.4f} ps")
     return hi, hi - lo, steps + len(ends)
+
+
+def frame_record(tag, names):
+    """Control lines that print the named delays of the run just made, in ps."""
+    lines = [f"let {n}_ps = {n}*1e12" for n in names]
+    return lines + [f"echo \"frame {tag} {' '.join(f'$&{n}_ps' for n in names)}\""]
+
+
+def read_frame(log, tag):
+    """The delays (ps) of the one frame record of `tag`."""
+    found = re.findall(rf"^frame {re.escape(tag)}( .*)?$", log, re.M)
+    if len(found) != 1:
+        raise SearchError(f"{tag}: {len(found)} frame records, not 1")
+    values = found[0].split()
+    if not values or not all(re.fullmatch(NUMBER, v) for v in values) or any(float(v) <= 0 for v in values):
+        raise SearchError(f"{tag}: garbled frame record {found[0].strip()!r}")
+    return tuple(float(v) for v in values)

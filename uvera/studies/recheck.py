@@ -2,7 +2,6 @@
 import concurrent.futures as futures
 import math
 import pathlib
-import re
 
 from uvera.char import jobs, libparse, ngspice, search
 from uvera.char.deck import Bench
@@ -19,7 +18,6 @@ RESOLUTION = 0.5e-12
 LIBRARY = "build/views/lib/uvera__{corner}.lib"
 FIGURES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"),
            ("pulse", "high"), ("pulse", "low"))
-NUMBER = search.NUMBER
 
 
 class RecheckError(RuntimeError):
@@ -41,14 +39,12 @@ class Unhurried(jobs.FlopJob):
     the smallest load, searched against a reference whose D and clock phase
     settle for LONG; the reference is run again in a frame twice as long."""
 
-    bounded = True
-
-    def __init__(self, bench, grid, folder, check, edge, long=None):
+    def __init__(self, bench, grid, folder, check, edge):
         if (check, edge) not in FIGURES:
             raise ValueError(f"no constraint {check} {edge}")
         self.check, self.edge = check, edge
         super().__init__(bench, grid, folder)
-        self.long = long or LONG[bench.process]
+        self.long = LONG[bench.process]
 
     @property
     def name(self):
@@ -159,18 +155,15 @@ class Unhurried(jobs.FlopJob):
                    # run the doubled frame first: the reference after it sets tref1 and tref2
                    *search.reference(f"{tag}_double", f"{long_top:.9e}", self.step(2 * self.long),
                                      init=("let tref1 = 1", "let tref2 = 1"), keep=()),
-                   "let d1_ps = d1*1e12", "let d2_ps = d2*1e12",
-                   f"echo \"frame {tag}_double $&d1_ps $&d2_ps\"",
+                   *search.frame_record(f"{tag}_double", ["d1", "d2"]),
                    *search.reference(tag, f"{top:.9e}", self.step(self.long),
                                      init=("let tref1 = 1", "let tref2 = 1"),
                                      keep=("let tref1 = d1", "let tref2 = d2"),
                                      judge=(f"let ok = ok and (d1 le {1 + PUSHOUT:g}*tref1)"
                                             f" and (d2 le {1 + PUSHOUT:g}*tref2)",)),
-                   "let d1_ps = d1*1e12", "let d2_ps = d2*1e12",
-                   f"echo \"frame {tag} $&d1_ps $&d2_ps\"",
+                   *search.frame_record(tag, ["d1", "d2"]),
                    *search.halve(tag, (f"{bottom:.9e}", f"{top:.9e}"), steps, self.step(self.long), top_passed=True)]
-        kept = search.KEPT + ("d1_ps", "d2_ps")
-        log = self.simulate(self.body(self.grid.loads[0]), search.declare(kept) + control,
+        log = self.simulate(self.body(self.grid.loads[0]), search.declare(search.KEPT) + control,
                             may_fail=("mtq", "mt1", "mt2"))
         try:
             search.read_reference(log, f"{tag}_double")
@@ -181,22 +174,11 @@ class Unhurried(jobs.FlopJob):
         self.transients = 2 + ran
         self.check_runs(log)
         try:
-            short = frame(log, tag)
-            moved = unmoved(short, frame(log, f"{tag}_double"))
-        except RecheckError as e:
+            short = search.read_frame(log, tag)
+            moved = unmoved(short, search.read_frame(log, f"{tag}_double"))
+        except (search.SearchError, RecheckError) as e:
             raise self.fail(str(e)) from None
         return {"value_s": value * PF, "reference_ps": short, "moved": moved}
-
-
-def frame(log, tag):
-    """The two reference delays (ps) a frame record of `tag` holds."""
-    found = re.findall(rf"^frame {re.escape(tag)} (.*)$", log, re.M)
-    if len(found) != 1:
-        raise RecheckError(f"{tag}: {len(found)} frame records, not 1")
-    m = re.fullmatch(rf"({NUMBER}) ({NUMBER})", found[0].strip())
-    if not m or any(float(v) <= 0 for v in m.groups()):
-        raise RecheckError(f"{tag}: garbled frame record {found[0]!r}")
-    return tuple(float(v) for v in m.groups())
 
 
 def unmoved(short, double):

@@ -19,7 +19,7 @@ module uvera_ddcg_1 (Q, CLK, D
     assign Q = IQ;
     specify
         (posedge CLK => (Q +: D)) = (0.417, 0.524);
-        $setuphold(posedge CLK, D, 0.324, -0.003);
+        $setuphold(posedge CLK, D, 0.323, -0.002);
     endspecify
 endmodule
 `endcelldefine

@@ -19,7 +19,7 @@ module uvera_scff_1 (Q, CLK, D
     assign Q = IQ;
     specify
         (posedge CLK => (Q +: D)) = (0.165, 0.252);
-        $setuphold(posedge CLK, D, 0.332, -0.139);
+        $setuphold(posedge CLK, D, 0.331, -0.139);
     endspecify
 endmodule
 `endcelldefine

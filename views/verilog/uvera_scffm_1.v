@@ -18,8 +18,8 @@ module uvera_scffm_1 (Q, CLK, D
         IQ <= D;
     assign Q = IQ;
     specify
-        (posedge CLK => (Q +: D)) = (0.167, 0.541);
-        $setuphold(posedge CLK, D, 0.743, -0.336);
+        (posedge CLK => (Q +: D)) = (0.165, 0.535);
+        $setuphold(posedge CLK, D, 0.766, -0.387);
     endspecify
 endmodule
 `endcelldefine

@@ -57,13 +57,22 @@ kit's xor2_1, scff_1 those of dfxtp_1. Delays are 50% to 50%, slews 20% to
 80% of a straight-ramp input; setup, hold and the least pulse widths push
 CLK->Q out by 10%.
 
+A flop's master can take longer to write than those settling times allow,
+so every frame of a flop job holds D and the clock phase before each
+measured edge 1.6 ns (tt) or 2.4 ns (ss) longer, and a setup reference moves
+D that much earlier too. The first grid point's reference is run once more
+with twice that stretch, and a job whose reference CLK->Q moves by more than
+1% or 1 ps there fails. In a pulse search D moves a whole settling span after
+the latest edge that stores it.
+
 A flop's setup or hold for one data edge is searched over the 3 x 3 grid of
-CLK and D slews in one ngspice process. The first point is halved 14 times
-over the whole reach of the two ramps. The other points of the first row
-and column take a seed from a coarse pass (50 ps time steps, ended 2 ps
-wide), then are halved 5 times in a 16 ps window with the real time step;
-the inner points are halved around the sum of their two neighbours less
-their diagonal one. Every point ends 0.5 ps wide or less. An end of a window
+CLK and D slews in one ngspice process. The first point is halved over the
+whole reach of the two ramps 14 times, and for setup, whose window the
+stretch widens, as many more as keep it ending no wider. The other points
+of the first row and column take a seed from a coarse pass (50 ps time
+steps, ended 2 ps wide), then are halved 5 times in a 16 ps window with the
+real time step; the inner points are halved around the sum of their two
+neighbours less their diagonal one. Every point ends 0.5 ps wide or less. An end of a window
 is run only where no halving landed beside it, and a window that does not
 hold the answer fails the job. Against the earlier search (11 halvings of a
 window several ns wide, 2 to 5 ps final steps), every value moved by no more
@@ -248,6 +257,26 @@ extracted, M3 and M6 read 0.281 and 0.311 at tt_025C_1v80 and M30 0.235,
 but clock_scffm_1 gives 1.27 x dfxtp_1's held clock energy and 2.72 x its
 overhead, against rows of 0.7 and 1.5, so both rows stand in
 signoff/pending; the datasheet prices each edit.
+
+## The constraint recheck
+
+recheck_scff_1, recheck_scffm_1 and recheck_ddcg_1 search each flop's setup
+and hold for both D edges and its two least pulse widths again, at the
+smallest CLK and D slews with Q on 0.5 fF, on the netlist `signoff extract`
+writes, and compare each with build/views/lib. Their frames are their own,
+not the characteriser's. D and the clock phase before every measured edge
+settle 3 ns at tt_025C_1v80 and 6 ns at ss_100C_1v60, and each reference
+is run again in a frame twice as long, which must move its CLK->Q by less
+than 1% or the bench fails. A bench prints each searched value, the
+Liberty's value and the share of the specification's 5% or 2 ps that their
+difference takes, then `worst_error`, which the rows CELL_constraints hold
+to 1. The worst shares in `signoff run` of 2026-12-21 are below.
+
+| cell | tt_025C_1v80 | ss_100C_1v60 | worst figure |
+|---|---|---|---|
+| uvera_scff_1 | 0.017 | 0.027 | setup, D falling, at ss (0.5 ps) |
+| uvera_scffm_1 | 0.059 | 0.066 | setup, D falling (1.8 ps at tt, 3.4 ps at ss) |
+| uvera_ddcg_1 | 0.419 | 0.391 | hold, D rising (1.2 ps at tt, 1.9 ps at ss) |
 
 `signoff/pending` lists what is open. `doc/design_review.rst` holds the design
 review's findings and what covers each one.

@@ -13,7 +13,7 @@ uvera_ddcg_1 is a positive-edge D flip-flop whose clock moves only when its data
 | break-even activity             | tt_025C_1v80 | 40.1%     |           | 7.8%               | `make study`, extracted netlists                                                     |
 | CLK->Q, D rising / falling (ps) | tt_025C_1v80 | 423 / 534 | 304 / 315 | 431 / 442          | `make study`, extracted netlists                                                     |
 | setup, D rising / falling (ps)  | tt_025C_1v80 | 348 / 261 | 70 / 117  | -65 / -14          | `make study`, extracted netlists                                                     |
-| hold, D rising / falling (ps)   | tt_025C_1v80 | -52 / -3  | -29 / -47 | 69 / 50            | `make char`; the kit's Liberty, with dlclkp_1's CLK to GCLK delay added for the pair |
+| hold, D rising / falling (ps)   | tt_025C_1v80 | -52 / -2  | -29 / -47 | 69 / 50            | `make char`; the kit's Liberty, with dlclkp_1's CLK to GCLK delay added for the pair |
 | CLK capacitance (fF)            | ss_100C_1v60 | 3.40      | 2.27      | 4.72               | `make study`, extracted netlists                                                     |
 | D capacitance (fF)              | ss_100C_1v60 | 6.30      | 1.58      | 1.58               | `make char`; the kit's Liberty                                                       |
 | held clock energy (fJ)          | ss_100C_1v60 | 9.3       | 38.9      | 33.1               | `make study`, extracted netlists                                                     |
@@ -21,7 +21,7 @@ uvera_ddcg_1 is a positive-edge D flip-flop whose clock moves only when its data
 | break-even activity             | ss_100C_1v60 | 39.0%     |           | 7.5%               | `make study`, extracted netlists                                                     |
 | CLK->Q, D rising / falling (ps) | ss_100C_1v60 | 769 / 879 | 507 / 533 | 726 / 752          | `make study`, extracted netlists                                                     |
 | setup, D rising / falling (ps)  | ss_100C_1v60 | 555 / 407 | 130 / 201 | -102 / -26         | `make study`, extracted netlists                                                     |
-| hold, D rising / falling (ps)   | ss_100C_1v60 | -95 / 176 | -68 / -97 | 128 / 99           | `make char`; the kit's Liberty, with dlclkp_1's CLK to GCLK delay added for the pair |
+| hold, D rising / falling (ps)   | ss_100C_1v60 | -96 / 177 | -68 / -97 | 128 / 99           | `make char`; the kit's Liberty, with dlclkp_1's CLK to GCLK delay added for the pair |
 
 The clock figures come from the clock study (`make study`, reports/clock.md) on the netlists that `signoff extract` writes, with each CLK pin driven by a kit clkbuf_1, Q on 2 fF and a 4 ns clock, the same code as the signoff bench clock_ddcg_1. The break-even activity is the share of cycles with a D change below which the cell takes less clock energy than dfxtp_1: with D held it takes 0.242 x dfxtp_1's clock energy at tt_025C_1v80, and with D changing every cycle 1.408 x. The kit's gate is given its best case, an enable that is low exactly while D is held and costs nothing. CLK->Q and setup are measured at the buffer-driven CLK pin; hold comes from the Liberty at the smallest slews.
 
@@ -136,14 +136,14 @@ The figures come from `make char` on the extracted netlist, beside dfxtp_1 read 
 
 | figure                         | ddcg_1, tt_025C_1v80 | dfxtp_1, tt_025C_1v80 | ddcg_1, ss_100C_1v60 | dfxtp_1, ss_100C_1v60 |
 |--------------------------------|----------------------|-----------------------|----------------------|-----------------------|
-| CLK->Q, Q rising (ps)          | 416.7                | 291.3                 | 723.7                | 579.8                 |
-| CLK->Q, Q falling (ps)         | 524.1                | 281.4                 | 836.9                | 534.5                 |
-| setup, D rising (ps)           | 323.7                | 50.8                  | 519.5                | 122.8                 |
-| setup, D falling (ps)          | 235.8                | 103.3                 | 373.6                | 260.2                 |
-| hold, D rising (ps)            | -51.7                | -28.5                 | -95.2                | -67.6                 |
-| hold, D falling (ps)           | -3.2                 | -46.8                 | 176.3                | -96.9                 |
-| min pulse width, CLK high (ps) | 172.6                | 168.7                 | 364.1                | 375.2                 |
-| min pulse width, CLK low (ps)  | 330.4                | 208.2                 | 528.4                | 454.3                 |
+| CLK->Q, Q rising (ps)          | 417.4                | 291.3                 | 724.5                | 579.8                 |
+| CLK->Q, Q falling (ps)         | 524.5                | 281.4                 | 837.4                | 534.5                 |
+| setup, D rising (ps)           | 322.8                | 50.8                  | 518.9                | 122.8                 |
+| setup, D falling (ps)          | 235.5                | 103.3                 | 373.1                | 260.2                 |
+| hold, D rising (ps)            | -52.3                | -28.5                 | -95.9                | -67.6                 |
+| hold, D falling (ps)           | -2.0                 | -46.8                 | 176.9                | -96.9                 |
+| min pulse width, CLK high (ps) | 174.2                | 168.7                 | 366.3                | 375.2                 |
+| min pulse width, CLK low (ps)  | 329.3                | 208.2                 | 528.5                | 454.3                 |
 | CLK capacitance (fF)           | 3.10                 | 1.79                  | 3.01                 | 1.66                  |
 | D capacitance (fF)             | 6.40                 | 1.68                  | 6.30                 | 1.58                  |
 | leakage, mean of 8 states (pW) | 83.68                |                       | 86.60                |                       |

@@ -85,14 +85,14 @@ The figures come from `make char` on the extracted netlist, beside dfxtp_1 read 
 
 | figure                         | scff_1, tt_025C_1v80 | dfxtp_1, tt_025C_1v80 | scff_1, ss_100C_1v60 | dfxtp_1, ss_100C_1v60 |
 |--------------------------------|----------------------|-----------------------|----------------------|-----------------------|
-| CLK->Q, Q rising (ps)          | 164.6                | 291.3                 | 275.8                | 579.8                 |
-| CLK->Q, Q falling (ps)         | 252.1                | 281.4                 | 387.4                | 534.5                 |
-| setup, D rising (ps)           | 332.0                | 50.8                  | 518.0                | 122.8                 |
-| setup, D falling (ps)          | 225.3                | 103.3                 | 361.2                | 260.2                 |
-| hold, D rising (ps)            | -198.0               | -28.5                 | -279.2               | -67.6                 |
-| hold, D falling (ps)           | -139.0               | -46.8                 | -215.2               | -96.9                 |
-| min pulse width, CLK high (ps) | 121.6                | 168.7                 | 253.9                | 375.2                 |
-| min pulse width, CLK low (ps)  | 312.8                | 208.2                 | 465.6                | 454.3                 |
+| CLK->Q, Q rising (ps)          | 165.0                | 291.3                 | 276.3                | 579.8                 |
+| CLK->Q, Q falling (ps)         | 252.3                | 281.4                 | 387.6                | 534.5                 |
+| setup, D rising (ps)           | 330.7                | 50.8                  | 516.9                | 122.8                 |
+| setup, D falling (ps)          | 224.8                | 103.3                 | 360.8                | 260.2                 |
+| hold, D rising (ps)            | -198.0               | -28.5                 | -279.6               | -67.6                 |
+| hold, D falling (ps)           | -138.8               | -46.8                 | -214.9               | -96.9                 |
+| min pulse width, CLK high (ps) | 122.7                | 168.7                 | 255.6                | 375.2                 |
+| min pulse width, CLK low (ps)  | 328.7                | 208.2                 | 502.3                | 454.3                 |
 | CLK capacitance (fF)           | 3.44                 | 1.79                  | 3.30                 | 1.66                  |
 | D capacitance (fF)             | 3.63                 | 1.68                  | 3.54                 | 1.58                  |
 | leakage, mean of 8 states (pW) | 41.99                |                       | 45.09                |                       |

@@ -136,14 +136,14 @@ The figures come from `make char` on the extracted netlist, beside dfxtp_1 read 
 
 | figure                         | scffm_1, tt_025C_1v80 | dfxtp_1, tt_025C_1v80 | scffm_1, ss_100C_1v60 | dfxtp_1, ss_100C_1v60 |
 |--------------------------------|-----------------------|-----------------------|-----------------------|-----------------------|
-| CLK->Q, Q rising (ps)          | 166.7                 | 291.3                 | 270.2                 | 579.8                 |
-| CLK->Q, Q falling (ps)         | 541.5                 | 281.4                 | 914.6                 | 534.5                 |
-| setup, D rising (ps)           | 743.3                 | 50.8                  | 1305.6                | 122.8                 |
-| setup, D falling (ps)          | 591.0                 | 103.3                 | 1034.7                | 260.2                 |
-| hold, D rising (ps)            | -348.1                | -28.5                 | -794.8                | -67.6                 |
-| hold, D falling (ps)           | -335.9                | -46.8                 | -683.7                | -96.9                 |
-| min pulse width, CLK high (ps) | 169.0                 | 168.7                 | 325.2                 | 375.2                 |
-| min pulse width, CLK low (ps)  | 741.5                 | 208.2                 | 1326.6                | 454.3                 |
+| CLK->Q, Q rising (ps)          | 165.4                 | 291.3                 | 271.3                 | 579.8                 |
+| CLK->Q, Q falling (ps)         | 535.3                 | 281.4                 | 915.3                 | 534.5                 |
+| setup, D rising (ps)           | 766.4                 | 50.8                  | 1298.2                | 122.8                 |
+| setup, D falling (ps)          | 606.8                 | 103.3                 | 1032.5                | 260.2                 |
+| hold, D rising (ps)            | -468.5                | -28.5                 | -818.3                | -67.6                 |
+| hold, D falling (ps)           | -387.4                | -46.8                 | -691.2                | -96.9                 |
+| min pulse width, CLK high (ps) | 170.3                 | 168.7                 | 326.4                 | 375.2                 |
+| min pulse width, CLK low (ps)  | 946.4                 | 208.2                 | 1574.3                | 454.3                 |
 | CLK capacitance (fF)           | 8.62                  | 1.79                  | 8.33                  | 1.66                  |
 | D capacitance (fF)             | 4.68                  | 1.68                  | 4.58                  | 1.58                  |
 | leakage, mean of 8 states (pW) | 67.09                 |                       | 70.65                 |                       |
