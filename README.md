@@ -29,9 +29,11 @@ failing item stands in `signoff/pending`, and no release is made while that
 list holds a row.
 
 CI runs `.ci/run`: it installs what it uses, then runs `make test` with an
-empty HOME and prints each step's wall time. On the 8-core machine it took
-23 min, and 55 min under `taskset -c 0,1`, of which characterisation took
-8 and 29 min (design review, section Runs).
+empty HOME and prints each step's wall time. On an 8-core machine on
+2026-12-21 it took 32 min, of which characterisation took 10, pytest 11 and
+`signoff run` 7. Under `taskset -c 0,1`, beside a second CI run on the other
+six cores, it took 82 min (characterisation 39), past the 60-minute limit,
+and signoff/pending lists that.
 
 While working on one cell:
 
