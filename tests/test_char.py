@@ -765,5 +765,5 @@ def test_the_first_reference_runs_in_the_doubled_frame_before_its_own(kind):
     first = f"{job.name}_0_0" if kind == "setup" else f"{job.name}_0"
     assert refs[:2] == [f"* reference {first}_double", f"* reference {first}"]
     tops = [float(line.split("=")[1]) for line in seen["control"] if line.startswith("let s = ") and "e-" in line][:2]
-    grow = job.long if kind == "setup" else job.long
-    assert tops[0] - tops[1] == pytest.approx(grow)
+    # both a setup reference and a pulse reference grow by the extra stretch
+    assert tops[0] - tops[1] == pytest.approx(job.long)

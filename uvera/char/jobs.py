@@ -293,12 +293,21 @@ class FlopJob(Job):
                             f"{' / '.join(f'{v / PF:.2f}' for v in double)} ps, more than "
                             f"{100 * FRAME_SHARE:g}% or {FRAME_FLOOR / PF:g} ps: LONG is too short for the cell")
 
-    def read_frames(self, log, tag):
-        """The first point's reference delays in s, in the long and the doubled frame."""
+    def doubled(self, tag, top, step, names, init):
+        """Control lines of the first reference once more in the doubled
+        frame, before its own; the reference after it sets tref."""
+        return [*search.reference(f"{tag}_double", f"{top:.9e}", step, init=init, keep=()),
+                *search.frame_record(f"{tag}_double", names)]
+
+    def check_doubled(self, log, tag):
+        """Fail unless the doubled frame's reference stored its value and moved
+        the first reference's delays by no more than the allowance."""
         try:
-            return [tuple(v * PF for v in search.read_frame(log, name)) for name in (tag, f"{tag}_double")]
+            search.read_reference(log, f"{tag}_double")
+            long, double = [tuple(v * PF for v in search.read_frame(log, name)) for name in (tag, f"{tag}_double")]
         except search.SearchError as e:
             raise self.fail(str(e)) from None
+        self.check_frame(long, double)
 
 
 def steady(long, double, share=FRAME_SHARE, floor=FRAME_FLOOR):
@@ -506,10 +515,8 @@ class Constraint(FlopJob):
             setup, step, top = self.point(i, j, self.long)
             tag = f"{self.name}_{i}_{j}"
             if k == 0:
-                # the first reference once more in the doubled frame; the reference after it sets tref
-                double = self.point(i, j, 2 * self.long)
-                control += [*double[0], *search.reference(f"{tag}_double", f"{double[2]:.9e}", double[1], keep=()),
-                            *search.frame_record(f"{tag}_double", ["tcq"])]
+                setup2, step2, top2 = self.point(i, j, 2 * self.long)
+                control += [*setup2, *self.doubled(tag, top2, step2, ["tcq"], ("let tref = 1",))]
             control += [*setup, *search.reference(tag, f"{top:.9e}", step, judge=judge)]
             if k == 0:
                 control += search.frame_record(tag, ["tcq"])
@@ -531,13 +538,8 @@ class Constraint(FlopJob):
         kept = search.KEPT + ("seed",) + tuple(f"res_{i}_{j}" for i, j, *_ in plan)
         log = self.simulate(self.body(g.loads[0]), search.declare(kept) + control, may_fail=("mtq",))
         table = np.zeros((len(g.clock_slews), len(g.data_slews)))
-        first = f"{self.name}_0_0"
-        try:
-            search.read_reference(log, f"{first}_double")
-        except search.SearchError as e:
-            raise self.fail(str(e)) from None
+        self.check_doubled(log, f"{self.name}_0_0")
         self.transients = 1
-        self.check_frame(*self.read_frames(log, first))
         try:
             for i, j, _kind, steps, windows in plan:
                 tag = f"{self.name}_{i}_{j}"
@@ -630,11 +632,8 @@ class PulseWidth(FlopJob):
         judge = (f"let ok = ok and (d1 le {1 + PUSHOUT:g}*tref1) and (d2 le {1 + PUSHOUT:g}*tref2)",)
         first = f"{self.name}_0"
 
-        # the first reference once more in the doubled frame
         control = [f"alter cl_q = {load * PF:.6e}",
-                   *search.reference(f"{first}_double", f"{self.top(0, 2 * self.long):.9e}",
-                                     self.step(0, 2 * self.long), init=init, keep=()),
-                   *search.frame_record(f"{first}_double", ["d1", "d2"])]
+                   *self.doubled(first, self.top(0, 2 * self.long), self.step(0, 2 * self.long), ["d1", "d2"], init)]
         for i in range(len(g.clock_slews)):
             tag = f"{self.name}_{i}"
             top = self.top(i, self.long)
@@ -649,9 +648,9 @@ class PulseWidth(FlopJob):
         control = search.declare(search.KEPT) + control
         log = self.simulate(self.body(load), control, may_fail=("mt1", "mt2"))
         values = []
+        self.check_doubled(log, first)
+        self.transients = 1
         try:
-            search.read_reference(log, f"{first}_double")
-            self.transients = 1
             for i in range(len(g.clock_slews)):
                 tag = f"{self.name}_{i}"
                 top = self.top(i, self.long)
@@ -662,7 +661,6 @@ class PulseWidth(FlopJob):
                 values.append(value * PF / NS)
         except search.SearchError as e:
             raise self.fail(str(e)) from None
-        self.check_frame(*self.read_frames(log, first))
         self.check_runs(log)
         return {"level": self.level, "values": values}
 

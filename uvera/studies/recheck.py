@@ -151,13 +151,10 @@ class Unhurried(jobs.FlopJob):
         bottom, top = self.window(self.long)
         steps = self.halvings()
         long_top = self.window(2 * self.long)[1]
+        init = ("let tref1 = 1", "let tref2 = 1")
         control = [f"alter cl_q = {self.grid.loads[0] * PF:.6e}",
-                   # run the doubled frame first: the reference after it sets tref1 and tref2
-                   *search.reference(f"{tag}_double", f"{long_top:.9e}", self.step(2 * self.long),
-                                     init=("let tref1 = 1", "let tref2 = 1"), keep=()),
-                   *search.frame_record(f"{tag}_double", ["d1", "d2"]),
-                   *search.reference(tag, f"{top:.9e}", self.step(self.long),
-                                     init=("let tref1 = 1", "let tref2 = 1"),
+                   *self.doubled(tag, long_top, self.step(2 * self.long), ["d1", "d2"], init),
+                   *search.reference(tag, f"{top:.9e}", self.step(self.long), init=init,
                                      keep=("let tref1 = d1", "let tref2 = d2"),
                                      judge=(f"let ok = ok and (d1 le {1 + PUSHOUT:g}*tref1)"
                                             f" and (d2 le {1 + PUSHOUT:g}*tref2)",)),
