@@ -616,6 +616,12 @@ the same form.
      - serious
      - Every flop frame 1.6 or 2.4 ns longer, checked doubled; D moves later.
      - recheck_CELL rows
+   * - R54
+     - ddcg_1's D moved only with Q = 0: 6.35 against 11.07 fF with Q = 1,
+       CLK low; CLK with D = Q only
+     - serious
+     - Each flop input walked through eight states of the other input and Q.
+     - pincap_CELL rows
 
 Runs
 ----

@@ -58,6 +58,40 @@ def test_largest_capacitance_state_in_either_order(values, best):
     assert jobs.largest(values) == best
 
 
+@pytest.mark.parametrize("corner", [TT, SS])
+@pytest.mark.parametrize("cell", ["uvera_scff_1", "uvera_scffm_1", "uvera_ddcg_1"])
+def test_flop_capacitance_moves_each_input_in_every_state_of_the_other_and_of_q(corner, cell):
+    process, _temp, vdd = ngspice.corner(corner)
+    bench = SimpleNamespace(cell=cell, corner=corner, process=process, vdd=vdd, devices=30)
+    job = jobs.Capacitance(bench, grid.grid(cell, corner), "/tmp/unused", CELLS[cell]())
+    cases, _r = job.cases()
+    assert job.planned == len(cases) == 2
+
+    def level(events, at):
+        return [lvl for t, lvl in events if t <= at][-1]
+
+    seen = set()
+    for events, measures, span, stored, stop in cases:
+        clk, d = events["CLK"], events["D"]
+        rises = [t for (t, lvl), (_t, was) in zip(clk[1:], clk) if lvl == 1 and was == 0]
+        for pin, name, t_rise, t_fall in measures:
+            other, q, last = int(name.split("_")[0][-1]), int(name.split("_Q")[1][0]), name.rsplit("_", 1)[1]
+            seen.add((pin, other, q, last))
+            # the two rises before the state's first edge store q; the first stores it already unless Q moves
+            before = [t for t in rises if t < min(t_rise, t_fall)]
+            if pin == "CLK":
+                before = [t for t in rises if t < t_fall]
+            assert level(d, before[-1]) == q and level(d, before[-2]) == (q if last == "held" else 1 - q)
+            side, moved = (d, clk) if pin == "CLK" else (clk, d)
+            for edge, at in (("rise", t_rise), ("fall", t_fall)):
+                assert level(side, at) == other and stored[at] == q
+                assert level(moved, at) == (1 if edge == "rise" else 0) and level(moved, at - span / 2) != level(moved, at)
+            after = [lvl for t, lvl in stored.items() if abs(t - max(t_rise, t_fall) - span) < 1e-15]
+            assert after == [other if pin == "CLK" else q]
+        assert max(stored) == stop and span >= jobs.LONG[process]
+    assert seen == {(p, o, q, last) for p in ("CLK", "D") for o in (0, 1) for q in (0, 1) for last in ("moved", "held")}
+
+
 # ramps
 
 def test_ramp_keeps_its_half_swing_times():

@@ -1,10 +1,13 @@
 """Flop pin capacitance in every state"""
 import pathlib
+import subprocess
 from types import SimpleNamespace
 
 import pytest
 
-from uvera.char import grid, ngspice
+from uvera.cells import CELLS
+from uvera.char import grid, jobs, ngspice
+from uvera.char.deck import Bench
 from uvera.studies import pincap
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -143,3 +146,32 @@ def test_garbled_liberty_fails(tmp_path):
     (tmp_path / "lib.lib").write_text("library (x) { cell (uvera_ddcg_1) { \n")
     with pytest.raises(pincap.PinCapError):
         pincap.liberty_values(tmp_path / "lib.lib", "uvera_ddcg_1")
+
+
+# one state on the extracted netlist, against the characteriser's job
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    out = tmp_path_factory.mktemp("extracted")
+    subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True, capture_output=True)
+    done = subprocess.run(["signoff", "extract", "signoff/uvera.toml", "uvera_ddcg_1", "--out", str(out / "logs"),
+                           "--to", str(out)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return out
+
+
+def test_d_with_q_one_and_clk_low_agrees_with_the_characteriser(tmp_path, extracted):
+    """The state the comparator passes D onto its enable in, in two
+    simulations with other ramps, windows and decks."""
+    bench = Bench("uvera_ddcg_1", extracted / "uvera_ddcg_1.spice", TT)
+    g = grid.grid("uvera_ddcg_1", TT)
+    ours = {s: pincap.StateCharge(bench, g, tmp_path, "D", *s).run() for s in ((0, 1, "moved"), (0, 0, "moved"))}
+    theirs = jobs.Capacitance(bench, g, tmp_path, CELLS["uvera_ddcg_1"]()).run()["D"]["states"]
+    for state, found in ours.items():
+        pf = theirs[pincap.state_name("D", *state)]
+        print(f"D {state}: {found['rise'] / FF:.3f} / {found['fall'] / FF:.3f} fF here, "
+              f"{pf[0] * 1e3:.3f} / {pf[1] * 1e3:.3f} fF in the characteriser")
+        assert found["rise"] == pytest.approx(pf[0] * 1e-12, rel=0.02)
+        assert found["fall"] == pytest.approx(pf[1] * 1e-12, rel=0.02)
+    # Q = 1 with CLK low loads D with the enable
+    assert ours[0, 1, "moved"]["rise"] > 1.5 * ours[0, 0, "moved"]["rise"]

@@ -748,7 +748,9 @@ class InputEnergy(FlopJob):
 
 class Capacitance(Job):
     """Input capacitance as charge over swing, rising and falling, in every
-    side state; the largest of the states is kept."""
+    side state; the largest of the states is kept. A flop's input is moved in
+    every state of the other input and of stored Q, after a CLK rise that
+    moved Q and after one that held it."""
 
     kind = "capacitance"
 
@@ -761,59 +763,85 @@ class Capacitance(Job):
         return len(self.cases()[0])
 
     def cases(self):
-        """(pin, state name, events of every input) for each measured pin and side state."""
+        """One transient each: (events of every input, [(pin, state name,
+        rise time, fall time)], window, {time: stored Q}, stop)."""
         ins = [p for p, d in self.cell.pins.items() if d != "output"]
         r = ramp(self.grid.slews[3])
         span = r + self.settle(r, self.grid.loads[0])
-        t = [0.1 * NS + k * span for k in range(6)]
         cases = []
         if self.cell.sequential is None:
+            t = [0.1 * NS + k * span for k in range(6)]
             for pin in ins:
                 others = [p for p in ins if p != pin]
                 for combo in itertools.product((0, 1), repeat=len(others)):
                     state = dict(zip(others, combo))
                     events = {p: [(0.0, lvl)] for p, lvl in state.items()}
                     events[pin] = [(t[1], 1), (t[3], 0)]
-                    cases.append((pin, "".join(f"{p}{v}" for p, v in state.items()), events, t[1], t[3], span))
-        else:
-            clock, data = self.cell.sequential["clock"], self.cell.sequential["data"]
-            for d in (0, 1):
-                # CLK with D held and stored
-                events = {data: [(0.0, d)], clock: [(t[0], 1), (t[1], 0), (t[2], 1), (t[3], 0)]}
-                cases.append((clock, f"{data}{d}", events, t[2], t[3], span))
-            for c in (0, 1):
-                events = {clock: [(0.0, c)], data: [(t[1], 1), (t[3], 0)]}
-                cases.append((data, f"{clock}{c}", events, t[1], t[3], span))
-        return cases, r, t[5]
+                    name = "".join(f"{p}{v}" for p, v in state.items())
+                    cases.append((events, [(pin, name, t[1], t[3])], span, {}, t[5]))
+            return cases, r
+        clock, data = self.cell.sequential["clock"], self.cell.sequential["data"]
+        # a master may write slower than PACE allows
+        span += LONG[self.bench.process]
+        # walk each pin through its eight states in one transient, a move a span
+        for pin in (clock, data):
+            moves, measures, stored = [], [], {}
+            for other, q, last in itertools.product((0, 1), (0, 1), ("moved", "held")):
+                first = q if last == "held" else 1 - q
+                # store first, then q: the second rise moves Q or holds it
+                moves += [(clock, 0), (data, first), (clock, 1), (data, q), (clock, 0), (clock, 1)]
+                stored[len(moves) + 1] = q
+                if pin == clock:
+                    # D takes its state with CLK high; the measured rise stores it
+                    moves += [(data, other), (clock, 0), (clock, 1)]
+                    fall, rise, after = len(moves) - 1, len(moves), other
+                else:
+                    moves += [(clock, other), (data, 0), (data, 1), (data, 0)]
+                    rise, fall, after = len(moves) - 1, len(moves), q
+                stored.update({rise: q, fall: q, len(moves) + 1: after})
+                name = f"{data if pin == clock else clock}{other}_Q{q}_{last}"
+                measures.append((pin, name, rise, fall))
+            at = [0.1 * NS + k * span for k in range(len(moves) + 2)]
+            events = {clock: [(0.0, 0)], data: [(0.0, 0)]}
+            for k, (p, level) in enumerate(moves, start=1):
+                events[p].append((at[k], level))
+            cases.append((events, [(p, n, at[i], at[j]) for p, n, i, j in measures], span,
+                          {at[k]: level for k, level in stored.items()}, at[-1]))
+        return cases, r
 
     def run(self):
-        cases, r, stop = self.cases()
+        cases, r = self.cases()
         ins = [p for p, d in self.cell.pins.items() if d != "output"]
         outs = [p for p, d in self.cell.pins.items() if d == "output"]
         body = [self.bench.instance(), *self.bench.supplies(),
                 *[f"v{p.lower()} {p.lower()} 0 pwl(0 0 1 0)" for p in ins],
                 *[f"cl_{p.lower()} {p.lower()} 0 {self.grid.loads[0] * PF:.6e}" for p in outs]]
         control = []
-        for k, (pin, state, events, t_rise, t_fall, span) in enumerate(cases):
+        for k, (events, measures, span, stored, stop) in enumerate(cases):
             for p in ins:
                 steps = events.get(p, [(0.0, 0)])
                 start = steps[0][1] if steps[0][0] == 0.0 else 0
                 control.append(f"alter @v{p.lower()}[pwl] = "
                                f"{vector(np.ravel(ramp_points([s for s in steps if s[0] > 0], self.vdd, r, start)))}")
-            control += [self.tran(stop, r),
-                        f"meas tran qr_{k} integ i(v{pin.lower()}) from={t_rise:.6e} to={t_rise + span:.6e}",
-                        f"meas tran qf_{k} integ i(v{pin.lower()}) from={t_fall:.6e} to={t_fall + span:.6e}",
-                        "destroy all"]
+            control.append(self.tran(stop, r))
+            for m, (pin, _state, t_rise, t_fall) in enumerate(measures):
+                control += [f"meas tran qr_{k}_{m} integ i(v{pin.lower()}) from={t_rise:.6e} to={t_rise + span:.6e}",
+                            f"meas tran qf_{k}_{m} integ i(v{pin.lower()}) from={t_fall:.6e} to={t_fall + span:.6e}"]
+            control += [*[f"meas tran s{k}_{n} find v(q) at={t:.6e}" for n, t in enumerate(stored)], "destroy all"]
         log = self.simulate(body, control)
         self.transients = len(cases)
         found = {}
-        for k, (pin, state, *_rest) in enumerate(cases):
-            v = self.values(log, [f"qr_{k}", f"qf_{k}"])
-            # a source feeding charge into the pin reads negative
-            rise, fall = -v[f"qr_{k}"] / self.vdd, v[f"qf_{k}"] / self.vdd
-            if rise <= 0 or fall <= 0:
-                raise self.fail(f"pin {pin} in state {state}: charge {rise:.3e} F rising, {fall:.3e} F falling")
-            found.setdefault(pin, {})[state] = (rise / PF, fall / PF)
+        for k, (_events, measures, _span, stored, _stop) in enumerate(cases):
+            v = self.values(log, [f"s{k}_{n}" for n in range(len(stored))])
+            for n, (t, level) in enumerate(stored.items()):
+                self.check_level(v[f"s{k}_{n}"], level, f"stored Q at {t / NS:.2f} ns of transient {k}")
+            for m, (pin, state, _rise, _fall) in enumerate(measures):
+                v = self.values(log, [f"qr_{k}_{m}", f"qf_{k}_{m}"])
+                # a source feeding charge into the pin reads negative
+                rise, fall = -v[f"qr_{k}_{m}"] / self.vdd, v[f"qf_{k}_{m}"] / self.vdd
+                if rise <= 0 or fall <= 0:
+                    raise self.fail(f"pin {pin} in state {state}: charge {rise:.3e} F rising, {fall:.3e} F falling")
+                found.setdefault(pin, {})[state] = (rise / PF, fall / PF)
         pins = {}
         for pin, states in found.items():
             rise = largest({s: v[0] for s, v in states.items()})

@@ -59,6 +59,14 @@ kit's xor2_1, scff_1 those of dfxtp_1. Delays are 50% to 50%, slews 20% to
 80% of a straight-ramp input; setup, hold and the least pulse widths push
 CLK->Q out by 10%.
 
+An input's capacitance is the charge into it over a rising and over a
+falling ramp at the grid's fourth slew, over vdd, in every state of the
+other inputs, and the Liberty keeps the largest state. A flop's CLK and D
+are each moved with the other input at 0 and at 1 and with stored Q at 0
+and at 1, after a CLK rise that moved Q and after one that held it. A
+pin's eight states run in one transient, each step a settling span plus
+1.6 ns (tt) or 2.4 ns (ss) long, and Q is read before every measured edge.
+
 A flop's master can take longer to write than those settling times allow,
 so every frame of a flop job holds D and the clock phase before each
 measured edge 1.6 ns (tt) or 2.4 ns (ss) longer, and a setup reference moves
@@ -279,6 +287,31 @@ to 1. The worst shares in `signoff run` of 2026-12-21 are below.
 | uvera_scff_1 | 0.017 | 0.027 | setup, D falling, at ss (0.5 ps) |
 | uvera_scffm_1 | 0.059 | 0.066 | setup, D falling (1.8 ps at tt, 3.4 ps at ss) |
 | uvera_ddcg_1 | 0.419 | 0.391 | hold, D rising (1.2 ps at tt, 1.9 ps at ss) |
+
+## The pin capacitance bench
+
+pincap_scff_1, pincap_scffm_1 and pincap_ddcg_1 move each flop's CLK and D,
+on the netlist `signoff extract` writes, with the kit's smallest ramp
+(10 ps, 20% to 80%) and Q on 0.5 fF, in eight states each: the other input
+at 0 or 1, stored Q at 0 or 1, and the CLK rise that stored Q moving it or
+holding it. Each state is a transient of its own, unlike the
+characteriser's walk, and its steps settle 3 ns at tt_025C_1v80 and 6 ns at
+ss_100C_1v60. The charge over half the window must agree within 1%, and Q
+is read at every step. A bench prints every state, then each pin's rise,
+fall and mean capacitance in build/views/lib against the largest state, as
+a share of the specification's 5%, and `worst_error`, which the rows
+CELL_pin_capacitance hold to 1. The figures below are from `signoff sim`
+of each bench on 2026-12-21.
+
+| cell | pin, largest state | tt_025C_1v80 (fF) | ss_100C_1v60 (fF) | worst share, tt / ss |
+|---|---|---|---|---|
+| uvera_scff_1 | CLK rising, D = 1, Q = 0 | 3.675 | 3.519 | 0.010 / 0.020 |
+| uvera_scffm_1 | CLK rising, D = 1, Q = 0 | 8.839 | 8.546 | 0.029 / 0.017 |
+| uvera_ddcg_1 | D rising, CLK = 0, Q = 1 | 11.074 | 11.041 | 0.037 / 0.059 |
+
+In uvera_ddcg_1 with Q = 1 and CLK low, the comparator passes D onto the
+enable and the gates of the enable latch, so D takes 11.07 fF against
+6.3 to 6.5 fF in the states with Q = 0 (tt_025C_1v80).
 
 `signoff/pending` lists what is open. `doc/design_review.rst` holds the design
 review's findings and what covers each one.

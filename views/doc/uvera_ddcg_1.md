@@ -7,7 +7,7 @@ uvera_ddcg_1 is a positive-edge D flip-flop whose clock moves only when its data
 |---------------------------------|--------------|-----------|-----------|--------------------|--------------------------------------------------------------------------------------|
 | area (um2)                      |              | 55.05     | 20.02     | 37.54              | cell outline; the kit's LEF                                                          |
 | CLK capacitance (fF)            | tt_025C_1v80 | 3.43      | 2.27      | 4.73               | `make study`, extracted netlists                                                     |
-| D capacitance (fF)              | tt_025C_1v80 | 6.40      | 1.68      | 1.68               | `make char`; the kit's Liberty                                                       |
+| D capacitance (fF)              | tt_025C_1v80 | 11.08     | 1.68      | 1.68               | `make char`; the kit's Liberty                                                       |
 | held clock energy (fJ)          | tt_025C_1v80 | 11.9      | 49.2      | 41.7               | `make study`, extracted netlists                                                     |
 | toggling clock energy (fJ)      | tt_025C_1v80 | 128.2     | 91.0      | 154.1              | `make study`, extracted netlists                                                     |
 | break-even activity             | tt_025C_1v80 | 40.1%     |           | 7.8%               | `make study`, extracted netlists                                                     |
@@ -15,7 +15,7 @@ uvera_ddcg_1 is a positive-edge D flip-flop whose clock moves only when its data
 | setup, D rising / falling (ps)  | tt_025C_1v80 | 348 / 261 | 70 / 117  | -65 / -14          | `make study`, extracted netlists                                                     |
 | hold, D rising / falling (ps)   | tt_025C_1v80 | -52 / -2  | -29 / -47 | 69 / 50            | `make char`; the kit's Liberty, with dlclkp_1's CLK to GCLK delay added for the pair |
 | CLK capacitance (fF)            | ss_100C_1v60 | 3.40      | 2.27      | 4.72               | `make study`, extracted netlists                                                     |
-| D capacitance (fF)              | ss_100C_1v60 | 6.30      | 1.58      | 1.58               | `make char`; the kit's Liberty                                                       |
+| D capacitance (fF)              | ss_100C_1v60 | 11.04     | 1.58      | 1.58               | `make char`; the kit's Liberty                                                       |
 | held clock energy (fJ)          | ss_100C_1v60 | 9.3       | 38.9      | 33.1               | `make study`, extracted netlists                                                     |
 | toggling clock energy (fJ)      | ss_100C_1v60 | 105.2     | 71.5      | 123.4              | `make study`, extracted netlists                                                     |
 | break-even activity             | ss_100C_1v60 | 39.0%     |           | 7.5%               | `make study`, extracted netlists                                                     |
@@ -25,7 +25,7 @@ uvera_ddcg_1 is a positive-edge D flip-flop whose clock moves only when its data
 
 The clock figures come from the clock study (`make study`, reports/clock.md) on the netlists that `signoff extract` writes, with each CLK pin driven by a kit clkbuf_1, Q on 2 fF and a 4 ns clock, the same code as the signoff bench clock_ddcg_1. The break-even activity is the share of cycles with a D change below which the cell takes less clock energy than dfxtp_1: with D held it takes 0.242 x dfxtp_1's clock energy at tt_025C_1v80, and with D changing every cycle 1.408 x. The kit's gate is given its best case, an enable that is low exactly while D is held and costs nothing. CLK->Q and setup are measured at the buffer-driven CLK pin; hold comes from the Liberty at the smallest slews.
 
-The clock energy leaves out what D's driver spends. The cell's D pin is 4.72 fF larger than dfxtp_1's, which costs the driver about 7.6 fJ more for each change of D at tt_025C_1v80 (half of C x vdd^2 a change). Counted in, the break-even activity falls to 36.7%.
+The clock energy leaves out what D's driver spends. The cell's D pin is 9.40 fF larger than dfxtp_1's, which costs the driver about 15.2 fJ more for each change of D at tt_025C_1v80 (half of C x vdd^2 a change). Counted in, the break-even activity falls to 33.9%.
 
 uvera_scff_1, the core of this cell on its own, takes 11.8 fJ with D held and 71.6 fJ with D changing every cycle at tt_025C_1v80, so this cell takes less clock energy than uvera_scff_1 only while D changes in fewer than 0.6% of the cycles.
 
@@ -144,8 +144,8 @@ The figures come from `make char` on the extracted netlist, beside dfxtp_1 read 
 | hold, D falling (ps)           | -2.0                 | -46.8                 | 176.9                | -96.9                 |
 | min pulse width, CLK high (ps) | 174.2                | 168.7                 | 366.3                | 375.2                 |
 | min pulse width, CLK low (ps)  | 329.3                | 208.2                 | 528.5                | 454.3                 |
-| CLK capacitance (fF)           | 3.10                 | 1.79                  | 3.01                 | 1.66                  |
-| D capacitance (fF)             | 6.40                 | 1.68                  | 6.30                 | 1.58                  |
+| CLK capacitance (fF)           | 3.25                 | 1.79                  | 3.15                 | 1.66                  |
+| D capacitance (fF)             | 11.08                | 1.68                  | 11.04                | 1.58                  |
 | leakage, mean of 8 states (pW) | 83.68                |                       | 86.60                |                       |
 
 The kit's leakage is left out, because the models signoff simulates do not reproduce the kit's Liberty leakage for the kit's own cells.

@@ -93,8 +93,8 @@ The figures come from `make char` on the extracted netlist, beside dfxtp_1 read 
 | hold, D falling (ps)           | -138.8               | -46.8                 | -214.9               | -96.9                 |
 | min pulse width, CLK high (ps) | 122.7                | 168.7                 | 255.6                | 375.2                 |
 | min pulse width, CLK low (ps)  | 328.7                | 208.2                 | 502.3                | 454.3                 |
-| CLK capacitance (fF)           | 3.44                 | 1.79                  | 3.30                 | 1.66                  |
-| D capacitance (fF)             | 3.63                 | 1.68                  | 3.54                 | 1.58                  |
+| CLK capacitance (fF)           | 3.65                 | 1.79                  | 3.49                 | 1.66                  |
+| D capacitance (fF)             | 3.66                 | 1.68                  | 3.57                 | 1.58                  |
 | leakage, mean of 8 states (pW) | 41.99                |                       | 45.09                |                       |
 
 The setup and CLK capacitance above are larger than the Sizing table's schematic figures. The netlist that `signoff extract` writes adds about 2 fF of wiring to each of DN and DI, which slows the master's write, and about 0.9 fF to CLK. The kit's leakage is left out, because the models signoff simulates do not reproduce the kit's Liberty leakage for the kit's own cells.

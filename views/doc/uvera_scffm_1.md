@@ -144,8 +144,8 @@ The figures come from `make char` on the extracted netlist, beside dfxtp_1 read 
 | hold, D falling (ps)           | -387.4                | -46.8                 | -691.2                | -96.9                 |
 | min pulse width, CLK high (ps) | 170.3                 | 168.7                 | 326.4                 | 375.2                 |
 | min pulse width, CLK low (ps)  | 946.4                 | 208.2                 | 1574.3                | 454.3                 |
-| CLK capacitance (fF)           | 8.62                  | 1.79                  | 8.33                  | 1.66                  |
-| D capacitance (fF)             | 4.68                  | 1.68                  | 4.58                  | 1.58                  |
+| CLK capacitance (fF)           | 8.78                  | 1.79                  | 8.48                  | 1.66                  |
+| D capacitance (fF)             | 4.70                  | 1.68                  | 4.62                  | 1.58                  |
 | leakage, mean of 8 states (pW) | 67.09                 |                       | 70.65                 |                       |
 
 The kit's leakage is left out, because the models signoff simulates do not reproduce the kit's Liberty leakage for the kit's own cells.
