@@ -622,6 +622,12 @@ the same form.
      - serious
      - Each flop input walked through eight states of the other input and Q.
      - pincap_CELL rows
+   * - R55
+     - ddcg_1's datasheet priced D's driver from one capacitance state;
+       README named no Q load for constraints
+     - minor
+     - Estimate withdrawn; README names 0.5 fF.
+     - rebuilt reads the generated datasheet; README is text only
 
 Runs
 ----

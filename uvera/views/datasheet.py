@@ -7,7 +7,7 @@ import re
 import tomllib
 
 from uvera.cells import scffm
-from uvera.char import grid, ngspice, specify
+from uvera.char import grid, specify
 from uvera.studies import clock
 from uvera.char.libparse import LibertyError, parse
 from uvera.geom.shapes import GeometryError
@@ -707,12 +707,6 @@ def kit_comparison(cell, libs):
     out = table(["figure", "corner", short, "dfxtp_1", "dlclkp_1 + dfxtp_1", "run"], rows)
     tt = study[TT]
 
-    # charge D's larger pin to each change, half a C x vdd^2 a change
-    vdd = ngspice.corner(TT)[2]
-    extra = (capacitance(cell_of(libs, TT, cell.name), "D") - capacitance(kit_cell(TT, REFERENCE), "D")) * 1e3
-    change = extra * vdd ** 2 / 2
-    driven = dict(tt[cell.name], e_toggle_fj=tt[cell.name]["e_toggle_fj"] + change,
-                  e_alternate_fj=tt[cell.name]["e_alternate_fj"] + change / 2)
     out += ["", f"The clock figures come from the clock study (`make study`, reports/clock.md) on the netlists "
             "that `signoff extract` writes, with each CLK pin driven by a kit clkbuf_1, Q on 2 fF and a 4 ns "
             "clock, the same code as the signoff bench clock_ddcg_1. The break-even activity is the share of "
@@ -721,10 +715,9 @@ def kit_comparison(cell, libs):
             f"every cycle {tt[cell.name]['e_toggle_ratio']:.3f} x. The kit's gate is given its best case, an "
             "enable that is low exactly while D is held and costs nothing. CLK->Q and setup are measured at the "
             "buffer-driven CLK pin; hold comes from the Liberty at the smallest slews.", "",
-            f"The clock energy leaves out what D's driver spends. The cell's D pin is {fmt(extra)} fF larger than "
-            f"dfxtp_1's, which costs the driver about {fmt(change, 1)} fJ more for each change of D at {TT} "
-            "(half of C x vdd^2 a change). Counted in, the break-even activity falls to "
-            f"{activity(clock.break_even(driven, tt['dfxtp_1']))}.", "",
+            "The clock energy leaves out what D's driver spends, which is more than for dfxtp_1's D pin. D's "
+            "capacitance above is the largest of its states, with Q = 1 and CLK low, where the comparator passes D "
+            "onto ENB and the enable latch is open.", "",
             f"uvera_scff_1, the core of this cell on its own, takes {fmt(tt['uvera_scff_1']['e_held_fj'], 1)} fJ "
             f"with D held and {fmt(tt['uvera_scff_1']['e_toggle_fj'], 1)} fJ with D changing every cycle at {TT}, "
             "so this cell takes less clock energy than uvera_scff_1 only while D changes in fewer than "

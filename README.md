@@ -57,7 +57,7 @@ failed job names its cell, corner and job and leaves no library behind.
 The grids are the kit's own: xor2_1 and dqcmp_1 take the indices of the
 kit's xor2_1, scff_1 those of dfxtp_1. Delays are 50% to 50%, slews 20% to
 80% of a straight-ramp input; setup, hold and the least pulse widths push
-CLK->Q out by 10%.
+CLK->Q out by 10%, with Q on the smallest load of the delay tables (0.5 fF).
 
 An input's capacitance is the charge into it over a rising and over a
 falling ramp at the grid's fourth slew, over vdd, in every state of the

@@ -25,7 +25,7 @@ uvera_ddcg_1 is a positive-edge D flip-flop whose clock moves only when its data
 
 The clock figures come from the clock study (`make study`, reports/clock.md) on the netlists that `signoff extract` writes, with each CLK pin driven by a kit clkbuf_1, Q on 2 fF and a 4 ns clock, the same code as the signoff bench clock_ddcg_1. The break-even activity is the share of cycles with a D change below which the cell takes less clock energy than dfxtp_1: with D held it takes 0.242 x dfxtp_1's clock energy at tt_025C_1v80, and with D changing every cycle 1.408 x. The kit's gate is given its best case, an enable that is low exactly while D is held and costs nothing. CLK->Q and setup are measured at the buffer-driven CLK pin; hold comes from the Liberty at the smallest slews.
 
-The clock energy leaves out what D's driver spends. The cell's D pin is 9.40 fF larger than dfxtp_1's, which costs the driver about 15.2 fJ more for each change of D at tt_025C_1v80 (half of C x vdd^2 a change). Counted in, the break-even activity falls to 33.9%.
+The clock energy leaves out what D's driver spends, which is more than for dfxtp_1's D pin. D's capacitance above is the largest of its states, with Q = 1 and CLK low, where the comparator passes D onto ENB and the enable latch is open.
 
 uvera_scff_1, the core of this cell on its own, takes 11.8 fJ with D held and 71.6 fJ with D changing every cycle at tt_025C_1v80, so this cell takes less clock energy than uvera_scff_1 only while D changes in fewer than 0.6% of the cycles.
 
