@@ -107,6 +107,15 @@ def bench(kind, cell):
                                 recheck.LIBRARY.format(corner=corner), header=header, log=lambda m: print(m, file=sys.stderr))
         print("\n".join(recheck.report(found)))
         return 0
+    if kind == "cycle":
+        from uvera.studies import cycle
+        corner, _netlist, header, folder = signoff_env()
+        print(f"uvera bench: cycle energy of {cell} at {corner} against the Liberty", file=sys.stderr)
+        runs, found = cycle.figures(cell, os.environ["SIGNOFF_NETLIST"], corner, folder,
+                                    cycle.LIBRARY.format(corner=corner), header=header,
+                                    log=lambda m: print(m, file=sys.stderr))
+        print("\n".join(cycle.report(runs, found)))
+        return 0
     if kind == "pincap":
         from uvera.studies import pincap
         corner, _netlist, header, folder = signoff_env()
@@ -144,7 +153,7 @@ def main(argv=None):
     u = sub.add_parser("update-views", help="commit build/views into views/, the Liberty first")
     u.add_argument("--root", default=".", help="the project folder (default: here)")
     b = sub.add_parser("bench", help="a testbench run by signoff [[bench]]")
-    b.add_argument("kind", choices=["clock", "retention", "stress", "recheck", "pincap"])
+    b.add_argument("kind", choices=["clock", "retention", "stress", "recheck", "pincap", "cycle"])
     b.add_argument("cell")
     a = ap.parse_args(argv)
     if a.cmd == "views":
