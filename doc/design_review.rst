@@ -628,6 +628,12 @@ the same form.
      - minor
      - Estimate withdrawn; README names 0.5 fF.
      - rebuilt reads the generated datasheet; README is text only
+   * - R56
+     - ddcg_1's CLK fall_power held a fired edge's fall (held cycle 17.6
+       against 0.1 fJ); scff_1 missed high-phase writes
+     - serious
+     - CLK from held edges; writes in D, the fall after a capture in Q.
+     - cycle_CELL rows
 
 Runs
 ----

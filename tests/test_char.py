@@ -92,6 +92,57 @@ def test_flop_capacitance_moves_each_input_in_every_state_of_the_other_and_of_q(
     assert seen == {(p, o, q, last) for p in ("CLK", "D") for o in (0, 1) for q in (0, 1) for last in ("moved", "held")}
 
 
+def energy_job(corner, pin):
+    process, _temp, vdd = ngspice.corner(corner)
+    bench = SimpleNamespace(cell="uvera_scff_1", corner=corner, process=process, vdd=vdd, devices=30)
+    return jobs.InputEnergy(bench, grid.grid("uvera_scff_1", corner), "/tmp/unused", pin)
+
+
+def stored(clk, d, at):
+    """Q just after `at`: D at the last CLK rise before it, 0 before any."""
+    rises = [t for (t, lvl), (_t, was) in zip(clk, [(0, 0)] + clk) if lvl == 1 and was == 0 and t <= at]
+    return [lvl for t, lvl in [(0, 0)] + d if t <= rises[-1]][-1] if rises else 0
+
+
+@pytest.mark.parametrize("corner", [TT, SS])
+def test_clk_energy_windows_hold_one_edge_each_and_name_held_and_storing_falls(corner):
+    job = energy_job(corner, "CLK")
+    half = 1e-9
+    t = [0.1e-9 + k * half for k in range(17)]
+    clk, d, windows = job.sequence(t, 1e-11)
+    for key, (t0, q) in windows.items():
+        inside = [(tt, lvl) for tt, lvl in clk + d if t0 - 1e-15 <= tt < t0 + half - 1e-15]
+        assert inside == [(t0, 1 if key.startswith("rise") else 0)] and stored(clk, d, t0 + half - 1e-15) == q
+        if key.startswith("rise"):
+            # a held rise finds D at Q
+            assert stored(clk, d, t0 - 1e-15) == [lvl for tt, lvl in [(0, 0)] + d if tt <= t0][-1]
+        else:
+            # a held fall follows a rise that kept Q, an after window one that stored anew
+            last = [tt for tt, lvl in clk if lvl == 1 and tt <= t0][-1]
+            assert (stored(clk, d, last - 1e-15) != stored(clk, d, last)) == key.startswith("after")
+
+
+@pytest.mark.parametrize("corner", [TT, SS])
+def test_d_energy_windows_move_d_in_each_phase_and_take_the_write_at_the_next_fall(corner):
+    job = energy_job(corner, "D")
+    half = 1e-9
+    t = [0.1e-9 + k * half for k in range(17)]
+    clk, d, windows = job.sequence(t, 1e-11)
+    level = lambda events, at: [lvl for tt, lvl in [(0, 0)] + events if tt <= at][-1]
+    for key, (t0, q) in windows.items():
+        inside = [(tt, lvl) for tt, lvl in clk + d if t0 - 1e-15 <= tt < t0 + half - 1e-15]
+        assert len(inside) == 1 and inside[0][0] == t0 and stored(clk, d, t0 + half - 1e-15) == q
+        if key.startswith("low") or key.startswith("high"):
+            # D moves with CLK low or high
+            assert inside[0] in d and level(clk, t0) == (0 if key.startswith("low") else 1)
+        else:
+            # a CLK fall: after D moved in the high phase, or with D and the master at Q
+            assert inside[0] == (t0, 0) and inside[0] in clk
+            assert (level(d, t0) != q) == key.startswith("write")
+    assert windows["write1"][0] > windows["high_rise"][0] > windows["held0"][0]
+    assert windows["write0"][0] > windows["high_fall"][0] > windows["held1"][0]
+
+
 # ramps
 
 def test_ramp_keeps_its_half_swing_times():

@@ -687,8 +687,12 @@ class PulseWidth(FlopJob):
 
 
 class InputEnergy(FlopJob):
-    """Energy of each CLK edge with D held, or of each D edge with CLK held,
-    over the input slews; the two held values are averaged."""
+    """Energy of CLK's held edges, and of each D edge with the write it
+    causes, over the input slews. CLK's job also takes the extra energy of
+    the CLK fall after an edge that stored new data, which belongs to Q's
+    arcs; D's job moves D with CLK low, where the master writes in D's own
+    window, and with CLK high, where it writes at the next CLK fall, which is
+    counted less a held fall. Each edge is the mean of its two runs."""
 
     planned = 7
 
@@ -702,48 +706,64 @@ class InputEnergy(FlopJob):
     def name(self):
         return f"energy_{self.pin}"
 
+    def sequence(self, t, r):
+        """CLK and D events and {window: (start, Q at its end)} of one slew."""
+        if self.pin == self.clock:
+            # store 0, held edges, store 1 and the fall after it, held edges, store 0 and the fall after it
+            clk = [(t[0], 1), (t[1], 0), (t[2], 1), (t[3], 0), (t[5], 1), (t[6], 0), (t[7], 1), (t[8], 0),
+                   (t[10], 1), (t[11], 0)]
+            d = [(t[4], 1), (t[9], 0)]
+            windows = {"rise0": (t[2], 0), "fall0": (t[3], 0), "after1": (t[6], 1), "rise1": (t[7], 1),
+                       "fall1": (t[8], 1), "after0": (t[11], 0)}
+        else:
+            # D with CLK low; then with CLK high, written at the next fall, beside a held fall of each Q
+            clk = [(t[0], 1), (t[1], 0), (t[4], 1), (t[5], 0), (t[6], 1), (t[8], 0), (t[9], 1), (t[10], 0),
+                   (t[11], 1), (t[12], 0), (t[13], 1), (t[15], 0)]
+            d = [(t[2], 1), (t[3], 0), (t[7], 1), (t[14], 0)]
+            windows = {"low_rise": (t[2], 0), "low_fall": (t[3], 0), "held0": (t[5], 0), "high_rise": (t[7], 0),
+                       "write1": (t[8], 0), "held1": (t[12], 1), "high_fall": (t[14], 1), "write0": (t[15], 1)}
+        return clk, d, windows
+
     def run(self):
         g = self.grid
         load = g.loads[0]
         control, plan = [], []
         for i, slew in enumerate(g.slews):
             r = ramp(slew)
-            half = r + self.settle(r, load)
-            t = [0.1 * NS + k * half for k in range(9)]
+            # a write or a capture may take LONG past PACE
+            half = r + self.settle(r, load) + self.long
+            t = [0.1 * NS + k * half for k in range(17)]
             tag = f"{i}"
-            if self.pin == self.clock:
-                # store 0, two held edges, store 1, two held edges
-                clk = [(t[0], 1), (t[1], 0), (t[2], 1), (t[3], 0), (t[4], 1), (t[5], 0), (t[6], 1), (t[7], 0)]
-                d = [(t[3] + r, 1)]
-                rd = r
-                windows = {"fall0": t[1], "rise0": t[2], "fall1": t[5], "rise1": t[6]}
-                levels = {"fall0": 0, "rise0": 0, "fall1": 1, "rise1": 1}
-            else:
-                # store 0, then D moves with CLK low and with CLK high
-                clk = [(t[0], 1), (t[1], 0), (t[5], 1)]
-                d = [(t[2], 1), (t[3], 0), (t[6], 1), (t[7], 0)]
-                rd = r
-                windows = {"rise0": t[2], "fall0": t[3], "rise1": t[6], "fall1": t[7]}
-                levels = {"rise0": 0, "fall0": 0, "rise1": 0, "fall1": 0}
-            control += [self.pwl("clk", clk, r), self.pwl("d", d, rd), self.tran(t[8], r)]
-            for key, t0 in windows.items():
+            clk, d, windows = self.sequence(t, r)
+            stop = max(t0 for t0, _q in windows.values()) + half
+            control += [self.pwl("clk", clk, r), self.pwl("d", d, r), self.tran(stop, r)]
+            for key, (t0, _q) in windows.items():
                 control += self.bench.energy(f"e{key}_{tag}", t0, t0 + half)
                 control.append(f"meas tran q{key}_{tag} find v(q) at={t0 + half:.6e}")
             control.append("destroy all")
-            plan.append((tag, half, levels))
+            plan.append((tag, half, windows))
         log = self.simulate(self.body(load), control)
         self.transients = len(plan)
-        rise, fall, windows = [], [], []
-        for tag, half, levels in plan:
+        out = {"pin": self.pin, "energy_rise": [], "energy_fall": [], "window_s": []}
+        if self.pin == self.clock:
+            out.update(after_rise=[], after_fall=[])
+        for tag, half, windows in plan:
             e = {}
-            for key, q in levels.items():
+            for key, (_t0, q) in windows.items():
                 v = self.values(log, [f"e{key}_{tag}_p", f"e{key}_{tag}_b", f"q{key}_{tag}"])
-                self.check_level(v[f"q{key}_{tag}"], q, f"Q after the {key} edge at slew {tag}")
+                self.check_level(v[f"q{key}_{tag}"], q, f"Q after the {key} window at slew {tag}")
                 e[key] = self.bench.joules(v, f"e{key}_{tag}")
-            rise.append((e["rise0"] + e["rise1"]) / 2)
-            fall.append((e["fall0"] + e["fall1"]) / 2)
-            windows.append(half)
-        return {"pin": self.pin, "energy_rise": rise, "energy_fall": fall, "window_s": windows}
+            if self.pin == self.clock:
+                out["energy_rise"].append((e["rise0"] + e["rise1"]) / 2)
+                out["energy_fall"].append((e["fall0"] + e["fall1"]) / 2)
+                # the fall after storing 1 or 0, above a held fall of the same Q
+                out["after_rise"].append(e["after1"] - e["fall1"])
+                out["after_fall"].append(e["after0"] - e["fall0"])
+            else:
+                out["energy_rise"].append((e["low_rise"] + e["high_rise"] + e["write1"] - e["held0"]) / 2)
+                out["energy_fall"].append((e["low_fall"] + e["high_fall"] + e["write0"] - e["held1"]) / 2)
+            out["window_s"].append(half)
+        return out
 
 
 class Capacitance(Job):

@@ -67,6 +67,17 @@ and at 1, after a CLK rise that moved Q and after one that held it. A
 pin's eight states run in one transient, each step a settling span plus
 1.6 ns (tt) or 2.4 ns (ss) long, and Q is read before every measured edge.
 
+A flop's internal power is split the way a power tool sums it: CLK's pin
+for every edge, D's for every D edge, and Q's arc from CLK for every
+capture. CLK's rise_power and fall_power are its held edges, with D at Q.
+D's is the mean of D moving with CLK low, where the master writes within
+D's own window, and with CLK high, where the write comes at the next CLK
+fall and is counted as that fall less a held one. Q's arc is the capture
+edge less CLK's held rise, plus what the CLK fall after it takes above a
+held fall: in uvera_ddcg_1 that is the fall of the inner clock after a
+fired edge. Every figure is less leakage over its window, and a rising Q
+less C x vdd^2 of its load.
+
 A flop's master can take longer to write than those settling times allow,
 so every frame of a flop job holds D and the clock phase before each
 measured edge 1.6 ns (tt) or 2.4 ns (ss) longer, and a setup reference moves
@@ -312,6 +323,40 @@ of each bench on 2026-12-21.
 In uvera_ddcg_1 with Q = 1 and CLK low, the comparator passes D onto the
 enable and the gates of the enable latch, so D takes 11.07 fF against
 6.3 to 6.5 fF in the states with Q = 0 (tt_025C_1v80).
+
+## The cycle energy bench
+
+cycle_scff_1, cycle_scffm_1 and cycle_ddcg_1 clock each flop from ideal
+sources at the kit's smallest slew with a 4 ns period and Q on the delay
+tables' third load (3.43 fF at tt_025C_1v80, 4.42 fF at ss_100C_1v60), on
+the netlist `signoff extract` writes, and integrate the cell's VPWR and VPB
+over whole periods. After three warm-up cycles, a run holds Q at 0 for two
+cycles, lets D rise once, holds Q at 1 for two cycles and lets D fall
+once, with D moving 0.1 of a period after a CLK rise (high phase) or after
+a fall (low phase). The bench sets each figure against what a power tool
+sums from build/views/lib: for a held cycle, CLK's rise_power and
+fall_power and the leakage; for a change, also the mean of D's two edges,
+the mean of Q's two arcs from CLK, and half of C x vdd^2. The rows
+CELL_cycle_energy hold the held cycle (the mean of Q at 0 and at 1) and
+the two-cycle window of a change in each phase (the mean of both senses)
+to the specification's 5%, with a floor of 1 fJ. The worst shares below
+are from `signoff sim` of each bench on 2026-12-21; the energies, at
+tt_025C_1v80, are from the same code run on build/extracted that day.
+
+| cell | held cycle (fJ) | change, high phase (fJ) | change, low phase (fJ) | worst share, tt / ss |
+|---|---|---|---|---|
+| uvera_scff_1 | 0.00 against -0.00 | 62.59 against 59.97 | 56.63 against 59.97 | 1.18 / 1.19, fails |
+| uvera_scffm_1 | 31.04 against 31.08 | 119.33 against 119.85 | 118.41 against 119.85 | 0.24 / 0.71 |
+| uvera_ddcg_1 | 0.09 against 0.10 | 153.81 against 153.40 | 152.32 against 153.40 | 0.14 / 0.16 |
+
+uvera_scff_1's change costs 5.4 fJ more with CLK high, where its master
+writes on the CLK fall, than with CLK low, and D has one power table, the
+mean of the two, so its low-phase change misses by 0.18 of the tolerance;
+signoff/pending lists it. The bench also prints D changing on every one of
+8 cycles, as a score with no row: a run of changes is not what the
+Liberty's figures for one change describe. In uvera_ddcg_1 with D changing
+every cycle in the high phase, the enable stays on from one edge to the
+next, and the cell draws 120.4 fJ a cycle against the Liberty's 153.3 fJ.
 
 `signoff/pending` lists what is open. `doc/design_review.rst` holds the design
 review's findings and what covers each one.
