@@ -8,13 +8,20 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 
+@pytest.fixture(scope="session")
+def extract():
+    """A function: cells as `signoff extract` writes them, in a fresh folder."""
+    def run(folder, *cells):
+        print(f"make views, signoff extract {' '.join(cells)}")
+        subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True, capture_output=True)
+        done = subprocess.run(["signoff", "extract", "signoff/uvera.toml", *cells, "--to", str(folder),
+                               "--out", str(folder / "logs")], cwd=ROOT, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+        return folder
+    return run
+
+
 @pytest.fixture(scope="module")
-def scff_extracted(tmp_path_factory):
+def scff_extracted(tmp_path_factory, extract):
     """uvera_scff_1 as `signoff extract` writes it."""
-    out = tmp_path_factory.mktemp("extracted")
-    print("make views, signoff extract uvera_scff_1")
-    subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True, capture_output=True)
-    done = subprocess.run(["signoff", "extract", "signoff/uvera.toml", "uvera_scff_1", "--to", str(out),
-                           "--out", str(out / "logs")], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return out / "uvera_scff_1.spice"
+    return extract(tmp_path_factory.mktemp("extracted"), "uvera_scff_1") / "uvera_scff_1.spice"

@@ -2,7 +2,6 @@
 import pathlib
 import re
 import shutil
-import subprocess
 from types import SimpleNamespace
 
 import numpy as np
@@ -18,15 +17,9 @@ TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
+def extracted(tmp_path_factory, extract):
     """The row and flop cells as `signoff extract` writes them."""
-    out = tmp_path_factory.mktemp("extracted")
-    subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True, capture_output=True)
-    cells = ["uvera_xor2_1", "uvera_dqcmp_1", "uvera_scff_1"]
-    done = subprocess.run(["signoff", "extract", "signoff/uvera.toml", *cells, "--out", str(out / "logs"),
-                           "--to", str(out)], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return out
+    return extract(tmp_path_factory.mktemp("extracted"), "uvera_xor2_1", "uvera_dqcmp_1", "uvera_scff_1")
 
 
 # side states and picks
@@ -56,6 +49,17 @@ def test_slowest_refuses_a_missing_delay():
 @pytest.mark.parametrize("values,best", [({"B0": 4.0, "B1": 4.5}, 4.5), ({"B0": 4.5, "B1": 4.0}, 4.5)])
 def test_largest_capacitance_state_in_either_order(values, best):
     assert jobs.largest(values) == best
+
+
+@pytest.mark.parametrize("values,state", [({"a": 4.0, "b": 4.5}, "b"), ({"a": 4.5, "b": 4.0}, "a"),
+                                          ({"a": 4.5, "b": 4.5}, "a")])
+def test_largest_state_in_either_order_and_the_first_of_equal_ones(values, state):
+    assert jobs.largest_state(values) == state
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(ValueError):
+        jobs.largest_state({})
 
 
 @pytest.mark.parametrize("corner", [TT, SS])

@@ -1,7 +1,6 @@
 """Clock bench"""
 import concurrent.futures as futures
 import pathlib
-import subprocess
 
 import numpy as np
 import pytest
@@ -15,14 +14,9 @@ KIT = [clock.REFERENCE, clock.GATE, clock.BUFFER]
 
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
+def extracted(tmp_path_factory, extract):
     """The flop and the bench's kit cells as `signoff extract` writes them."""
-    out = tmp_path_factory.mktemp("extracted")
-    subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True, capture_output=True)
-    done = subprocess.run(["signoff", "extract", "signoff/uvera.toml", "uvera_scff_1", "uvera_ddcg_1", *KIT, "--out",
-                           str(out / "logs"), "--to", str(out)], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return out
+    return extract(tmp_path_factory.mktemp("extracted"), "uvera_scff_1", "uvera_ddcg_1", *KIT)
 
 
 @pytest.mark.parametrize("sums,larger", [([380.0, 650.0], 650.0), ([650.0, 380.0], 650.0)])

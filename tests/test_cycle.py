@@ -1,7 +1,6 @@
 """Cycle energy against the Liberty"""
 import pathlib
 import re
-import subprocess
 from types import SimpleNamespace
 
 import numpy as np
@@ -69,12 +68,12 @@ def test_compare_without_every_run_fails():
 def test_report_names_the_worst_gated_figure_in_either_order(errors, worst):
     found = [{"name": f"f{k}", "simulated": FJ, "liberty": FJ, "error": e, "gated": True} for k, e in enumerate(errors)]
     found.append({"name": "score", "simulated": FJ, "liberty": FJ, "error": 9.0, "gated": False})
-    assert cycle.report({}, found)[-1] == f"worst_error = {worst:.4f}"
+    assert cycle.report(({}, found))[-1] == f"worst_error = {worst:.4f}"
 
 
 def test_report_of_nothing_gated_fails():
     with pytest.raises(cycle.CycleError):
-        cycle.report({}, [{"name": "score", "simulated": FJ, "liberty": FJ, "error": 0.0, "gated": False}])
+        cycle.report(({}, [{"name": "score", "simulated": FJ, "liberty": FJ, "error": 0.0, "gated": False}]))
 
 
 # stimulus
@@ -144,13 +143,8 @@ def test_garbled_liberty_fails(tmp_path):
 # one held run on the extracted netlist, against a second integration
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    out = tmp_path_factory.mktemp("extracted")
-    subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True, capture_output=True)
-    done = subprocess.run(["signoff", "extract", "signoff/uvera.toml", "uvera_scff_1", "--out", str(out / "logs"),
-                           "--to", str(out)], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return out
+def extracted(tmp_path_factory, extract):
+    return extract(tmp_path_factory.mktemp("extracted"), "uvera_scff_1")
 
 
 def test_window_energy_equals_a_numpy_integration_of_the_supplies(tmp_path, extracted):

@@ -1,6 +1,5 @@
 """Flop pin capacitance in every state"""
 import pathlib
-import subprocess
 from types import SimpleNamespace
 
 import pytest
@@ -41,18 +40,7 @@ def test_error_of_no_capacitance_fails():
         pincap.error(1 * FF, 0.0)
 
 
-# picks
-
-@pytest.mark.parametrize("values,best", [({"a": 4.0, "b": 4.5}, ("b", 4.5)), ({"a": 4.5, "b": 4.0}, ("a", 4.5)),
-                                         ({"a": 4.5, "b": 4.5}, ("a", 4.5))])
-def test_largest_in_either_order(values, best):
-    assert pincap.largest(values) == best
-
-
-def test_largest_of_nothing_fails():
-    with pytest.raises(pincap.PinCapError):
-        pincap.largest({})
-
+# the largest state of each pin
 
 def states(rise_d, fall_d):
     """Eight states of each pin at 3 fF, with one D state of its own."""
@@ -84,13 +72,13 @@ def test_compare_without_every_state_fails():
 @pytest.mark.parametrize("errors,worst", [((0.2, 3.0), 3.0), ((3.0, 0.2), 3.0)])
 def test_report_names_the_worst_in_either_order(errors, worst):
     found = [{"pin": "D", "what": f"w{k}", "simulated": FF, "liberty": FF, "error": e} for k, e in enumerate(errors)]
-    lines = pincap.report({}, found)
+    lines = pincap.report(({}, found))
     assert lines[-1] == f"worst_error = {worst:.4f}"
 
 
 def test_report_of_nothing_fails():
     with pytest.raises(pincap.PinCapError):
-        pincap.report({}, [])
+        pincap.report(({}, []))
 
 
 # stimulus
@@ -151,13 +139,8 @@ def test_garbled_liberty_fails(tmp_path):
 # one state on the extracted netlist, against the characteriser's job
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    out = tmp_path_factory.mktemp("extracted")
-    subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True, capture_output=True)
-    done = subprocess.run(["signoff", "extract", "signoff/uvera.toml", "uvera_ddcg_1", "--out", str(out / "logs"),
-                           "--to", str(out)], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return out
+def extracted(tmp_path_factory, extract):
+    return extract(tmp_path_factory.mktemp("extracted"), "uvera_ddcg_1")
 
 
 def test_d_with_q_one_and_clk_low_agrees_with_the_characteriser(tmp_path, extracted):

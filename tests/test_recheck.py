@@ -1,7 +1,6 @@
 """Constraints in unhurried frames"""
 import math
 import pathlib
-import subprocess
 from types import SimpleNamespace
 
 import pytest
@@ -112,13 +111,8 @@ def test_garbled_liberty_fails(tmp_path):
 # one search on the extracted netlist
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    out = tmp_path_factory.mktemp("extracted")
-    subprocess.run(["make", "-s", "views"], cwd=ROOT, check=True, capture_output=True)
-    done = subprocess.run(["signoff", "extract", "signoff/uvera.toml", "uvera_scff_1", "--out", str(out / "logs"),
-                           "--to", str(out)], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return out
+def extracted(tmp_path_factory, extract):
+    return extract(tmp_path_factory.mktemp("extracted"), "uvera_scff_1")
 
 
 def test_hold_search_runs_and_lies_near_the_committed_library(tmp_path, extracted):

@@ -1,5 +1,6 @@
 """uvera command line"""
 import argparse
+import importlib
 import os
 import pathlib
 import sys
@@ -70,6 +71,11 @@ def signoff_bench(cell):
     return FlopBench(cell, netlist, corner, folder, header=header)
 
 
+# benches that set a Liberty figure against a simulation of their own
+LIBERTY_BENCHES = {"recheck": "constraints in unhurried frames", "pincap": "pin capacitance in every state",
+                   "cycle": "cycle energy against the Liberty"}
+
+
 def bench(kind, cell):
     if cell not in STORAGE:
         raise SystemExit(f"uvera bench: {cell} is no drawn flop")
@@ -99,31 +105,13 @@ def bench(kind, cell):
         share, vth = stress.Workload(bench, devices).run()
         print("\n".join(stress.report(share, vth)))
         return 0
-    if kind == "recheck":
-        from uvera.studies import recheck
+    if kind in LIBERTY_BENCHES:
+        study = importlib.import_module(f"uvera.studies.{kind}")
         corner, _netlist, header, folder = signoff_env()
-        print(f"uvera bench: constraints of {cell} at {corner} in unhurried frames", file=sys.stderr)
-        found = recheck.figures(cell, os.environ["SIGNOFF_NETLIST"], corner, folder,
-                                recheck.LIBRARY.format(corner=corner), header=header, log=lambda m: print(m, file=sys.stderr))
-        print("\n".join(recheck.report(found)))
-        return 0
-    if kind == "cycle":
-        from uvera.studies import cycle
-        corner, _netlist, header, folder = signoff_env()
-        print(f"uvera bench: cycle energy of {cell} at {corner} against the Liberty", file=sys.stderr)
-        runs, found = cycle.figures(cell, os.environ["SIGNOFF_NETLIST"], corner, folder,
-                                    cycle.LIBRARY.format(corner=corner), header=header,
-                                    log=lambda m: print(m, file=sys.stderr))
-        print("\n".join(cycle.report(runs, found)))
-        return 0
-    if kind == "pincap":
-        from uvera.studies import pincap
-        corner, _netlist, header, folder = signoff_env()
-        print(f"uvera bench: pin capacitance of {cell} at {corner} in every state", file=sys.stderr)
-        states, found = pincap.figures(cell, os.environ["SIGNOFF_NETLIST"], corner, folder,
-                                       pincap.LIBRARY.format(corner=corner), header=header,
-                                       log=lambda m: print(m, file=sys.stderr))
-        print("\n".join(pincap.report(states, found)))
+        print(f"uvera bench: {LIBERTY_BENCHES[kind]} of {cell} at {corner}", file=sys.stderr)
+        found = study.figures(cell, os.environ["SIGNOFF_NETLIST"], corner, folder, study.LIBRARY.format(corner=corner),
+                              header=header, log=lambda m: print(m, file=sys.stderr))
+        print("\n".join(study.report(found)))
         return 0
     raise SystemExit(f"uvera bench: unknown bench {kind!r}")
 
@@ -153,7 +141,7 @@ def main(argv=None):
     u = sub.add_parser("update-views", help="commit build/views into views/, the Liberty first")
     u.add_argument("--root", default=".", help="the project folder (default: here)")
     b = sub.add_parser("bench", help="a testbench run by signoff [[bench]]")
-    b.add_argument("kind", choices=["clock", "retention", "stress", "recheck", "pincap", "cycle"])
+    b.add_argument("kind", choices=["clock", "retention", "stress", *LIBERTY_BENCHES])
     b.add_argument("cell")
     a = ap.parse_args(argv)
     if a.cmd == "views":

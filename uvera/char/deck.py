@@ -79,6 +79,14 @@ def ramp_points(events, vdd, ramp, start):
 class Bench:
     """One cell from its extracted netlist, with supplies, sources and loads."""
 
+    @classmethod
+    def with_header(cls, cell, netlist, corner, header=None):
+        """A bench whose model lines are `header` where one is given (signoff's own)."""
+        bench = cls(cell, netlist, corner)
+        if header is not None:
+            bench.header = header
+        return bench
+
     def __init__(self, cell, netlist, corner):
         self.cell = cell
         self.netlist = pathlib.Path(netlist).resolve()

@@ -870,15 +870,20 @@ class Capacitance(Job):
         return pins
 
 
-def largest(values):
-    """The greatest value of {state: value}; the first state of equal ones."""
+def largest_state(values):
+    """The state of the greatest value of {state: value}; the first of equal ones."""
     if not values:
         raise ValueError("no state to choose from")
     best = None
     for state, value in values.items():
         if best is None or value > values[best]:
             best = state
-    return values[best]
+    return best
+
+
+def largest(values):
+    """The greatest value of {state: value}."""
+    return values[largest_state(values)]
 
 
 class Leakage(Job):

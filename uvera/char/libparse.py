@@ -1,4 +1,5 @@
 """Liberty reader"""
+import pathlib
 import re
 from dataclasses import dataclass, field
 
@@ -65,6 +66,17 @@ def parse(text):
     if end != len(toks):
         raise LibertyError(f"text after the library group: {' '.join(toks[end:end + 5])}")
     return top
+
+
+def read_cell(path, cell):
+    """One cell's group of a Liberty file; a missing file or cell raises."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LibertyError(f"Liberty missing: {path}")
+    try:
+        return parse(path.read_text()).one("cell", cell)
+    except LibertyError as e:
+        raise LibertyError(f"{path}: {e}") from None
 
 
 def _group(toks, i):

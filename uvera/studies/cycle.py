@@ -1,6 +1,5 @@
 """Cycle energy against the Liberty"""
 import concurrent.futures as futures
-import pathlib
 
 from uvera.char import libparse, ngspice
 from uvera.char.deck import Bench
@@ -100,13 +99,13 @@ def power_group(pin, related=None):
 def liberty_sums(path, cell, corner):
     """Joules a power tool sums from the Liberty: a held cycle, and what one
     change of D and Q adds, the mean of the two senses."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise CycleError(f"Liberty missing: {path}")
     g = kit_grid(cell, corner)
     vdd = ngspice.corner(corner)[2]
     try:
-        group = libparse.parse(path.read_text()).one("cell", cell)
+        group = libparse.read_cell(path, cell)
+    except libparse.LibertyError as e:
+        raise CycleError(str(e)) from None
+    try:
         clk = power_group(group.one("pin", "CLK"))
         d = power_group(group.one("pin", "D"))
         q = power_group(group.one("pin", "Q"), "CLK")
@@ -116,10 +115,11 @@ def liberty_sums(path, cell, corner):
         if len(q.one("rise_power").numbers("values")) != width * len(g.slews):
             raise libparse.LibertyError("Q's power table is not the delay grid")
         leak = float(group.attrs["cell_leakage_power"]) * 1e-9 * PERIOD
+        held = edge(clk, "rise") + edge(clk, "fall") + leak
+        change = ((edge(d, "rise") + edge(d, "fall")) / 2 + (arc("rise") + arc("fall")) / 2
+                  + g.loads[LOAD] * PF * vdd ** 2 / 2)
     except (libparse.LibertyError, KeyError, ValueError) as e:
         raise CycleError(f"{path}: {cell}: {e}") from None
-    held = edge(clk, "rise") + edge(clk, "fall") + leak
-    change = (edge(d, "rise") + edge(d, "fall")) / 2 + (arc("rise") + arc("fall")) / 2 + g.loads[LOAD] * PF * vdd ** 2 / 2
     return {"held": held, "change": change}
 
 
@@ -143,9 +143,7 @@ def compare(runs, sums):
 
 def figures(cell, netlist, corner, folder, liberty, header=None, workers=None, log=print):
     """Every case simulated and set against the Liberty's sum."""
-    bench = Bench(cell, netlist, corner)
-    if header is not None:
-        bench.header = header
+    bench = Bench.with_header(cell, netlist, corner, header)
     grid = kit_grid(cell, corner)
     sums = liberty_sums(liberty, cell, corner)
     todo = [Cycles(bench, grid, folder, run) for run in RUNS]
@@ -161,9 +159,10 @@ def figures(cell, netlist, corner, folder, liberty, header=None, workers=None, l
     return runs, found
 
 
-def report(runs, found):
-    """name = number lines for signoff: each window, each figure, and the
-    worst share of the tolerance among the gated figures."""
+def report(result):
+    """name = number lines for signoff from figures(): each window, each
+    figure, and the worst share of the tolerance among the gated figures."""
+    runs, found = result
     gated = [f for f in found if f["gated"]]
     if not gated:
         raise CycleError("nothing compared")

@@ -1,9 +1,8 @@
 """Flop pin capacitance in every state"""
 import concurrent.futures as futures
 import itertools
-import pathlib
 
-from uvera.char import libparse, ngspice
+from uvera.char import jobs, libparse, ngspice
 from uvera.char.deck import Bench
 from uvera.char.grid import grid as kit_grid
 from uvera.char.jobs import NS, PF, FlopJob, ramp
@@ -108,11 +107,11 @@ class StateCharge(FlopJob):
 
 def liberty_values(path, cell):
     """{pin: {rise, fall, capacitance}} in farads, from one cell of a Liberty."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise PinCapError(f"Liberty missing: {path}")
     try:
-        group = libparse.parse(path.read_text()).one("cell", cell)
+        group = libparse.read_cell(path, cell)
+    except libparse.LibertyError as e:
+        raise PinCapError(str(e)) from None
+    try:
         found = {}
         for pin in PINS:
             attrs = group.one("pin", pin).attrs
@@ -121,17 +120,6 @@ def liberty_values(path, cell):
     except (libparse.LibertyError, KeyError, ValueError) as e:
         raise PinCapError(f"{path}: {cell}: {e!r}") from None
     return found
-
-
-def largest(values):
-    """The greatest of {state: value} and its state; the first of equal ones."""
-    if not values:
-        raise PinCapError("no state to choose from")
-    best = None
-    for state, value in values.items():
-        if best is None or value > values[best]:
-            best = state
-    return best, values[best]
 
 
 def compare(states, liberty):
@@ -143,7 +131,9 @@ def compare(states, liberty):
             raise PinCapError(f"{pin}: states {sorted(states.get(pin, {}))} are not all eight")
         picks = {}
         for edge in ("rise", "fall"):
-            picks[edge] = largest({s: v[edge] for s, v in states[pin].items()})
+            values = {s: v[edge] for s, v in states[pin].items()}
+            best = jobs.largest_state(values)
+            picks[edge] = best, values[best]
         mean = (picks["rise"][1] + picks["fall"][1]) / 2
         for what, state, value in (("rise", *picks["rise"]), ("fall", *picks["fall"]),
                                    ("capacitance", "mean", mean)):
@@ -155,9 +145,7 @@ def compare(states, liberty):
 
 def figures(cell, netlist, corner, folder, liberty, header=None, workers=None, log=print):
     """Every pin and state simulated, and each pin set against the Liberty."""
-    bench = Bench(cell, netlist, corner)
-    if header is not None:
-        bench.header = header
+    bench = Bench.with_header(cell, netlist, corner, header)
     grid = kit_grid(cell, corner)
     lib = liberty_values(liberty, cell)
     todo = [StateCharge(bench, grid, folder, pin, *s) for pin in PINS for s in STATES]
@@ -175,8 +163,10 @@ def figures(cell, netlist, corner, folder, liberty, header=None, workers=None, l
     return states, found
 
 
-def report(states, found):
-    """name = number lines for signoff: every state, each comparison, the worst."""
+def report(result):
+    """name = number lines for signoff from figures(): every state, each
+    comparison, the worst."""
+    states, found = result
     if not found:
         raise PinCapError("nothing compared")
     lines = []

@@ -1,7 +1,6 @@
 """Constraints searched again in unhurried frames"""
 import concurrent.futures as futures
 import math
-import pathlib
 
 from uvera.char import jobs, libparse, ngspice, search
 from uvera.char.deck import Bench
@@ -190,12 +189,8 @@ def unmoved(short, double):
 
 def liberty_values(path, cell):
     """{(check, edge): seconds} of one cell's constraints at the smallest CLK and D slews."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise RecheckError(f"Liberty missing: {path}")
     try:
-        top = libparse.parse(path.read_text())
-        group = top.one("cell", cell)
+        group = libparse.read_cell(path, cell)
         found = {}
         for pin in group.find("pin"):
             for timing in pin.find("timing"):
@@ -207,7 +202,7 @@ def liberty_values(path, cell):
                     found["pulse", "high"] = timing.one("rise_constraint").numbers("values")[0]
                     found["pulse", "low"] = timing.one("fall_constraint").numbers("values")[0]
     except libparse.LibertyError as e:
-        raise RecheckError(f"{path}: {e}") from None
+        raise RecheckError(str(e)) from None
     missing = [f"{c} {e}" for c, e in FIGURES if (c, e) not in found]
     if missing:
         raise RecheckError(f"{path}: {cell} has no {', '.join(missing)}")
@@ -216,9 +211,7 @@ def liberty_values(path, cell):
 
 def figures(cell, netlist, corner, folder, liberty, header=None, workers=None, log=print):
     """Every figure of FIGURES re-simulated and set against the Liberty."""
-    bench = Bench(cell, netlist, corner)
-    if header is not None:
-        bench.header = header
+    bench = Bench.with_header(cell, netlist, corner, header)
     grid = kit_grid(cell, corner)
     lib = liberty_values(liberty, cell)
     todo = [Unhurried(bench, grid, folder, c, e) for c, e in FIGURES]
