@@ -30,10 +30,11 @@ list holds a row.
 
 CI runs `.ci/run`: it installs what it uses, then runs `make test` with an
 empty HOME and prints each step's wall time. On an 8-core machine on
-2026-12-21 it took 32 min, of which characterisation took 10, pytest 11 and
-`signoff run` 7. Under `taskset -c 0,1`, beside a second CI run on the other
-six cores, it took 82 min (characterisation 39), past the 60-minute limit,
-and signoff/pending lists that.
+2026-12-21 it took 30 min, of which characterisation took 8.5, the block
+3.4, pytest 10 and `signoff run` 8. Under `taskset -c 0,1`, beside a second
+CI run on the other six cores, a run earlier that day, before the pin
+capacitance and cycle energy benches, took 82 min (characterisation 39),
+past the 60-minute limit, and signoff/pending lists that.
 
 While working on one cell:
 
