@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from uvera.char import grid, ngspice
+from uvera.char import grid, libparse, ngspice
 from uvera.char.deck import Bench
 from uvera.studies import cycle
 
@@ -45,15 +45,18 @@ def runs(held0=0.0, held1=0.0, rise=60.0, fall=60.0, every=240.0):
             "every_low": {"every": every * FJ}}
 
 
-def test_compare_sets_each_figure_against_its_sum():
+@pytest.mark.parametrize("high,low", [(56.0, 50.0), (50.0, 56.0)])
+def test_compare_sets_each_figure_against_the_sum_of_its_phase(high, low):
     found = {f["name"]: f for f in cycle.compare(runs(held0=2.0, held1=6.0, rise=50.0, fall=70.0),
-                                                 {"held": 2 * FJ, "change": 56 * FJ})}
+                                                 {"held": 2 * FJ, "change_high": high * FJ, "change_low": low * FJ})}
     # two-cycle windows: a held cycle is half of one
     assert found["held"]["simulated"] == pytest.approx(2 * FJ) and found["held"]["liberty"] == 2 * FJ
     assert found["once_high_change"]["simulated"] == pytest.approx(60 * FJ)
-    assert found["once_low_change"]["liberty"] == pytest.approx(60 * FJ)
+    assert found["once_high_change"]["liberty"] == pytest.approx((4 + high) * FJ)
+    assert found["once_low_change"]["liberty"] == pytest.approx((4 + low) * FJ)
     assert found["every_high"]["simulated"] == pytest.approx(30 * FJ)
-    assert found["every_high"]["liberty"] == pytest.approx(58 * FJ)
+    assert found["every_high"]["liberty"] == pytest.approx((2 + high) * FJ)
+    assert found["every_low"]["liberty"] == pytest.approx((2 + low) * FJ)
     assert [f["gated"] for f in found.values()] == [True, True, True, False, False]
 
 
@@ -61,7 +64,7 @@ def test_compare_without_every_run_fails():
     partial = runs()
     del partial["every_low"]
     with pytest.raises(cycle.CycleError, match="are not"):
-        cycle.compare(partial, {"held": 0.0, "change": 60 * FJ})
+        cycle.compare(partial, {"held": 0.0, "change_high": 60 * FJ, "change_low": 60 * FJ})
 
 
 @pytest.mark.parametrize("errors,worst", [((0.2, 3.0), 3.0), ((3.0, 0.2), 3.0)])
@@ -117,7 +120,33 @@ def test_liberty_sums_read_the_committed_tables():
     first = [float(m) for m in re.findall(r'values\("([-0-9.e]+)', cell)]
     assert sums["held"] / 1e-12 == pytest.approx(sum(v for v in first[:2]) + float(
         re.search(r"cell_leakage_power : ([0-9.e-]+)", cell).group(1)) * 1e-9 * cycle.PERIOD / 1e-12, rel=1e-9)
-    assert np.isfinite(sums["change"]) and sums["change"] > 10 * FJ
+    for phase in ("high", "low"):
+        assert np.isfinite(sums[f"change_{phase}"]) and sums[f"change_{phase}"] > 10 * FJ
+
+
+def d_groups(whens):
+    """A cell whose D has an internal_power group of each `when` (None: no when)."""
+    groups = "".join(f'internal_power () {{ {f"when : {chr(34)}{w}{chr(34)}; " if w else ""}'
+                     f'rise_power ("p") {{ values("{k + 1}"); }} fall_power ("p") {{ values("{k + 1}"); }} }} '
+                     for k, w in enumerate(whens))
+    lib = libparse.parse(f'library ("l") {{ cell ("c") {{ pin ("D") {{ {groups}}} }} }}')
+    return lib.one("cell", "c").one("pin", "D")
+
+
+@pytest.mark.parametrize("whens,high,low", [(("!CLK", "CLK"), 2, 1), (("CLK", "!CLK"), 1, 2), ((None,), 1, 1)])
+def test_d_takes_the_group_of_its_clock_phase(whens, high, low):
+    pin = d_groups(whens)
+    for is_high, value in ((True, high), (False, low)):
+        assert cycle.phase_group(pin, is_high).one("rise_power").numbers("values") == [value]
+
+
+@pytest.mark.parametrize("whens,match", [(("CLK",), "0 internal_power groups hold with CLK low"),
+                                         (("CLK", None), "2 internal_power groups hold with CLK high"),
+                                         (("CLK", "nokit"), "is not CLK or !CLK"), ((), "0 internal_power")])
+def test_d_without_one_group_for_its_phase_fails(whens, match):
+    with pytest.raises(libparse.LibertyError, match=match):
+        for is_high in (True, False):
+            cycle.phase_group(d_groups(whens), is_high)
 
 
 def test_missing_liberty_fails(tmp_path):

@@ -74,6 +74,34 @@ def test_searches_end_within_the_resolution_with_the_reference_on_top(corner, ch
     assert found.window(2 * found.long)[1] >= top
 
 
+# pulse runs
+
+def d_at(events, t):
+    before = [level for at, level in events if at <= t]
+    return before[-1] if before else 0
+
+
+@pytest.mark.parametrize("corner", [TT, SS])
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_pulses_store_each_value_after_a_held_and_after_a_fired_edge(corner, level):
+    found = job(corner, "pulse", level)
+    pulses, d, stop = found.pulse_plan(found.long)
+    top = found.window(found.long)[1]
+    r = recheck.ramp(found.grid.clock_slews[0])
+    # a low pulse captures at its end, after a first CLK rise storing 0
+    q, fired, histories = (0 if level == "low" else None), None, []
+    for start, measured, value in pulses:
+        capture = start + top + r if level == "low" else start
+        assert d_at(d, capture - found.long) == d_at(d, capture + found.long / 4) == value
+        if measured:
+            histories.append((value, "fired" if fired else "held"))
+        q, fired = value, q != value
+    print(f"{corner} {level}: {len(pulses)} pulses, {stop / 1e-9:.1f} ns, {histories}")
+    assert histories == [(1, "held"), (0, "fired"), (1, "fired"), (0, "held")]
+    assert found.delays == ["d1", "d2", "d3", "d4"]
+    assert job(corner, "hold", "rise").delays == ["d1"]
+
+
 def test_no_such_figure_fails():
     with pytest.raises(ValueError, match="no constraint"):
         job(TT, "recovery", "rise")

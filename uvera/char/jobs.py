@@ -38,6 +38,13 @@ PACE = {"tt": (0.6 * NS, 150 * NS, 1.0 * NS), "ss": (1.2 * NS, 300 * NS, 2.5 * N
 LONG = {"tt": 1.6 * NS, "ss": 2.4 * NS}
 FRAME_SHARE, FRAME_FLOOR = 0.01, 1e-12
 
+# A least pulse's CLK pulses as (measured, D): store 0 and hold it, then 1
+# after that held edge, 0 and 1 after edges that fired, hold 1, and 0 after a
+# held edge. The edge before a capture decides how long some cells take to
+# write (uvera_ddcg_1's master stays shut until its gated clock falls).
+PULSES = ((False, 0), (True, 1), (True, 0), (True, 1), (False, 1), (True, 0))
+FIRST = 0.1 * NS
+
 
 def ramp(slew_ns):
     """Full-swing time of the kit's ramp driver for a 20-80% slew."""
@@ -684,6 +691,40 @@ class PulseWidth(FlopJob):
         lines += [f"let clkpw[{k}] = {p}" for k, p in enumerate(points)]
         lines.append("alter @vclk[pwl] = clkpw")
         return lines
+
+
+def pulse_order(level):
+    """PULSES, after a first CLK rise (low) or a first pulse (high) that stores 0."""
+    return PULSES if level == "low" else ((False, 0), *PULSES)
+
+
+def pulse_delays():
+    """Names of the measured pulses' CLK->Q delays."""
+    return [f"d{k}" for k in range(1, 1 + sum(measured for measured, _v in PULSES))]
+
+
+def within(delays):
+    """ngspice test that each delay is within the push-out of its reference."""
+    return " and ".join(f"({d} le {1 + PUSHOUT:g}*tref{d[1:]})" for d in delays)
+
+
+def pulse_measures(pulses, settled, level, r, vdd):
+    """Lines that set each measured pulse's CLK->Q (d1, d2, ...), tcq the
+    largest, and ok where each is within its push-out and Q has settled at
+    the new value by its time in `settled`. A low pulse captures at its end."""
+    lines, stored = [], []
+    measured = [(start, value) for start, m, value in pulses if m]
+    for k, ((start, value), at) in enumerate(zip(measured, settled), 1):
+        sense = "rise" if value else "fall"
+        lines += [f"let c{k} = {start + r / 2:.9e}" + (" + s" if level == "low" else ""),
+                  f"let mt{k} = 1", f"meas tran mt{k} when v(q)={DELAY * vdd:g} {sense}=1 td={start:.6e}",
+                  f"let mq{k} = -1", f"meas tran mq{k} find v(q) at={at:.6e}",
+                  f"let d{k} = mt{k} - c{k}"]
+        stored.append(f"(mq{k} gt {0.9 * vdd:g})" if value else f"(mq{k} lt {0.1 * vdd:g})")
+    lines.append("let tcq = d1")
+    for k in range(2, len(measured) + 1):
+        lines += [f"if d{k} gt tcq", f"let tcq = d{k}", "end"]
+    return lines + [f"let ok = {within(pulse_delays())} and {' and '.join(stored)}"]
 
 
 class InputEnergy(FlopJob):

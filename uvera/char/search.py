@@ -11,9 +11,9 @@ class SearchError(ValueError):
 # Vectors a search keeps across transients must exist before the first
 # transient, because `destroy all` drops what a transient's plot holds. A
 # measure must not share a name with them: reads find the kept one first.
-KEPT = ("tref", "tref1", "tref2", "s", "lo", "hi", "lo_ps", "hi_ps", "tried_hi", "tried_lo", "n", "s_ps",
-        "tcq_ps", "ok", "tcq", "d1", "d2", "c1", "c2",
-        "r", "lvl", "up", "down", "peak", "d1_ps", "d2_ps")
+KEPT = ("tref", "s", "lo", "hi", "lo_ps", "hi_ps", "tried_hi", "tried_lo", "n", "s_ps", "tcq_ps", "ok", "tcq",
+        "r", "lvl", "up", "down", "peak",
+        *(f"{name}{k}" for k in range(1, 5) for name in ("tref", "d", "c")), *(f"d{k}_ps" for k in range(1, 5)))
 
 
 def declare(names):

@@ -96,9 +96,26 @@ def power_group(pin, related=None):
     return found[0]
 
 
+def phase_group(pin, high):
+    """The one internal_power group of an input that holds while CLK is high
+    (`when` CLK) or low (`when` !CLK); a group with no `when` holds in both."""
+    found = []
+    for group in pin.find("internal_power"):
+        when = group.attrs.get("when")
+        if when not in (None, "CLK", "!CLK"):
+            raise libparse.LibertyError(f"pin {pin.name}: internal_power when {when!r} is not CLK or !CLK")
+        if when is None or (when == "CLK") == high:
+            found.append(group)
+    if len(found) != 1:
+        raise libparse.LibertyError(f"pin {pin.name}: {len(found)} internal_power groups hold with CLK "
+                                    f"{'high' if high else 'low'}")
+    return found[0]
+
+
 def liberty_sums(path, cell, corner):
     """Joules a power tool sums from the Liberty: a held cycle, and what one
-    change of D and Q adds, the mean of the two senses."""
+    change of D and Q adds with D moving in the high and in the low phase,
+    the mean of the two senses."""
     g = kit_grid(cell, corner)
     vdd = ngspice.corner(corner)[2]
     try:
@@ -107,7 +124,6 @@ def liberty_sums(path, cell, corner):
         raise CycleError(str(e)) from None
     try:
         clk = power_group(group.one("pin", "CLK"))
-        d = power_group(group.one("pin", "D"))
         q = power_group(group.one("pin", "Q"), "CLK")
         edge = lambda p, way: p.one(f"{way}_power").numbers("values")[0] * PF
         width = len(g.loads)
@@ -115,19 +131,26 @@ def liberty_sums(path, cell, corner):
         if len(q.one("rise_power").numbers("values")) != width * len(g.slews):
             raise libparse.LibertyError("Q's power table is not the delay grid")
         leak = float(group.attrs["cell_leakage_power"]) * 1e-9 * PERIOD
-        held = edge(clk, "rise") + edge(clk, "fall") + leak
-        change = ((edge(d, "rise") + edge(d, "fall")) / 2 + (arc("rise") + arc("fall")) / 2
-                  + g.loads[LOAD] * PF * vdd ** 2 / 2)
+        sums = {"held": edge(clk, "rise") + edge(clk, "fall") + leak}
+        for phase in ("high", "low"):
+            d = phase_group(group.one("pin", "D"), phase == "high")
+            sums[f"change_{phase}"] = ((edge(d, "rise") + edge(d, "fall")) / 2 + (arc("rise") + arc("fall")) / 2
+                                       + g.loads[LOAD] * PF * vdd ** 2 / 2)
     except (libparse.LibertyError, KeyError, ValueError) as e:
         raise CycleError(f"{path}: {cell}: {e}") from None
-    return {"held": held, "change": change}
+    return sums
+
+
+def phase(run):
+    """The CLK phase a run moves D in: high or low."""
+    return run.rsplit("_", 1)[1]
 
 
 def compare(runs, sums):
     """Figures of the runs against the Liberty: a held cycle (the mean of Q
     at 0 and at 1), two cycles with one change of D and Q in each phase (the
     mean of the two senses), and a cycle of D changing every cycle."""
-    held, change = sums["held"], sums["change"]
+    held = sums["held"]
     out = []
     once = {k: v for k, v in runs.items() if k.startswith("once")}
     if set(runs) != set(RUNS):
@@ -135,9 +158,9 @@ def compare(runs, sums):
     cycles = [w["held0"] / 2 for w in once.values()] + [w["held1"] / 2 for w in once.values()]
     out.append(("held", sum(cycles) / len(cycles), held, True))
     for name, w in once.items():
-        out.append((f"{name}_change", (w["rise"] + w["fall"]) / 2, 2 * held + change, True))
+        out.append((f"{name}_change", (w["rise"] + w["fall"]) / 2, 2 * held + sums[f"change_{phase(name)}"], True))
     for name in ("every_high", "every_low"):
-        out.append((name, runs[name]["every"] / TOGGLES, held + change, False))
+        out.append((name, runs[name]["every"] / TOGGLES, held + sums[f"change_{phase(name)}"], False))
     return [{"name": n, "simulated": s, "liberty": g, "error": error(g, s), "gated": gated} for n, s, g, gated in out]
 
 

@@ -5,7 +5,7 @@ import math
 from uvera.char import jobs, libparse, ngspice, search
 from uvera.char.deck import Bench
 from uvera.char.grid import grid as kit_grid
-from uvera.char.jobs import DELAY, NS, PF, PUSHOUT, ramp
+from uvera.char.jobs import DELAY, FIRST, NS, PF, pulse_delays, pulse_measures, pulse_order, ramp, within
 
 # D settled and the clock held this long before each measured edge
 LONG = {"tt": 3 * NS, "ss": 6 * NS}
@@ -92,51 +92,50 @@ class Unhurried(jobs.FlopJob):
                 "alter @vd[pwl] = pw", self.tran(stop, min(r, rd)),
                 "let mtq = 1", f"meas tran mtq when v(q)={vh:g} {sense}=1 td={tb:.6e}",
                 "let mqe = -1", f"meas tran mqe find v(q) at={stop:.6e}",
-                f"let tcq = mtq - {clk50:.9e}", "let d1 = tcq", "let d2 = tcq",
-                f"let ok = (tcq le {1 + PUSHOUT:g}*tref1) and (abs(mqe - {v * vdd:g}) lt {0.1 * vdd:g})",
+                f"let tcq = mtq - {clk50:.9e}", "let d1 = tcq",
+                f"let ok = {within(['d1'])} and (abs(mqe - {v * vdd:g}) lt {0.1 * vdd:g})",
                 "destroy all"]
 
-    def pulse_step(self, long):
-        """Transient lines of a run with two pulses of width s, storing 1 and then 0."""
-        r, rd = ramp(self.grid.clock_slews[0]), ramp(self.grid.data_slews[0])
-        vdd, vh = self.vdd, DELAY * self.vdd
+    def pulse_plan(self, long):
+        """CLK pulses [(start, measured, D)], D's events and the stop time.
+        D moves half a LONG after the latest end of a pulse and settles a
+        LONG before the next."""
+        r = ramp(self.grid.clock_slews[0])
         top = self.window(long)[1]
-        t0 = 0.1 * NS
-        if self.level == "low":
-            # CLK high with D settled, then a low pulse; Q moves at its end
-            rest, away = vdd, 0
-            fixed = [(0, 0), (t0, 0), (t0 + r, vdd)]
-            d = [(t0 + r, 1)]
-            tb = t0 + long
-            tc = tb + top + long / 2 + long
-            d.append((tb + top + r + long / 2, 0))
-            captures = (f"{tb + r / 2:.9e} + s", f"{tc + r / 2:.9e} + s")
-        else:
-            # CLK low with D settled, then a high pulse; Q moves at its start
-            rest, away = 0, vdd
-            fixed = [(0, 0), (t0, 0), (t0 + r, vdd), (t0 + long / 2, vdd), (t0 + long / 2 + r, 0)]
-            d = [(t0 + long / 2 + r, 1)]
-            tb = t0 + long / 2 + long
-            tc = tb + top + 2 * r + long
-            d.append((tb + top + 2 * r, 0))
-            captures = (f"{tb + r / 2:.9e}", f"{tc + r / 2:.9e}")
-        stop = tc + top + r + long / 2
-        points = [f"{x:.9e}" for t, level in fixed for x in (t, level)]
-        for t in (tb, tc):
-            points += [f"{t:.9e}", f"{rest:g}", f"{t + r:.9e}", f"{away:g}",
-                       f"{t:.9e} + s", f"{away:g}", f"{t + r:.9e} + s", f"{rest:g}"]
+        latest = FIRST + r if self.level == "low" else 0
+        pulses, d, level = [], [], 0
+        for measured, value in pulse_order(self.level):
+            if value != level:
+                d.append((latest + long / 2, value))
+                level = value
+            start = latest + long / 2 + long
+            pulses.append((start, measured, value))
+            latest = start + top + r
+        return pulses, d, latest + long / 2
+
+    def pulse_step(self, long):
+        """Transient lines of a run whose measured pulses are s wide."""
+        r, rd = ramp(self.grid.clock_slews[0]), ramp(self.grid.data_slews[0])
+        vdd = self.vdd
+        top = self.window(long)[1]
+        pulses, d, stop = self.pulse_plan(long)
+        rest, away = (vdd, 0) if self.level == "low" else (0, vdd)
+        points = ["0", "0"] + ([f"{FIRST:.9e}", "0", f"{FIRST + r:.9e}", f"{vdd:g}"] if self.level == "low" else [])
+        for start, measured, _value in pulses:
+            width = "s" if measured else f"{top:.9e}"
+            points += [f"{start:.9e}", f"{rest:g}", f"{start + r:.9e}", f"{away:g}",
+                       f"{start:.9e} + {width}", f"{away:g}", f"{start + r:.9e} + {width}", f"{rest:g}"]
+        # read Q where D may next move
+        settled = [start + top + r + long / 2 for start, measured, _v in pulses if measured]
         return [f"compose clkpw values {' '.join('0' for _ in points)}",
                 *[f"let clkpw[{k}] = {p}" for k, p in enumerate(points)],
                 "alter @vclk[pwl] = clkpw", self.pwl("d", d, rd), self.tran(stop, r),
-                f"let c1 = {captures[0]}", f"let c2 = {captures[1]}",
-                "let mt1 = 1", f"meas tran mt1 when v(q)={vh:g} rise=1 td={tb:.6e}",
-                "let mt2 = 1", f"meas tran mt2 when v(q)={vh:g} fall=1 td={tc:.6e}",
-                "let mq1 = -1", f"meas tran mq1 find v(q) at={tc:.6e}",
-                "let mq2 = -1", f"meas tran mq2 find v(q) at={stop:.6e}",
-                "let d1 = mt1 - c1", "let d2 = mt2 - c2", "let tcq = d1", "if d2 gt d1", "let tcq = d2", "end",
-                f"let ok = (d1 le {1 + PUSHOUT:g}*tref1) and (d2 le {1 + PUSHOUT:g}*tref2)"
-                f" and (mq1 gt {0.9 * vdd:g}) and (mq2 lt {0.1 * vdd:g})",
-                "destroy all"]
+                *pulse_measures(pulses, settled, self.level, r, vdd), "destroy all"]
+
+    @property
+    def delays(self):
+        """The delays a run sets: one CLK->Q, or one a measured pulse."""
+        return pulse_delays() if self.check == "pulse" else ["d1"]
 
     @property
     def level(self):
@@ -150,17 +149,17 @@ class Unhurried(jobs.FlopJob):
         bottom, top = self.window(self.long)
         steps = self.halvings()
         long_top = self.window(2 * self.long)[1]
-        init = ("let tref1 = 1", "let tref2 = 1")
+        delays = self.delays
+        init = tuple(f"let tref{d[1:]} = 1" for d in delays)
         control = [f"alter cl_q = {self.grid.loads[0] * PF:.6e}",
-                   *self.doubled(tag, long_top, self.step(2 * self.long), ["d1", "d2"], init),
+                   *self.doubled(tag, long_top, self.step(2 * self.long), delays, init),
                    *search.reference(tag, f"{top:.9e}", self.step(self.long), init=init,
-                                     keep=("let tref1 = d1", "let tref2 = d2"),
-                                     judge=(f"let ok = ok and (d1 le {1 + PUSHOUT:g}*tref1)"
-                                            f" and (d2 le {1 + PUSHOUT:g}*tref2)",)),
-                   *search.frame_record(tag, ["d1", "d2"]),
+                                     keep=tuple(f"let tref{d[1:]} = {d}" for d in delays),
+                                     judge=(f"let ok = ok and {within(delays)}",)),
+                   *search.frame_record(tag, delays),
                    *search.halve(tag, (f"{bottom:.9e}", f"{top:.9e}"), steps, self.step(self.long), top_passed=True)]
         log = self.simulate(self.body(self.grid.loads[0]), search.declare(search.KEPT) + control,
-                            may_fail=("mtq", "mt1", "mt2"))
+                            may_fail=("mtq", *(f"mt{d[1:]}" for d in delays)))
         try:
             search.read_reference(log, f"{tag}_double")
             at, ref = search.read_reference(log, tag)

@@ -286,7 +286,9 @@ recheck_scff_1, recheck_scffm_1 and recheck_ddcg_1 search each flop's setup
 and hold for both D edges and its two least pulse widths again, at the
 smallest CLK and D slews with Q on 0.5 fF, on the netlist `signoff extract`
 writes, and compare each with build/views/lib. Their frames are their own,
-not the characteriser's. D and the clock phase before every measured edge
+not the characteriser's. A pulse run stores 1 after an edge that held Q, 0
+and 1 after edges that fired, and 0 after an edge that held Q, and its
+slowest capture counts. D and the clock phase before every measured edge
 settle 3 ns at tt_025C_1v80 and 6 ns at ss_100C_1v60, and each reference
 is run again in a frame twice as long, which must move its CLK->Q by less
 than 1% or the bench fails. A bench prints each searched value, the
