@@ -634,6 +634,13 @@ the same form.
      - serious
      - CLK from held edges; writes in D, the fall after a capture in Q.
      - cycle_CELL rows
+   * - R57
+     - ddcg_1's least low pulse missed a 1 stored after a fired edge
+       (329.3 against 352.4 ps); scff_1's D power missed low-phase changes
+     - serious
+     - Pulses store both values after held and fired edges; D power per
+       CLK state.
+     - recheck_CELL, cycle_CELL
 
 Runs
 ----

@@ -648,6 +648,51 @@ def test_library_round_trip():
     assert lib.attrs["slew_lower_threshold_pct_rise"] == "20" and lib.attrs["input_threshold_pct_fall"] == "50"
 
 
+def flop_figures():
+    table = [[i + j / 10 for j in range(7)] for i in range(7)]
+    constraint = [[0.1, 0.2, 0.3]] * 3
+    energy = lambda when, value: {"when": when, "rise": [value] * 7, "fall": [value + 1] * 7}
+    return {**figures(None), "capacitance": {p: {"rise": 0.003, "fall": 0.003} for p in ("CLK", "D")},
+            "leakage": {"states": [{"CLK": 0, "D": 0}], "watts": [1e-11]},
+            "arcs": [{"pin": "CLK", "out": "Q", "sense": "non_unate", "type": "rising_edge", "cell_rise": table,
+                      "cell_fall": table, "rise_transition": table, "fall_transition": table}],
+            "output_energy": [{"pin": "CLK", "out": "Q", "rise": table, "fall": table}],
+            "input_energy": {"CLK": [energy(None, 1.0)], "D": [energy("!CLK", 2.0), energy("CLK", 5.0)]},
+            "constraints": {c: {e: constraint for e in ("rise", "fall")} for c in ("setup", "hold")},
+            "pulse": {"high": [0.2] * 3, "low": [0.3] * 3}}
+
+
+@pytest.mark.parametrize("low,high", [(2.0, 5.0), (5.0, 2.0)])
+def test_assemble_puts_each_d_phase_under_its_clock_state(low, high):
+    cell, pj = CELLS["uvera_scff_1"](), 1e-12
+    grid7 = [[1e-9] * 7 for _ in range(7)]
+    cq = {**{k: grid7 for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")},
+          "energy_rise": [[0.0] * 7] * 7, "energy_fall": [[0.0] * 7] * 7,
+          "window_s": {f"{i}_{j}": 0.0 for i in range(7) for j in range(7)}}
+    zero = [0.0] * 7
+    jobs_done = {"leakage": {"states": [{"CLK": 0, "D": 0}], "watts": [0.0]},
+                 "capacitance": {p: {"rise": 0.003, "fall": 0.003} for p in ("CLK", "D")}, "clk_to_q": cq,
+                 "energy_CLK": {"energy_rise": zero, "energy_fall": zero, "after_rise": zero, "after_fall": zero,
+                                "window_s": zero},
+                 "energy_D": {"low_rise": [low * pj] * 7, "low_fall": [low * pj] * 7, "high_rise": [high * pj] * 7,
+                              "high_fall": [high * pj] * 7, "window_s": zero},
+                 **{f"{c}_{e}": {"values": [[0.1] * 3] * 3} for c in ("setup", "hold") for e in ("rise", "fall")},
+                 **{f"pulse_{level}": {"values": [0.2] * 3} for level in ("high", "low")}}
+    results = {(cell.name, TT, name): (value, 1, 0.0) for name, value in jobs_done.items()}
+    found = characterise.assemble(cell, TT, results)["input_energy"]["D"]
+    assert [(g["when"], g["rise"][0], g["fall"][0]) for g in found] == [("!CLK", low, low), ("CLK", high, high)]
+
+
+def test_library_writes_an_input_energy_group_for_each_clock_state():
+    cell = CELLS["uvera_scff_1"]()
+    lib = parse(liberty.library(TT, [(cell, flop_figures())]).split("\n", 1)[1])
+    got = lib.one("cell", "uvera_scff_1")
+    clk, d = (got.one("pin", p).find("internal_power") for p in ("CLK", "D"))
+    assert [g.attrs.get("when") for g in clk] == [None]
+    assert [(g.attrs.get("when"), g.one("rise_power").numbers("values")[0], g.one("fall_power").numbers("values")[0])
+            for g in d] == [("!CLK", 2.0, 3.0), ("CLK", 5.0, 6.0)]
+
+
 @pytest.mark.parametrize("corner", [TT, SS])
 def test_committed_library_holds_every_drawn_cell(corner):
     lib = parse((ROOT / f"views/lib/uvera__{corner}.lib").read_text().split("\n", 1)[1])
@@ -819,22 +864,34 @@ def test_the_stretch_lengthens_the_low_phase_and_moves_only_setups_reference(cor
 
 @pytest.mark.parametrize("corner", [TT, SS])
 @pytest.mark.parametrize("level", ["high", "low"])
-def test_pulse_data_moves_a_span_after_the_latest_edge_that_stores_it(corner, level):
-    """D must not move inside the reference capture's hold window: a high
-    pulse captures at its start, a low pulse at its end, at most top after
-    its start."""
+def test_pulses_store_each_value_after_a_held_and_after_a_fired_edge(corner, level):
+    """D must not move inside a capture's hold window: a high pulse captures
+    at its start, a low pulse at its end, at most top after its start. The
+    measured pulses store 1 after a held edge, 0 and 1 after fired ones, and
+    0 after a held one."""
     job = pulse(corner, level)
+    r = jobs.ramp(job.grid.clock_slews[0])
+    span = r + job.settle(r, job.grid.loads[0]) + jobs.ramp(job.grid.data_slews[0])
     for stretch in (0.0, job.long):
-        step = job.step(0, stretch)
-        dt, dv = pwl_times(next(line for line in step if line.startswith("alter @vd[pwl]")))
-        fall = next(dt[k] for k in range(len(dt) - 1) if dv[k] > dv[k + 1])
-        r = jobs.ramp(job.grid.clock_slews[0])
-        span = r + job.settle(r, job.grid.loads[0]) + jobs.ramp(job.grid.data_slews[0])
-        ta = 0.1e-9
-        starts = {"high": ta + 2 * span + r + stretch, "low": ta + span + r + stretch}
-        latest = starts[level] + (job.top(0, stretch) if level == "low" else 0.0)
-        print(f"{corner} {level} stretch {stretch * 1e9:g} ns: D falls {(fall - latest) * 1e9:.3f} ns after the latest capture")
-        assert fall - latest >= span - 1e-13
+        pulses, d, stop = job.plan(0, stretch)
+        level_at = lambda t: [lvl for at, lvl in [(0, 0)] + d if at <= t][-1]
+        top = job.top(0, stretch)
+        # a low pulse follows a first CLK rise that stores 0
+        q, fired, histories = (0 if level == "low" else None), None, []
+        for start, measured, value in pulses:
+            capture = start + (top + r if level == "low" else 0.0)
+            later = [at for at, _lvl in d if at > capture]
+            assert level_at(start) == value and (not later or later[0] - capture >= span - 1e-13)
+            if measured:
+                histories.append((value, "fired" if fired else "held"))
+            q, fired = value, q != value
+        print(f"{corner} {level} stretch {stretch * 1e9:g} ns: {len(pulses)} pulses, {stop * 1e9:.1f} ns")
+        assert histories == [(1, "held"), (0, "fired"), (1, "fired"), (0, "held")]
+        # D settles a span and the stretch before each pulse
+        assert all(min(start - at for at, _lvl in d if at < start) >= span + stretch - 1e-13
+                   for start, _m, _v in pulses if any(at < start for at, _lvl in d))
+    lines = job.step(0, job.long)
+    assert sum(line.startswith("meas tran mt") for line in lines) == len(jobs.pulse_delays()) == 4
 
 
 @pytest.mark.parametrize("kind", ["setup", "pulse"])

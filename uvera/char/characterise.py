@@ -112,14 +112,16 @@ def assemble(cell, corner, results):
         windows = [[cq["window_s"][f"{i}_{j}"] for j in range(7)] for i in range(7)]
         figures["arcs"].append({"pin": clock, "out": out, "sense": "non_unate", "type": "rising_edge",
                                 **{k: cq[k] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}})
+        # D's energy in each CLK state, each group under its `when`
         figures["input_energy"] = {}
-        for pin in (clock, data):
+        for pin, groups in ((clock, {None: "energy"}), (data, {f"!{clock}": "low", clock: "high"})):
             e = get(f"energy_{pin}")
             w = np.array(e["window_s"])
-            figures["input_energy"][pin] = {"rise": ((np.array(e["energy_rise"]) - leak_w * w) / PF).tolist(),
-                                            "fall": ((np.array(e["energy_fall"]) - leak_w * w) / PF).tolist()}
+            figures["input_energy"][pin] = [
+                {"when": when, **{way: ((np.array(e[f"{key}_{way}"]) - leak_w * w) / PF).tolist()
+                                  for way in ("rise", "fall")}} for when, key in groups.items()]
         # a capture's CLK rise is CLK's held rise and Q's arc; the fall after it adds to the arc
-        held_rise = np.array(figures["input_energy"][clock]["rise"])[:, None]
+        held_rise = np.array(figures["input_energy"][clock][0]["rise"])[:, None]
         after = {way: np.array(get(f"energy_{clock}")[f"after_{way}"])[:, None] / PF for way in ("rise", "fall")}
         figures["output_energy"].append({"pin": clock, "out": out, **{
             way: (internal(cq[f"energy_{way}"], windows, way == "rise") - held_rise + after[way]).tolist()

@@ -566,7 +566,7 @@ class Constraint(FlopJob):
 
 class PulseWidth(FlopJob):
     """Least CLK high or low pulse, 50% to 50%, that still stores both values
-    with CLK->Q grown by no more than 10%."""
+    after a held and after a fired edge with CLK->Q grown by no more than 10%."""
 
     bounded = True
 
@@ -585,62 +585,49 @@ class PulseWidth(FlopJob):
         """The most transients the searches may run, the doubled frame's reference included."""
         return 1 + len(self.grid.clock_slews) * (1 + search.most(search.STEPS_FULL, top_passed=True))
 
+    def span(self, i):
+        """Settling time after an edge at clock slew i."""
+        r = ramp(self.grid.clock_slews[i])
+        return r + self.settle(r, self.grid.loads[0]) + ramp(self.grid.data_slews[0])
+
     def top(self, i, stretch):
         """The reference pulse of clock slew i, which is its window's top."""
-        g = self.grid
-        r = ramp(g.clock_slews[i])
-        span = r + self.settle(r, g.loads[0]) + ramp(g.data_slews[0])
-        return r + span + stretch
+        return ramp(self.grid.clock_slews[i]) + self.span(i) + stretch
+
+    def plan(self, i, stretch):
+        """CLK pulses [(start, measured, D)], D's events and the stop time at
+        clock slew i. D moves a span after the latest end of a pulse, and the
+        stretch lengthens the phase before the next, in which D settles."""
+        r, span, top = ramp(self.grid.clock_slews[i]), self.span(i), self.top(i, stretch)
+        latest = FIRST + r if self.level == "low" else 0
+        pulses, d, level = [], [], 0
+        for measured, value in pulse_order(self.level):
+            if value != level:
+                d.append((latest + span, value))
+                level = value
+            start = latest + 2 * span + stretch
+            pulses.append((start, measured, value))
+            latest = start + top + r
+        return pulses, d, latest + span
 
     def step(self, i, stretch):
-        """Transient lines of a run at clock slew i for the current s. The
-        stretch lengthens the phase before each pulse, in which D settles,
-        and the reference pulse."""
-        g = self.grid
-        load = g.loads[0]
-        vh = DELAY * self.vdd
-        rd = ramp(g.data_slews[0])
-        r = ramp(g.clock_slews[i])
-        span = r + self.settle(r, load) + rd
-        top = self.top(i, stretch)
-
-        # a full first cycle, then two measured pulses storing 1 and then 0;
-        # D moves a whole span after the latest edge that stores it
-        ta = 0.1 * NS
-        if self.level == "high":
-            head = [(ta, 1), (ta + span, 0)]
-            tb = ta + 2 * span + r + stretch
-            tc = tb + top + 2 * span + r + stretch
-            d = [(ta + span + r, 1), (tb + top + r, 0)]
-            edges = (f"{tb + r / 2:.9e}", f"{tc + r / 2:.9e}")
-        else:
-            head = [(ta, 1)]
-            tb = ta + span + r + stretch
-            tc = tb + top + 2 * span + stretch
-            d = [(ta + r + rd, 1), (tb + top + span, 0)]
-            edges = (f"{tb + r / 2:.9e} + s", f"{tc + r / 2:.9e} + s")
-        stop = tc + top + span
-        return [*self.pulse_lines(head, (tb, tc), r), self.pwl("d", d, rd), self.tran(stop, r),
-                f"let c1 = {edges[0]}", f"let c2 = {edges[1]}",
-                "let mt1 = 1", f"meas tran mt1 when v(q)={vh:g} rise=1 td={tb:.6e}",
-                "let mt2 = 1", f"meas tran mt2 when v(q)={vh:g} fall=1 td={tc:.6e}",
-                "let mq1 = -1", f"meas tran mq1 find v(q) at={tc:.6e}",
-                "let mq2 = -1", f"meas tran mq2 find v(q) at={stop:.6e}",
-                "let d1 = mt1 - c1", "let d2 = mt2 - c2", "let tcq = d1",
-                "if d2 gt d1", "let tcq = d2", "end",
-                f"let ok = (d1 le {1 + PUSHOUT:g}*tref1) and (d2 le {1 + PUSHOUT:g}*tref2)"
-                f" and (mq1 gt {0.9 * self.vdd:g}) and (mq2 lt {0.1 * self.vdd:g})",
-                "destroy all"]
+        """Transient lines of a run at clock slew i for the current s."""
+        r, top = ramp(self.grid.clock_slews[i]), self.top(i, stretch)
+        pulses, d, stop = self.plan(i, stretch)
+        settled = [start + top + r + self.span(i) for start, measured, _v in pulses if measured]
+        return [*self.pulse_lines(pulses, r, top), self.pwl("d", d, ramp(self.grid.data_slews[0])), self.tran(stop, r),
+                *pulse_measures(pulses, settled, self.level, r, self.vdd), "destroy all"]
 
     def run(self):
         g = self.grid
         load = g.loads[0]
-        init = ("let tref1 = 1", "let tref2 = 1")
-        judge = (f"let ok = ok and (d1 le {1 + PUSHOUT:g}*tref1) and (d2 le {1 + PUSHOUT:g}*tref2)",)
+        delays = pulse_delays()
+        init = tuple(f"let tref{d[1:]} = 1" for d in delays)
+        judge = (f"let ok = ok and {within(delays)}",)
         first = f"{self.name}_0"
 
         control = [f"alter cl_q = {load * PF:.6e}",
-                   *self.doubled(first, self.top(0, 2 * self.long), self.step(0, 2 * self.long), ["d1", "d2"], init)]
+                   *self.doubled(first, self.top(0, 2 * self.long), self.step(0, 2 * self.long), delays, init)]
         for i in range(len(g.clock_slews)):
             tag = f"{self.name}_{i}"
             top = self.top(i, self.long)
@@ -648,12 +635,12 @@ class PulseWidth(FlopJob):
             # the reference run is the window's top
             control += [f"alter cl_q = {load * PF:.6e}",
                         *search.reference(tag, f"{top:.9e}", step, init=init,
-                                          keep=("let tref1 = d1", "let tref2 = d2"), judge=judge)]
+                                          keep=tuple(f"let tref{d[1:]} = {d}" for d in delays), judge=judge)]
             if i == 0:
-                control += search.frame_record(tag, ["d1", "d2"])
+                control += search.frame_record(tag, delays)
             control += search.halve(tag, ("1e-12", f"{top:.9e}"), search.STEPS_FULL, step, top_passed=True)
         control = search.declare(search.KEPT) + control
-        log = self.simulate(self.body(load), control, may_fail=("mt1", "mt2"))
+        log = self.simulate(self.body(load), control, may_fail=tuple(f"mt{d[1:]}" for d in delays))
         values = []
         self.check_doubled(log, first)
         self.transients = 1
@@ -671,12 +658,14 @@ class PulseWidth(FlopJob):
         self.check_runs(log)
         return {"level": self.level, "values": values}
 
-    def pulse_lines(self, head, starts, r):
-        """vclk: fixed edges, then a pulse of width s (50% to 50%) at each start.
+    def pulse_lines(self, pulses, r, top):
+        """vclk: a first rise for a low pulse, then each pulse, s wide where
+        measured and top wide where not (50% to 50%).
 
         A pulse shorter than its ramp turns into a triangle on the same slopes,
         which keeps its 50% width."""
         rest, away = (0, 1) if self.level == "high" else (1, 0)
+        head = [(FIRST, 1)] if self.level == "low" else []
         fixed = np.ravel(ramp_points(head, self.vdd, r, 0)).tolist()
         lines = [f"let r = {r:.9e}",
                  "let lvl = (s + r) / (2 * r)", "if lvl gt 1", "let lvl = 1", "end",
@@ -684,9 +673,13 @@ class PulseWidth(FlopJob):
                  "let down = (s + r) / 2 + 1e-13", "if s gt down", "let down = s", "end",
                  f"let peak = {rest * self.vdd:g} + ({away - rest} * {self.vdd:g}) * lvl"]
         points = [f"{v:.9e}" for v in fixed]
-        for t in starts:
-            points += [f"{t:.9e}", f"{rest * self.vdd:g}", f"{t:.9e} + up", "peak",
-                       f"{t:.9e} + down", "peak", f"{t:.9e} + s + r", f"{rest * self.vdd:g}"]
+        for t, measured, _value in pulses:
+            if measured:
+                points += [f"{t:.9e}", f"{rest * self.vdd:g}", f"{t:.9e} + up", "peak",
+                           f"{t:.9e} + down", "peak", f"{t:.9e} + s + r", f"{rest * self.vdd:g}"]
+            else:
+                points += [f"{v:.9e}" for v in (t, rest * self.vdd, t + r, away * self.vdd,
+                                                t + top, away * self.vdd, t + top + r, rest * self.vdd)]
         lines.append(f"compose clkpw values {' '.join('0' for _ in points)}")
         lines += [f"let clkpw[{k}] = {p}" for k, p in enumerate(points)]
         lines.append("alter @vclk[pwl] = clkpw")
@@ -731,9 +724,9 @@ class InputEnergy(FlopJob):
     """Energy of CLK's held edges, and of each D edge with the write it
     causes, over the input slews. CLK's job also takes the extra energy of
     the CLK fall after an edge that stored new data, which belongs to Q's
-    arcs; D's job moves D with CLK low, where the master writes in D's own
-    window, and with CLK high, where it writes at the next CLK fall, which is
-    counted less a held fall. Each edge is the mean of its two runs."""
+    arcs. D's job gives each edge in either CLK state: with CLK low the
+    master writes in D's own window, and with CLK high it writes at the next
+    CLK fall, which is counted less a held fall."""
 
     planned = 7
 
@@ -785,9 +778,9 @@ class InputEnergy(FlopJob):
             plan.append((tag, half, windows))
         log = self.simulate(self.body(load), control)
         self.transients = len(plan)
-        out = {"pin": self.pin, "energy_rise": [], "energy_fall": [], "window_s": []}
-        if self.pin == self.clock:
-            out.update(after_rise=[], after_fall=[])
+        keys = (("energy_rise", "energy_fall", "after_rise", "after_fall") if self.pin == self.clock
+                else ("low_rise", "low_fall", "high_rise", "high_fall"))
+        out = {"pin": self.pin, "window_s": [], **{key: [] for key in keys}}
         for tag, half, windows in plan:
             e = {}
             for key, (_t0, q) in windows.items():
@@ -801,8 +794,10 @@ class InputEnergy(FlopJob):
                 out["after_rise"].append(e["after1"] - e["fall1"])
                 out["after_fall"].append(e["after0"] - e["fall0"])
             else:
-                out["energy_rise"].append((e["low_rise"] + e["high_rise"] + e["write1"] - e["held0"]) / 2)
-                out["energy_fall"].append((e["low_fall"] + e["high_fall"] + e["write0"] - e["held1"]) / 2)
+                out["low_rise"].append(e["low_rise"])
+                out["low_fall"].append(e["low_fall"])
+                out["high_rise"].append(e["high_rise"] + e["write1"] - e["held0"])
+                out["high_fall"].append(e["high_fall"] + e["write0"] - e["held1"])
             out["window_s"].append(half)
         return out
 

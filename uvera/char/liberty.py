@@ -151,9 +151,10 @@ def _input(w, cell, pin, f):
     w.attr("max_transition", num(f["slews"][-1]))
     w.attr("related_ground_pin", '"VGND"')
     w.attr("related_power_pin", '"VPWR"')
-    energy = f.get("input_energy", {}).get(pin)
-    if energy:
+    for energy in f.get("input_energy", {}).get(pin, []):
         w.open("internal_power ()")
+        if energy["when"]:
+            w.attr("when", energy["when"], quote=True)
         w.table("rise_power", "power_inputs_1", f["slews"], [energy["rise"]])
         w.table("fall_power", "power_inputs_1", f["slews"], [energy["fall"]])
         w.close()

@@ -71,9 +71,10 @@ pin's eight states run in one transient, each step a settling span plus
 A flop's internal power is split the way a power tool sums it: CLK's pin
 for every edge, D's for every D edge, and Q's arc from CLK for every
 capture. CLK's rise_power and fall_power are its held edges, with D at Q.
-D's is the mean of D moving with CLK low, where the master writes within
-D's own window, and with CLK high, where the write comes at the next CLK
-fall and is counted as that fall less a held one. Q's arc is the capture
+D has a group for each CLK state. Its `when "!CLK"` group moves D with CLK
+low, where the master writes within D's own window, and its `when "CLK"`
+group moves D with CLK high, where the write comes at the next CLK fall and
+is counted as that fall less a held one. Q's arc is the capture
 edge less CLK's held rise, plus what the CLK fall after it takes above a
 held fall: in uvera_ddcg_1 that is the fall of the inner clock after a
 fired edge. Every figure is less leakage over its window, and a rising Q
@@ -85,7 +86,11 @@ measured edge 1.6 ns (tt) or 2.4 ns (ss) longer, and a setup reference moves
 D that much earlier too. The first grid point's reference is run once more
 with twice that stretch, and a job whose reference CLK->Q moves by more than
 1% or 1 ps there fails. In a pulse search D moves a whole settling span after
-the latest edge that stores it.
+the latest edge that stores it. Each run stores 1 after an edge that held Q,
+0 and 1 after edges that fired, and 0 after an edge that held Q, and its
+slowest capture counts. After a fired edge, uvera_ddcg_1's master stays shut
+until the inner clock falls, so a low pulse must also give it time to take
+D.
 
 A flop's setup or hold for one data edge is searched over the 3 x 3 grid of
 CLK and D slews in one ngspice process. The first point is halved over the
@@ -298,7 +303,7 @@ to 1. The worst shares in `signoff run` of 2026-12-21 are below.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | worst figure |
 |---|---|---|---|
-| uvera_scff_1 | 0.017 | 0.027 | setup, D falling, at ss (0.5 ps) |
+| uvera_scff_1 | 0.019 | 0.027 | setup, D falling, at ss (0.5 ps) |
 | uvera_scffm_1 | 0.059 | 0.066 | setup, D falling (1.8 ps at tt, 3.4 ps at ss) |
 | uvera_ddcg_1 | 0.419 | 0.391 | hold, D rising (1.2 ps at tt, 1.9 ps at ss) |
 
@@ -338,8 +343,9 @@ cycles, lets D rise once, holds Q at 1 for two cycles and lets D fall
 once, with D moving 0.1 of a period after a CLK rise (high phase) or after
 a fall (low phase). The bench sets each figure against what a power tool
 sums from build/views/lib: for a held cycle, CLK's rise_power and
-fall_power and the leakage; for a change, also the mean of D's two edges,
-the mean of Q's two arcs from CLK, and half of C x vdd^2. The rows
+fall_power and the leakage; for a change, also the mean of D's two edges
+in the group whose `when` holds in the phase D moves in, the mean of Q's
+two arcs from CLK, and half of C x vdd^2. The rows
 CELL_cycle_energy hold the held cycle (the mean of Q at 0 and at 1) and
 the two-cycle window of a change in each phase (the mean of both senses)
 to the specification's 5%, with a floor of 1 fJ. The worst shares below
@@ -348,14 +354,15 @@ tt_025C_1v80, are from the same code run on build/extracted that day.
 
 | cell | held cycle (fJ) | change, high phase (fJ) | change, low phase (fJ) | worst share, tt / ss |
 |---|---|---|---|---|
-| uvera_scff_1 | 0.00 against -0.00 | 62.59 against 59.97 | 56.63 against 59.97 | 1.18 / 1.19, fails |
-| uvera_scffm_1 | 31.04 against 31.08 | 119.33 against 119.85 | 118.41 against 119.85 | 0.24 / 0.71 |
-| uvera_ddcg_1 | 0.09 against 0.10 | 153.81 against 153.40 | 152.32 against 153.40 | 0.14 / 0.16 |
+| uvera_scff_1 | 0.00 against -0.00 | 62.59 against 62.66 | 56.63 against 57.29 | 0.24 / 0.19 |
+| uvera_scffm_1 | 31.04 against 31.08 | 119.33 against 119.02 | 118.41 against 120.68 | 0.38 / 0.84 |
+| uvera_ddcg_1 | 0.09 against 0.10 | 153.81 against 153.59 | 152.32 against 153.20 | 0.12 / 0.11 |
 
-uvera_scff_1's change costs 5.4 fJ more with CLK high, where its master
-writes on the CLK fall, than with CLK low, and D has one power table, the
-mean of the two, so its low-phase change misses by 0.18 of the tolerance;
-signoff/pending lists it. The bench also prints D changing on every one of
+signoff's arcs check takes D's `when "CLK"` group over D's own edges with
+CLK high, where the master is shut, and so leaves out the write at the next
+CLK fall (46.9 fJ of uvera_scff_1's 65.9 fJ at tt_025C_1v80). Its D energy
+items stand in signoff/pending with a reason that starts with `tool:`, and
+this bench stands in for them. The bench also prints D changing on every one of
 8 cycles, as a score with no row: a run of changes is not what the
 Liberty's figures for one change describe. In uvera_ddcg_1 with D changing
 every cycle in the high phase, the enable stays on from one edge to the

@@ -143,7 +143,7 @@ The figures come from `make char` on the extracted netlist, beside dfxtp_1 read 
 | hold, D rising (ps)            | -52.3                | -28.5                 | -95.9                | -67.6                 |
 | hold, D falling (ps)           | -2.0                 | -46.8                 | 176.9                | -96.9                 |
 | min pulse width, CLK high (ps) | 174.2                | 168.7                 | 366.3                | 375.2                 |
-| min pulse width, CLK low (ps)  | 329.3                | 208.2                 | 528.5                | 454.3                 |
+| min pulse width, CLK low (ps)  | 351.8                | 208.2                 | 553.0                | 454.3                 |
 | CLK capacitance (fF)           | 3.25                 | 1.79                  | 3.15                 | 1.66                  |
 | D capacitance (fF)             | 11.08                | 1.68                  | 11.04                | 1.58                  |
 | leakage, mean of 8 states (pW) | 83.68                |                       | 86.60                |                       |

@@ -92,7 +92,7 @@ The figures come from `make char` on the extracted netlist, beside dfxtp_1 read 
 | hold, D rising (ps)            | -198.0               | -28.5                 | -279.6               | -67.6                 |
 | hold, D falling (ps)           | -138.8               | -46.8                 | -214.9               | -96.9                 |
 | min pulse width, CLK high (ps) | 122.7                | 168.7                 | 255.6                | 375.2                 |
-| min pulse width, CLK low (ps)  | 328.7                | 208.2                 | 502.3                | 454.3                 |
+| min pulse width, CLK low (ps)  | 329.6                | 208.2                 | 508.4                | 454.3                 |
 | CLK capacitance (fF)           | 3.65                 | 1.79                  | 3.49                 | 1.66                  |
 | D capacitance (fF)             | 3.66                 | 1.68                  | 3.57                 | 1.58                  |
 | leakage, mean of 8 states (pW) | 41.99                |                       | 45.09                |                       |

@@ -142,8 +142,8 @@ The figures come from `make char` on the extracted netlist, beside dfxtp_1 read 
 | setup, D falling (ps)          | 606.8                 | 103.3                 | 1032.5                | 260.2                 |
 | hold, D rising (ps)            | -468.5                | -28.5                 | -818.3                | -67.6                 |
 | hold, D falling (ps)           | -387.4                | -46.8                 | -691.2                | -96.9                 |
-| min pulse width, CLK high (ps) | 170.3                 | 168.7                 | 326.4                 | 375.2                 |
-| min pulse width, CLK low (ps)  | 946.4                 | 208.2                 | 1574.3                | 454.3                 |
+| min pulse width, CLK high (ps) | 169.9                 | 168.7                 | 325.4                 | 375.2                 |
+| min pulse width, CLK low (ps)  | 944.2                 | 208.2                 | 1567.3                | 454.3                 |
 | CLK capacitance (fF)           | 8.78                  | 1.79                  | 8.48                  | 1.66                  |
 | D capacitance (fF)             | 4.70                  | 1.68                  | 4.62                  | 1.58                  |
 | leakage, mean of 8 states (pW) | 67.09                 |                       | 70.65                 |                       |
