@@ -30,8 +30,8 @@ list holds a row.
 
 CI runs `.ci/run`: it installs what it uses, then runs `make test` with an
 empty HOME and prints each step's wall time. On an 8-core machine on
-2026-12-21 it took 30 min, of which characterisation took 8.5, the block
-3.4, pytest 10 and `signoff run` 8. Under `taskset -c 0,1`, beside a second
+2026-12-21 it took 32 min, of which characterisation took 8.8, the block
+2.9, pytest 10.3 and `signoff run` 9.5. Under `taskset -c 0,1`, beside a second
 CI run on the other six cores, a run earlier that day, before the pin
 capacitance and cycle energy benches, took 82 min (characterisation 39),
 past the 60-minute limit, and signoff/pending lists that.
@@ -348,9 +348,9 @@ in the group whose `when` holds in the phase D moves in, the mean of Q's
 two arcs from CLK, and half of C x vdd^2. The rows
 CELL_cycle_energy hold the held cycle (the mean of Q at 0 and at 1) and
 the two-cycle window of a change in each phase (the mean of both senses)
-to the specification's 5%, with a floor of 1 fJ. The worst shares below
-are from `signoff sim` of each bench on 2026-12-21; the energies, at
-tt_025C_1v80, are from the same code run on build/extracted that day.
+to the specification's 5%, with a floor of 1 fJ. The figures below, with
+the energies at tt_025C_1v80, are from the cycle benches in the CI's
+`signoff run` of 2026-12-21.
 
 | cell | held cycle (fJ) | change, high phase (fJ) | change, low phase (fJ) | worst share, tt / ss |
 |---|---|---|---|---|
