@@ -595,20 +595,11 @@ class PulseWidth(FlopJob):
         return ramp(self.grid.clock_slews[i]) + self.span(i) + stretch
 
     def plan(self, i, stretch):
-        """CLK pulses [(start, measured, D)], D's events and the stop time at
-        clock slew i. D moves a span after the latest end of a pulse, and the
-        stretch lengthens the phase before the next, in which D settles."""
-        r, span, top = ramp(self.grid.clock_slews[i]), self.span(i), self.top(i, stretch)
-        latest = FIRST + r if self.level == "low" else 0
-        pulses, d, level = [], [], 0
-        for measured, value in pulse_order(self.level):
-            if value != level:
-                d.append((latest + span, value))
-                level = value
-            start = latest + 2 * span + stretch
-            pulses.append((start, measured, value))
-            latest = start + top + r
-        return pulses, d, latest + span
+        """pulse_plan at clock slew i: D moves a span after the latest end of
+        a pulse, and the stretch lengthens the phase before the next, in which
+        D settles."""
+        span = self.span(i)
+        return pulse_plan(self.level, ramp(self.grid.clock_slews[i]), self.top(i, stretch), span, span + stretch)
 
     def step(self, i, stretch):
         """Transient lines of a run at clock slew i for the current s."""
@@ -691,6 +682,22 @@ def pulse_order(level):
     return PULSES if level == "low" else ((False, 0), *PULSES)
 
 
+def pulse_plan(level, r, top, settle, lead):
+    """CLK pulses [(start, measured, D)], D's events and the stop time of the
+    pulse order: D moves `settle` after the latest end of a pulse (one top
+    wide), and the next pulse starts `lead` after that."""
+    latest = FIRST + r if level == "low" else 0
+    pulses, d, now = [], [], 0
+    for measured, value in pulse_order(level):
+        if value != now:
+            d.append((latest + settle, value))
+            now = value
+        start = latest + settle + lead
+        pulses.append((start, measured, value))
+        latest = start + top + r
+    return pulses, d, latest + settle
+
+
 def pulse_delays():
     """Names of the measured pulses' CLK->Q delays."""
     return [f"d{k}" for k in range(1, 1 + sum(measured for measured, _v in PULSES))]
@@ -705,9 +712,10 @@ def pulse_measures(pulses, settled, level, r, vdd):
     """Lines that set each measured pulse's CLK->Q (d1, d2, ...), tcq the
     largest, and ok where each is within its push-out and Q has settled at
     the new value by its time in `settled`. A low pulse captures at its end."""
-    lines, stored = [], []
+    lines, stored, delays = [], [], []
     measured = [(start, value) for start, m, value in pulses if m]
     for k, ((start, value), at) in enumerate(zip(measured, settled), 1):
+        delays.append(f"d{k}")
         sense = "rise" if value else "fall"
         lines += [f"let c{k} = {start + r / 2:.9e}" + (" + s" if level == "low" else ""),
                   f"let mt{k} = 1", f"meas tran mt{k} when v(q)={DELAY * vdd:g} {sense}=1 td={start:.6e}",
@@ -715,9 +723,9 @@ def pulse_measures(pulses, settled, level, r, vdd):
                   f"let d{k} = mt{k} - c{k}"]
         stored.append(f"(mq{k} gt {0.9 * vdd:g})" if value else f"(mq{k} lt {0.1 * vdd:g})")
     lines.append("let tcq = d1")
-    for k in range(2, len(measured) + 1):
-        lines += [f"if d{k} gt tcq", f"let tcq = d{k}", "end"]
-    return lines + [f"let ok = {within(pulse_delays())} and {' and '.join(stored)}"]
+    for name in delays[1:]:
+        lines += [f"if {name} gt tcq", f"let tcq = {name}", "end"]
+    return lines + [f"let ok = {within(delays)} and {' and '.join(stored)}"]
 
 
 class InputEnergy(FlopJob):

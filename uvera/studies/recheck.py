@@ -5,7 +5,7 @@ import math
 from uvera.char import jobs, libparse, ngspice, search
 from uvera.char.deck import Bench
 from uvera.char.grid import grid as kit_grid
-from uvera.char.jobs import DELAY, FIRST, NS, PF, pulse_delays, pulse_measures, pulse_order, ramp, within
+from uvera.char.jobs import DELAY, FIRST, NS, PF, pulse_delays, pulse_measures, pulse_plan, ramp, within
 
 # D settled and the clock held this long before each measured edge
 LONG = {"tt": 3 * NS, "ss": 6 * NS}
@@ -97,21 +97,9 @@ class Unhurried(jobs.FlopJob):
                 "destroy all"]
 
     def pulse_plan(self, long):
-        """CLK pulses [(start, measured, D)], D's events and the stop time.
-        D moves half a LONG after the latest end of a pulse and settles a
-        LONG before the next."""
-        r = ramp(self.grid.clock_slews[0])
-        top = self.window(long)[1]
-        latest = FIRST + r if self.level == "low" else 0
-        pulses, d, level = [], [], 0
-        for measured, value in pulse_order(self.level):
-            if value != level:
-                d.append((latest + long / 2, value))
-                level = value
-            start = latest + long / 2 + long
-            pulses.append((start, measured, value))
-            latest = start + top + r
-        return pulses, d, latest + long / 2
+        """jobs.pulse_plan in this bench's frames: D moves half a LONG after
+        the latest end of a pulse and settles a LONG before the next."""
+        return pulse_plan(self.level, ramp(self.grid.clock_slews[0]), self.window(long)[1], long / 2, long)
 
     def pulse_step(self, long):
         """Transient lines of a run whose measured pulses are s wide."""
